@@ -55,10 +55,18 @@ test: build venv
 	$(VENV)/bin/pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
+# The drawn core first, since it is short; the monitor's verdict comes last.
+# Both run whole even when the first fails.
+
 signoff: build
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in signoff/rings.toml $(CONFIG); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -4,7 +4,8 @@
 * Sizes from sizing/size_channels.py. Short-channel inverters each drive the
 * next gate through 45 kOhm of rppd, so the RC part sets most of each stage
 * delay. It hardly moves with temperature while the reference slows, which
-* gives the ratio its temperature slope.
+* gives the ratio its temperature slope. The layout draws each resistor as
+* two 43.25 um legs in series, which LVS merges back into one.
 
 .subckt rm_ring_r1 vdd vss stop tap
 
@@ -29,16 +30,5 @@ xr3  tap a1  vss rppd w=0.5u l=86.5u
 * Holds tap low while the ring is off; the header is off meanwhile.
 
 xhold tap stop vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-cw_a1  a1  vss 0.5f
-cw_a2  a2  vss 0.5f
-cw_a3  a3  vss 0.5f
-cw_b1  b1  vss 0.5f
-cw_b2  b2  vss 0.5f
-cw_tap tap vss 1.0f
 
 .ends rm_ring_r1

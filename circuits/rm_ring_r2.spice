@@ -25,12 +25,4 @@ xp3  tap n2  vdd vdd sg13_hv_pmos w=2.00u l=0.47u ng=1 as=0.680p ad=0.680p ps=4.
 
 xhold tap stop vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-cw_n1  n1  vss 1.0f
-cw_n2  n2  vss 1.0f
-cw_tap tap vss 1.5f
-
 .ends rm_ring_r2

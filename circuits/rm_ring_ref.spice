@@ -29,14 +29,4 @@ xp5  tap n4  vdd vdd sg13_lv_pmos w=1.00u l=1.00u ng=1 as=0.340p ad=0.340p ps=2.
 
 xhold tap stop vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-cw_n1  n1  vss 1.0f
-cw_n2  n2  vss 1.0f
-cw_n3  n3  vss 1.0f
-cw_n4  n4  vss 1.0f
-cw_tap tap vss 1.5f
-
 .ends rm_ring_ref

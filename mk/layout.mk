@@ -1,0 +1,44 @@
+# ============================================================================
+# layout.mk    drawn ring core: GDS, own rule check and picture
+# ============================================================================
+
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT_RUN  := KLAYOUT_PATH=$(KLAYOUT_TECH) KLAYOUT_HOME=$(CURDIR)/build/klayout klayout -zz
+PYTHON_EXE   ?= python3
+GDS          := $(addprefix build/gds/,rm_ring_ref.gds rm_ring_r1.gds rm_ring_r2.gds rm_rings.gds)
+
+.PHONY: layout check-rules layout-png signoff-rings
+
+# ----------------------------------------------------------------------------
+# GDS, built before sign-off
+# ----------------------------------------------------------------------------
+# KLAYOUT_HOME keeps KLayout's settings out of HOME, which CI leaves empty.
+
+build: layout
+
+layout: build/gds/rm_rings.gds
+
+build/gds/rm_rings.gds: layout/rm_rings.py
+	mkdir -p build/klayout
+	$(KLAYOUT_RUN) -r layout/rm_rings.py
+
+# ----------------------------------------------------------------------------
+# Own measurement of LU.b and the wide-line spacing rules
+# ----------------------------------------------------------------------------
+
+check-rules: layout
+	$(PYTHON_EXE) layout/check_rules.py $(GDS)
+
+# ----------------------------------------------------------------------------
+# Picture for the documentation
+# ----------------------------------------------------------------------------
+
+layout-png: layout
+	$(KLAYOUT_RUN) -r layout/rm_rings_png.py
+
+# ----------------------------------------------------------------------------
+# Sign-off of the drawn core
+# ----------------------------------------------------------------------------
+
+signoff-rings: layout
+	signoff run signoff/rings.toml
