@@ -96,16 +96,33 @@ def measures():
     return lines, names
 
 
-# The whole circuit runs at reltol=1e-3 to fit its CPU budget. Load time of
-# the PSP devices dominates, and 1e-4 doubled the run.
+# The whole circuit runs at reltol=1e-3 and a 200 ps step cap to fit its CPU
+# budget. Load time of the PSP devices dominates, and 1e-4 doubled the run.
+# CONVERT_SOLVER=sweep selects the channel sweeps' settings instead, for the
+# run that bounds the numerical error of the bench's figure.
+
+SOLVERS = {
+    # name     reltol  step cap
+    "bench":  ("1e-3", "200p"),
+    "sweep":  ("1e-4", "20p"),
+}
+
+
+def solver_settings():
+    name = os.environ.get("CONVERT_SOLVER", "bench")
+    if name not in SOLVERS:
+        sys.exit(f"unknown CONVERT_SOLVER {name!r}; expected one of {', '.join(SOLVERS)}")
+    return SOLVERS[name]
+
 
 def write_deck(folder, model):
+    reltol, step = solver_settings()
     _, stop = slot_starts()
     lines, names = measures()
     code_nodes = " ".join(f"c{bit}" for bit in range(wc.CODE_BITS))
     deck = f"""* convert: whole circuit, fast calibration and three conversions
 .include {os.environ['SIGNOFF_HEADER']}
-.option reltol=1e-3
+.option reltol={reltol}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/circuits/railmeter_analog.spice
 .include {ROOT}/circuits/rm_rings.spice
@@ -127,7 +144,7 @@ xh vmon 0 clk_pin enable_pin range_pin cal_pin done_a {code_nodes} rm_harness
 .control
 set num_threads=1
 save v(vmon) v(xh.ring_en) v(done_a) {' '.join(f'v(c{bit})' for bit in range(wc.CODE_BITS))}
-tran 200p {stop}n
+tran {step} {stop}n
 {chr(10).join(lines)}
 quit
 .endc

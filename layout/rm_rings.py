@@ -235,8 +235,8 @@ def ring_ref(layout):
 
 def ring_r2(layout):
     cell = layout.create_cell("rm_ring_r2")
-    row = ring_row(cell, {"w": "1u", "l": "0.52u", "ng": "1"},
-                   {"w": "2u", "l": "0.47u", "ng": "1"}, 3, True)
+    row = ring_row(cell, {"w": "1u", "l": "0.54u", "ng": "1"},
+                   {"w": "2u", "l": "0.50u", "ng": "1"}, 3, True)
     inverter_chain(cell, row)
     return cell, row
 

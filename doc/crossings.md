@@ -1,0 +1,69 @@
+# railmeter range crossings
+
+## 1. Crossings
+
+The specification's corners pair each MOS corner with its supply end, temperature end and passive corner. The ranges also allow the crossings in the following table, and each block's shortest bench was run once at every one of them, outside CI. The mixed corners ss_res_bcs and ff_res_wcs are not in the specification's corner list, so `make crossings` writes a configuration of its own under build/ (it includes signoff/railmeter.toml and adds those two corners), where CI never reads it.
+
+| Crossing | MOS | Passives | VMON | Temperature |
+|---|---|---|---|---|
+| slow and cold | ss | res_wcs | 1.08 V | 0 C |
+| fast and hot at low supply | ff | res_bcs | 1.08 V | 85 C |
+| fastest ring | ff | res_bcs | 1.32 V | 0 C |
+| slow MOS, fast passives | ss | res_bcs | 1.08 V, 0 C and 1.32 V, 85 C | |
+| fast MOS, slow passives | ff | res_wcs | 1.08 V, 85 C and 1.32 V, 0 C | |
+
+## 2. Short benches
+
+Every figure below comes from `make crossings CROSS_JOBS=1`, which runs `signoff sim build/channels-x/crossings.toml startup standby power divider rings --corner C --at vdd=V --at temp=T --samples 0` for each point into build/channels-x/crossings/NAME. The three rings are the drawn core's capacitance-only extraction, and the headers, buffers, dividers and kit cells are schematics with junction areas and estimated wire loads. The limits are the specification's (start-up 20 ns, active power 400 uW, standby 500 nA), and the divider and rings rows are the project's own (30 mV, ratio 1.5, 2.5 ns).
+
+| Point (corner, VMON, temperature) | Start-up (ns) | Active power (uW) | Standby (nA) | Divider level (mV) | Start pulse (mV) | Smallest ratio | Shortest divided period (ns) | M |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold, 1.08 V, 0 C | 7.56 | 53.5 | 0.04 | 3.54 | 254 | 1.715 | 7.344 | -0.0167 |
+| ff_hot, 1.08 V, 85 C | 7.72 | 80.8 | 68.62 | 2.55 | 344 | 2.772 | 4.341 | -0.0886 |
+| ff_hot, 1.32 V, 0 C | 5.09 | 183.8 | 2.16 | 3.15 | 319 | 2.092 | **2.386** | -0.6683 |
+| ss_res_bcs, 1.08 V, 0 C | 7.56 | 55.9 | 0.04 | 3.56 | 254 | 1.744 | 6.654 | 0.0940 |
+| ss_res_bcs, 1.32 V, 85 C | 6.75 | 118.0 | 3.74 | 2.80 | 259 | 2.450 | 4.006 | -0.2267 |
+| ff_res_wcs, 1.08 V, 85 C | 7.72 | 77.5 | 68.62 | 2.54 | 344 | 2.444 | 4.341 | -0.2347 |
+| ff_res_wcs, 1.32 V, 0 C | 5.09 | 177.7 | 2.16 | 3.15 | 319 | 1.821 | **2.386** | -0.9172 |
+
+Every block works at every crossing, and every row is met except one. At ff, 1.32 V, 0 C the divided R2 clock has a period of 2.386 ns, below the 2.5 ns ring clock period of the controller's constraints, with either passive corner. The ring schematics of the commit before the drawn core gave 2.643 ns at the same point (`signoff sim signoff/railmeter.toml rings --corner ff_hot --samples 0 --at vdd=1.32 --at temp=0` on a copy of that commit), so the drawn R2 is about 10% faster than the schematic that it was sized on. The row divided_period_range (rings bench at 1.08 and 1.32 V, 0 and 85 C, every corner) covers this point in CI and stays open until R2 is slowed (see the design note on R2 at the fastest point).
+
+The start pulse is the highest level of a divided clock before its first edge, while the headed rails ramp up. It stays below 345 mV at every point, under a third of the rail, and has no row. The former divider gave 319 mV in the same deck at tt, against 326 mV for the new one, so the pulse comes from the ramp of the buffer and the headed rail rather than from the output stage.
+
+## 3. Calibration at the passive crossings
+
+The calibration bench takes about 6 CPU-minutes a run, so it was run at the two passive crossings alone, at 1.20 V and 0 and 85 C. The slow and fast corners at both temperatures are rows of CI already (process_code). The runs used the same copy of the commit before the drawn core as section 4 (schematic rings with wire estimates, the committed corner tables and controller, the static-output divider), through `signoff sim build/channels-x/crossings.toml calibrate --corner C`, which `make crossings-calibrate` runs for both corners. The configuration expects the code of the MOS corner (0 for ss, 4 for ff).
+
+| Corner | Temperature | Process code | Code of the MOS corner | CPU |
+|---|---|---|---|---|
+| ss_res_bcs | 0 C | 0 | 0 | 350 s |
+| ss_res_bcs | 85 C | 1 | 0 | 339 s |
+| ff_res_wcs | 0 C | 3 | 4 | 371 s |
+| ff_res_wcs | 85 C | 4 | 4 | 381 s |
+
+Every run finished with done, so the controller and the channels work at these crossings. At one temperature each the calibration returns the neighbouring code, because the rppd corner moves R1 against the MOS corner and the corner tables of that commit know only the ss-tt-ff line. A code is right at a passive crossing when the conversions after it hold their error, which is what the population rows judge (fine and fast error over the passive crossings, test draws and midway points, through the tables fitted over process spread). These calibrations are not repeated in CI, and no row of the MOS corner's code is kept for them.
+
+## 4. Whole circuit under one mismatch draw
+
+`make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of about 20 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs below were made on a copy of the commit before the drawn core (schematic rings with wire estimates, the committed tables and controller) with the static-output divider, because the controller in the working tree did not compile at the time. The stored trim of each run is given beside its errors. Without mismatch and with the former divider, the same commit gave 7.13 mV (p = 2, offset -109) at tt and 12.13 mV (p = 0, offset -184) at ss_cold (railmeter, section 2).
+
+| Corner | Draw | Command | Stored p, offset | Error at 1.32 / 1.20 / 1.08 V | err_max_mv | CPU |
+|---|---|---|---|---|---|---|
+| tt | seed 1 | `make convert-mismatch` | 2, -109 | -8.94 / +0.45 / -7.29 mV | 8.94 | 1107 s |
+| ss_cold | seed 1 | `make convert-mismatch` | | ngspice stopped at 665.6 ns, "Timestep too small" | none | |
+| ss_cold | seed 2 | `make MISMATCH_SAMPLE=2 build/channels-x/convert-mismatch/ss_cold/result.txt` | 0, -170 | -1.57 / +2.95 / -7.90 mV | 7.90 | 925 s |
+
+Both finished runs meet the specification's 50 mV. The seed 1 draw at ss_cold stopped inside the calibration window, while every divided clock was settled. The same deck ran past that point to 800 ns with the former divider, with the new divider and no mismatch, and with the same draw and a 190 ps step cap in place of 200 ps, so the stop is an accident of the step sequence rather than a fault of the circuit (see the design note on the stopped convert run). It is listed here as an unfinished case.
+
+## 5. Ring channel rows at the corners
+
+The divider and rings benches also hold the project's own rows at the specification's corners in CI. Their figures at the time of the crossings are given in the following table, from `signoff sim signoff/railmeter.toml divider rings --corner tt,ss_cold,ff_hot` with the drawn rings extracted and the other blocks as schematics. The mismatch rows run 8 samples at 1.20 V.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| divider_levels | 30 mV | 2.74 mV | 3.54 mV | 2.96 mV |
+| ring_ratio_mismatch, least of 8 | 1.5 | 2.030 | 1.671 | 2.657 |
+| divided_period_mismatch, least of 8 | 2.5 ns | 3.839 ns | 4.781 ns | 3.309 ns |
+| divided_period_range, least of 4 | 2.5 ns | 2.914 ns | 3.613 ns | **2.386 ns** (1.32 V, 0 C) |
+
+The 8 samples at tt gave divided periods of 10.748 to 10.822 ns for the reference, 5.119 to 5.294 ns for R1 and 3.839 to 3.954 ns for R2, so the kit's mismatch moves R1 by about 1.1% (sigma) against the reference. The start-up, power and standby rows were run again on the same netlists after the divider change, and still hold. Start-up took at most 6.95, 7.56 and 7.72 ns at tt, ss_cold and ff_hot against 20 ns, active power was 100.6 uW at tt against 400 uW, and standby current was 74.1 nA at ff_hot against 500 nA. A rings run takes 10 to 18 CPU seconds and a divider run 12 to 15, so the own rows add 36 rings runs and 3 divider runs, about 8 CPU-minutes, to a CI run.
