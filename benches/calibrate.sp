@@ -34,11 +34,11 @@ xh vmon 0 clk_pin enable_pin range_pin cal_pin done_a
 .control
 set num_threads=1
 save v(done_a) v(c12) v(c13) v(c14)
-tran 200p 20u
-meas tran done find v(done_a) at=19.9u
-meas tran b12  find v(c12)    at=19.9u
-meas tran b13  find v(c13)    at=19.9u
-meas tran b14  find v(c14)    at=19.9u
+tran 200p 11u
+meas tran done find v(done_a) at=10.9u
+meas tran b12  find v(c12)    at=10.9u
+meas tran b13  find v(c13)    at=10.9u
+meas tran b14  find v(c14)    at=10.9u
 let process  = (b12 gt 0.6) + 2 * (b13 gt 0.6) + 4 * (b14 gt 0.6)
 let proc_err = abs(process - expected)
 * A calibration that never ends prints no proc_err, so the run gives no value.

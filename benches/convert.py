@@ -20,12 +20,16 @@ ROOT = Path(__file__).resolve().parents[1]
 # One calibration at 1.20 V, then conversions at 1.32, 1.20 and 1.08 V, each
 # in a slot of its own. The rail moves with 100 ns edges while enable is low.
 
+# Slots follow the controller's cycle counts at 50 MHz: a fast calibration
+# ends 466 cycles and a fast conversion 338 cycles after enable, about 16
+# more at the slowest reference, and each slot keeps about 600 ns spare.
+
 STEPS = [
     # volts  cal  slot_ns
-    (1.20,   1,   20000),
-    (1.32,   0,    7000),
-    (1.20,   0,    7000),
-    (1.08,   0,    7000),
+    (1.20,   1,   11500),
+    (1.32,   0,    8500),
+    (1.20,   0,    8500),
+    (1.08,   0,    8500),
 ]
 ENABLE_NS   = 400
 RELEASE_NS  = 600

@@ -16,7 +16,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-import rm_arith as arith  # noqa: E402
+sys.path.insert(0, str(ROOT / "tables"))
+import rm_arith as arith    # noqa: E402
+import rm_tables as generator  # noqa: E402
 
 RTL_SOURCES = [
     "rtl/rm_tables_pkg.sv",
@@ -71,8 +73,11 @@ def table_point(tables, process, temperature, volt):
     r1 = (tables.r1_ref[index] / (1 << arith.RATIO_FRAC)
           + tables.r1_per_volt[index] / (1 << arith.R1_SLOPE_FRAC) * (volt - VOLT_REF))
     slope = tables.slope[index] / (1 << (arith.CODE_FRAC + arith.SLOPE_FRAC))
+    curve = tables.curve[index] / (1 << (arith.CODE_FRAC + arith.CURVE_FRAC))
     intercept = tables.intercept[index] / (1 << (arith.CODE_FRAC + arith.VOLT_FRAC))
     m = (volt - intercept) / slope
+    for _ in range(6):
+        m -= (intercept + slope * m + curve * m * m - volt) / (slope + 2.0 * curve * m)
     return r1, r1 * (1.0 - m)
 
 
@@ -120,7 +125,7 @@ def bin_margin(tables, c1, c2, window, process):
     residuals = []
     for temperature in range(arith.TEMP_BINS):
         index = arith.table_index(process, temperature)
-        volt = arith.bin_voltage(tables, index, m)
+        volt = arith.bin_voltage(tables, index, m, arith.m_square(m))
         residuals.append(abs(r1 - arith.bin_r1(tables, index, volt)))
     residuals.sort()
     return residuals[1] - residuals[0]
@@ -183,37 +188,65 @@ class Step:
     store: int = 0
 
 
+def bin_of(temp):
+    """Temperature bin whose centre lies nearest a temperature in C."""
+    centres = generator.temperature_centres()
+    return min(range(arith.TEMP_BINS), key=lambda index: abs(centres[index] - temp))
+
+
+def edge_pair(tables, process, low_bin, window):
+    """Calibration counts between two bins of one code, closest to a bin-choice tie."""
+    low = table_point(tables, process, low_bin, VOLT_REF)
+    high = table_point(tables, process, low_bin + 1, VOLT_REF)
+    middle = ((low[0] + high[0]) / 2.0, (low[1] + high[1]) / 2.0)
+
+    def closeness(c1, c2):
+        found, _ = arith.split_calibration(arith.convert(tables, c1, c2, window, 1, 0, 0))
+        return (found != process, bin_margin(tables, c1, c2, window, found))
+
+    try:
+        pair = near_counts(*target_counts(middle, window), window, reach=4, score=closeness)
+    except BenchError:
+        return None
+    found, _ = arith.split_calibration(arith.convert(tables, *pair, window, 1, 0, 0))
+    return pair if found == process else None
+
+
 def plan_ctrl_steps(tables):
     """Directed steps of the controller bench, before expected values."""
     steps = []
+    tt, cold, warm, hot = 2, bin_of(0.0), bin_of(42.5), bin_of(85.0)
+    last = tables.codes - 1
 
     def counts(process, temperature, volt, window=FAST):
         return near_counts(*target_counts(table_point(tables, process, temperature, volt), window), window)
 
     steps += [
-        Step("dr1_first", "DR1", counts=counts(2, 3, 1.20)),
-        Step("dr1_back_to_back", "DR1", counts=counts(2, 3, 1.32)),
-        Step("dr1_abort_window", "DR1", counts=counts(2, 5, 1.14),
-             pre=PRE_ABORT, pre_counts=counts(2, 5, 1.08)),
-        Step("dr1_dead_r2", "DR1", counts=counts(2, 3, 1.20), dead="r2", timeout=1),
-        Step("dr1_dead_ref", "DR1", counts=counts(2, 3, 1.20), dead="ref", timeout=1),
-        Step("dr1_dead_r1", "DR1", counts=counts(2, 3, 1.20), dead="r1", timeout=1),
-        Step("dr1_after_timeout", "DR1", counts=counts(1, 2, 1.26)),
+        Step("dr1_first", "DR1", counts=counts(tt, warm, 1.20)),
+        Step("dr1_back_to_back", "DR1", counts=counts(tt, warm, 1.32)),
+        Step("dr1_abort_window", "DR1", counts=counts(tt, warm + 2, 1.14),
+             pre=PRE_ABORT, pre_counts=counts(tt, warm + 2, 1.08)),
+        Step("dr1_dead_r2", "DR1", counts=counts(tt, warm, 1.20), dead="r2", timeout=1),
+        Step("dr1_dead_ref", "DR1", counts=counts(tt, warm, 1.20), dead="ref", timeout=1),
+        Step("dr1_dead_r1", "DR1", counts=counts(tt, warm, 1.20), dead="r1", timeout=1),
+        Step("dr1_after_timeout", "DR1", counts=counts(1, cold + 2, 1.26)),
     ]
 
-    # Calibration counts at the midpoint of two neighbouring temperature bins,
-    # moved by a count or two to where the bin choice is closest to a tie.
-    for number, (process, low_bin, window) in enumerate(
-            [(2, 1, FAST), (2, 4, FAST), (0, 6, FAST), (4, 0, FAST), (2, 3, FINE)]):
-        low = table_point(tables, process, low_bin, VOLT_REF)
-        high = table_point(tables, process, low_bin + 1, VOLT_REF)
-        middle = ((low[0] + high[0]) / 2.0, (low[1] + high[1]) / 2.0)
-
-        def closeness(c1, c2, window=window):
-            found, _ = arith.split_calibration(arith.convert(tables, c1, c2, window, 1, 0, 0))
-            return bin_margin(tables, c1, c2, window, found)
-
-        pair = near_counts(*target_counts(middle, window), window, reach=4, score=closeness)
+    # For every code in use, calibration counts between two neighbouring
+    # temperature bins of that code, moved by a count or two to where the bin
+    # choice is closest to a tie, then a conversion of the same counts.
+    plan = [(process, FAST) for process in range(tables.codes)] + [(tt, FINE)]
+    for number, (process, window) in enumerate(plan):
+        start = cold + (3 * number) % (hot - cold)
+        candidates = [start + step for step in range(hot - cold)]
+        pair = None
+        for low_bin in candidates:
+            low_bin = cold + (low_bin - cold) % (hot - cold)
+            pair = edge_pair(tables, process, low_bin, window)
+            if pair:
+                break
+        if pair is None:
+            raise BenchError(f"no calibration counts of code {process} lie near a bin edge")
         steps += [
             Step(f"dr5_calibrate_{number}", "DR5", window=window, cal=1, counts=pair),
             Step(f"dr5_convert_{number}", "DR5", window=window, use_store=1, counts=pair,
@@ -223,39 +256,44 @@ def plan_ctrl_steps(tables):
                       counts=steps[-1].counts, same_as_store=1))
 
     steps += [
-        Step("dr9_fine_to_fast", "DR9", window=FINE, proc=2, offset=-25,
-             counts=counts(2, 4, 1.20, FINE), change=(1, 1, 4, 300)),
+        Step("dr9_fine_to_fast", "DR9", window=FINE, proc=tt, offset=-25,
+             counts=counts(tt, warm + 1, 1.20, FINE), change=(1, 1, 4, 300)),
         Step("dr9_fast_to_fine", "DR9", window=FAST, proc=1, offset=40,
-             counts=counts(1, 4, 1.24), change=(0, 0, 3, -300)),
+             counts=counts(1, warm + 1, 1.24), change=(0, 0, 3, -300)),
     ]
-    for proc in (4, 5, 6, 7):
-        steps.append(Step(f"dr9_proc_{proc}", "DR9", proc=proc, offset=-37, counts=counts(4, 6, 1.30)))
+    for proc in range(last, 8):
+        steps.append(Step(f"dr9_proc_{proc}", "DR9", proc=proc, offset=-37, counts=counts(last, hot - 1, 1.30)))
+    for proc in range(tables.codes):
+        steps.append(Step(f"code_{proc}", "CODE", proc=proc, offset=3 * proc - 9,
+                          counts=counts(proc, warm, 1.14)))
 
     steps += [
-        Step("pulse_after_done", "PULSE", counts=counts(2, 6, 1.28),
-             pre=PRE_COMPLETE, pre_counts=counts(2, 2, 1.10), gap_ps=GAP_SHORT_PS),
-        Step("pulse_in_window", "PULSE", counts=counts(3, 1, 1.18),
-             pre=PRE_ABORT, pre_counts=counts(3, 6, 1.30), gap_ps=GAP_SHORT_PS),
-        Step("reset_clock_stopped_window", "RESET", counts=counts(0, 3, 1.22),
-             pre=PRE_ABORT_STOPPED, pre_counts=counts(0, 5, 1.12)),
+        Step("pulse_after_done", "PULSE", counts=counts(tt, hot - 1, 1.28),
+             pre=PRE_COMPLETE, pre_counts=counts(tt, cold + 1, 1.10), gap_ps=GAP_SHORT_PS),
+        Step("pulse_in_window", "PULSE", counts=counts(3, cold, 1.18),
+             pre=PRE_ABORT, pre_counts=counts(3, hot - 1, 1.30), gap_ps=GAP_SHORT_PS),
+        Step("reset_clock_stopped_window", "RESET", counts=counts(0, warm, 1.22),
+             pre=PRE_ABORT_STOPPED, pre_counts=counts(0, hot - 2, 1.12)),
         Step("model_fine_ss_low", "MODEL", window=FINE, proc=0, offset=211,
-             counts=counts(0, 1, 1.08, FINE)),
+             counts=counts(0, cold, 1.08, FINE)),
         Step("model_fine_ff_high", "MODEL", window=FINE, proc=4, offset=-2048,
-             counts=counts(4, 7, 1.32, FINE)),
-        Step("model_fast_offset_max", "MODEL", proc=3, offset=2047, counts=counts(3, 5, 1.16)),
+             counts=counts(4, hot, 1.32, FINE)),
+        Step("model_fast_offset_max", "MODEL", proc=3, offset=2047, counts=counts(3, hot - 2, 1.16)),
     ]
     return steps
 
 
 def plan_cosim_steps(tables):
+    warm = bin_of(42.5)
+
     def counts(process, temperature, volt, window=FAST):
         return near_counts(*target_counts(table_point(tables, process, temperature, volt), window), window)
 
     return [
-        Step("cosim_calibrate", "STORE", cal=1, counts=counts(2, 3, 1.20)),
-        Step("cosim_convert_same", "STORE", use_store=1, counts=counts(2, 3, 1.20), exact=arith.CODE_REF),
-        Step("cosim_convert_low", "STORE", use_store=1, counts=counts(2, 3, 1.08)),
-        Step("cosim_calibrate_fine", "STORE", window=FINE, cal=1, counts=counts(4, 2, 1.20, FINE)),
+        Step("cosim_calibrate", "STORE", cal=1, counts=counts(2, warm, 1.20)),
+        Step("cosim_convert_same", "STORE", use_store=1, counts=counts(2, warm, 1.20), exact=arith.CODE_REF),
+        Step("cosim_convert_low", "STORE", use_store=1, counts=counts(2, warm, 1.08)),
+        Step("cosim_calibrate_fine", "STORE", window=FINE, cal=1, counts=counts(4, warm - 2, 1.20, FINE)),
     ]
 
 

@@ -135,3 +135,124 @@ with their state in this design.
        is shorter than the SDC's ring clock period.
      - Not covered yet: the model bench is not built; the channel sweep
        reports the shortest divided period at each corner.
+
+3. Review of the first landing
+==============================
+
+The first landing was read as netlists and waveforms at tt, run once through
+CI on a clean clone, and its ring channels were run at process points that
+no bench of the project simulated, through the committed tables and the
+bit-exact arithmetic. The four findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The calibration identified a part only along the ss-tt-ff line. Six
+       one-sigma global-process draws read 20 to 58 mV in the fine window
+       after trim, the code moved with the trim temperature, and tt MOS with
+       res_wcs or res_bcs read 59 and 70 mV.
+     - blocks
+     - Tables are fitted over a training population of global draws with
+       the corners, the midway points and the passive crossings as anchors
+       of codes 0 to 6 (code 7 a free cluster). The search measures the
+       distance across the code curves, 16 temperature bins reach -30 to
+       115 C with interpolation, and each bin carries a parabola of V
+       against M (calibration description, sections 2 to 6).
+     - Own rows ``population_fine_error``, ``population_fast_error`` and
+       ``population_fast_trim_error`` (benches/population.py) over stored
+       test draws, both passive crossings and both midway points;
+       ``make held-apart``, recorded in the calibration description.
+   * - RV2
+     - The divider output floated while the ring clock was low and was
+       kicked to about 1.27 V on a 1.195 V rail (76 mV at tt).
+     - margin
+     - The TSPC flip-flop drives an inner node, and a static inverter with
+       a weak keeper drives the output.
+     - Own row ``divider_levels`` (benches/divider.sp, 30 mV) at every
+       corner, and the crossing runs.
+   * - RV3
+     - The tables came from 10 ps sweeps of the schematic while the
+       whole-circuit deck runs at reltol 1e-3 with a 200 ps step cap, and
+       the drawn rings move R1 and R2 by several percent.
+     - margin
+     - The tables are generated from sweeps of the extracted rings
+       (``make population RING_NETLISTS=build/extracted``, then
+       ``make tables``).
+     - ``make convert-bound``: the convert bench at tt with the sweeps'
+       solver settings beside its own, recorded in the README.
+   * - RV4
+     - CI took 88 CPU-minutes before the drawn core, the model and the
+       flow, which a 2-core machine would stretch past 44 minutes.
+     - margin
+     - The calibration's nearest-point search needs no multiplier (one
+       cycle a table point), the whole-circuit slots follow the
+       controller's cycle counts, and new benches are short.
+     - .ci/run prints the CPU seconds of the run beside its wall time.
+
+4. Changed calibration plan
+===========================
+
+The change that RV1 made to the plan was read once more, by hand, before it
+was built. The five findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CP1
+     - A five-bin search returns 4 for a part whose nearest point is code
+       6, and a conversion that still saturates at 4 breaks DR5.
+     - blocks
+     - The calibration searches every code in use, and a conversion limits
+       the registered code to the codes in use, in the RTL and the
+       bit-exact model together.
+     - RTL bench steps ``code_0`` to ``code_7`` (calibration and
+       conversion at every code) and ``dr9_proc_4`` to ``dr9_proc_7``.
+   * - CP2
+     - Eight bins widened to -35 to 131 C are 20.8 C wide, so the bin term
+       grows to about 11 mV and the fine sum to 33 mV.
+     - blocks
+     - Sixteen bins of 9.06 C over -30 to 115 C, with the voltage
+       interpolated between the two bins where the R1 residual changes
+       sign. Bins past 0 and 85 C continue each member's end segments.
+     - Population rows, and the model test of a part between two bins
+       (``test_part_between_two_bins_stays_within_the_bin_term``).
+   * - CP3
+     - Codes interleaved on the corner line are 0.04 ratio units apart,
+       so about one fast count decides the code.
+     - margin
+     - The code stands for the process coordinate that a 1.20 V
+       calibration observes: the search weighs the distance across the
+       code curves (R2 less a tilt times R1) eight times the distance
+       along them.
+     - Locked row process_code at 0 and 85 C, and the population rows.
+   * - CP4
+     - No locked row judges process spread, and the corner header already
+       loads mos_tt, so a bench that adds mos_tt_stat loads it twice.
+     - blocks
+     - Own rows on a command bench with no corners that writes its own
+       model sections, with every test draw stored as a parameter vector
+       in tests/cases.
+     - ``population_fine_error``, ``population_fast_error`` and
+       ``population_fast_trim_error``.
+   * - CP5
+     - A model run of 20 points at 5 to 40 s each, three corners with 8
+       samples, and a population fit of 2 to 15 CPU-hours do not fit CI.
+     - blocks
+     - Ring runs of a few seconds a point, several points in one ngspice
+       session, the training and held-apart sweeps as make targets, and a
+       search without a multiplier.
+     - .ci/run prints CPU and wall time; the population bench prints its
+       CPU seconds.

@@ -30,7 +30,7 @@ module railmeter_ctrl
   localparam int VOLT_W      = 32;
   localparam int RATIO_W     = 24;
   localparam int RESIDUAL_W  = 26;
-  localparam int DISTANCE_W  = PRODUCT_W;
+  localparam int TEMP_W      = $clog2(TEMP_BINS);
   localparam int RAW_W       = VOLT_W - VOLT_FRAC;
   localparam int START_WAIT  = 8;
 
@@ -43,21 +43,26 @@ module railmeter_ctrl
   localparam logic signed [RAW_W+1:0]       TRIM_HIGH    = 2047;
   localparam logic signed [RAW_W+1:0]       TRIM_LOW     = -2048;
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     IDLE,
     START_DELAY,
     WAIT_STARTED,
     WAIT_STOPPED,
     CAPTURED,
     DIVIDE,
-    SEARCH_R1,
-    SEARCH_R1_WAIT,
-    SEARCH_R2,
-    SEARCH_R2_WAIT,
+    SQUARE,
+    SQUARE_WAIT,
+    SEARCH,
     BIN_VOLT,
     BIN_VOLT_WAIT,
+    BIN_CURVE,
+    BIN_CURVE_WAIT,
     BIN_R1,
     BIN_R1_WAIT,
+    SHARE,
+    SHARE_WAIT,
+    BLEND,
+    BLEND_WAIT,
     FINISH,
     HOLD
   } state_t;
@@ -138,6 +143,9 @@ module railmeter_ctrl
   logic                           divide_start;
   logic                           divide_done;
   logic [QUOTIENT_W-1:0]          quotient;
+  logic                           share_start;
+  logic                           share_done;
+  logic [SHARE_W-1:0]             share_quotient;
   logic                           multiply_start;
   logic signed [OPERAND_W-1:0]    multiply_a;
   logic signed [OPERAND_W-1:0]    multiply_b;
@@ -161,7 +169,7 @@ module railmeter_ctrl
     .quotient (quotient)
   );
 
-  rm_multiplier #(.WIDTH(OPERAND_W)) u_multiplier (
+  rm_multiplier #(.WIDTH(OPERAND_W), .DIGIT(12)) u_multiplier (
     .clk     (clk),
     .clear_n (enable),
     .start   (multiply_start),
@@ -180,30 +188,71 @@ module railmeter_ctrl
   logic [2:0]                     proc_hold;
   logic signed [11:0]             offset_hold;
   logic signed [OPERAND_W-1:0]    m;
+  logic signed [OPERAND_W-1:0]    m_square;
   logic [2:0]                     process_bin;
-  logic [2:0]                     temperature_bin;
+  logic [TEMP_W-1:0]              temperature_bin;
   logic                           first;
-  logic [DISTANCE_W-1:0]          distance;
   logic [DISTANCE_W-1:0]          best_distance;
   logic [2:0]                     best_process_bin;
   logic signed [VOLT_W-1:0]       volt;
   logic signed [VOLT_W-1:0]       best_volt;
-  logic [RESIDUAL_W-1:0]          best_residual;
+  logic                           found;
+  logic                           blend;
+  logic signed [VOLT_W-1:0]       previous_volt;
+  logic signed [RESIDUAL_W-1:0]   previous_error;
+  logic signed [VOLT_W-1:0]       low_volt;
+  logic signed [RESIDUAL_W-1:0]   low_error;
+  logic signed [VOLT_W-1:0]       high_volt;
+  logic signed [RESIDUAL_W-1:0]   high_error;
+  logic [SHARE_W-1:0]             share;
+
+  // --------------------------------------------------------------------------
+  // Interpolation divider
+  // --------------------------------------------------------------------------
+  // Share of the upper bin: the low residual over the residual step between
+  // the two bins, both positive.
+  logic [RESIDUAL_W:0]            share_dividend;
+  logic [RESIDUAL_W:0]            share_divisor;
+
+  assign share_dividend = (RESIDUAL_W + 1)'(low_error);
+  assign share_divisor  = (RESIDUAL_W + 1)'(low_error) - (RESIDUAL_W + 1)'(high_error);
+
+  rm_divider #(
+    .COUNT_W    (RESIDUAL_W + 1),
+    .FRAC       (SHARE_FRAC),
+    .QUOTIENT_W (SHARE_W)
+  ) u_share (
+    .clk      (clk),
+    .clear_n  (enable),
+    .start    (share_start),
+    .dividend (share_dividend),
+    .divisor  (share_divisor),
+    .done     (share_done),
+    .quotient (share_quotient)
+  );
 
   // --------------------------------------------------------------------------
   // Datapath
   // --------------------------------------------------------------------------
-  logic [5:0]                     index;
+  logic [INDEX_W-1:0]             index;
   logic signed [RATIO_W-1:0]      r1_measured;
   logic signed [RATIO_W-1:0]      r2_measured;
   logic signed [RATIO_W-1:0]      r1_delta;
-  logic signed [RATIO_W-1:0]      r2_delta;
   logic signed [VOLT_W-1:0]       volt_next;
+  logic signed [VOLT_W-1:0]       volt_curved;
+  logic signed [PRODUCT_W-1:0]    square_full;
   logic signed [VOLT_W-1:0]       volt_delta;
   logic signed [OPERAND_W-1:0]    volt_operand;
   logic signed [RESIDUAL_W-1:0]   r1_line;
   logic signed [RESIDUAL_W-1:0]   r1_error;
-  logic [RESIDUAL_W-1:0]          residual;
+  logic                           crossing;
+  logic signed [VOLT_W-1:0]       blend_delta;
+  logic signed [OPERAND_W-1:0]    blend_operand;
+  logic signed [31:0]             cross_measured;
+  logic signed [31:0]             cross_table;
+  logic signed [31:0]             cross_delta;
+  logic [RATIO_W-1:0]             r1_gap;
+  logic [RATIO_W-1:0]             cross_gap;
   logic [DISTANCE_W-1:0]          distance_next;
   logic                           search_better;
   logic                           search_last;
@@ -219,9 +268,10 @@ module railmeter_ctrl
   assign r2_measured = fast ? RATIO_W'(c2_hold) << (RATIO_FRAC - 7)
                             : RATIO_W'(c2_hold) << (RATIO_FRAC - 10);
   assign r1_delta    = r1_measured - RATIO_W'(rm_r1_ref(index));
-  assign r2_delta    = r2_measured - RATIO_W'(rm_r2_ref(index));
 
   assign volt_next    = VOLT_W'(rm_intercept(index)) + VOLT_W'(product >>> VOLT_SHIFT);
+  assign volt_curved  = volt + VOLT_W'(product >>> CURVE_SHIFT);
+  assign square_full  = product >>> M_FRAC;
   assign volt_delta   = volt - VOLT_REF;
   assign volt_operand = volt_delta > OPERAND_HIGH ? OPERAND_HIGH[OPERAND_W-1:0] :
                         volt_delta < OPERAND_LOW  ? OPERAND_LOW[OPERAND_W-1:0]  :
@@ -229,11 +279,24 @@ module railmeter_ctrl
 
   assign r1_line  = RESIDUAL_W'(rm_r1_ref(index)) + RESIDUAL_W'(product >>> R1_SHIFT);
   assign r1_error = RESIDUAL_W'(r1_measured) - r1_line;
-  assign residual = r1_error < 0 ? -r1_error : r1_error;
+  assign crossing = !found && r1_error <= 0;
 
-  assign distance_next = distance + DISTANCE_W'(product);
+  assign blend_delta   = high_volt - low_volt;
+  assign blend_operand = blend_delta > OPERAND_HIGH ? OPERAND_HIGH[OPERAND_W-1:0] :
+                         blend_delta < OPERAND_LOW  ? OPERAND_LOW[OPERAND_W-1:0]  :
+                                                      blend_delta[OPERAND_W-1:0];
+
+  // L1 distance of the calibration search, along the code curves (R1) and
+  // across them (Q = R2 - TILT * R1). TILT is a 4-bit constant, so no
+  // multiplier is needed.
+  assign cross_measured = $signed(32'(r2_measured)) - (($signed(32'(r1_measured)) * TILT) >>> TILT_FRAC);
+  assign cross_table    = $signed(32'(rm_r2_ref(index))) - (($signed(32'(rm_r1_ref(index))) * TILT) >>> TILT_FRAC);
+  assign cross_delta    = cross_measured - cross_table;
+  assign r1_gap         = r1_delta < 0 ? RATIO_W'(-r1_delta) : RATIO_W'(r1_delta);
+  assign cross_gap      = cross_delta < 0 ? RATIO_W'(-cross_delta) : RATIO_W'(cross_delta);
+  assign distance_next  = (DISTANCE_W'(r1_gap) << R1_WEIGHT) + (DISTANCE_W'(cross_gap) << CROSS_WEIGHT);
   assign search_better = first || distance_next < best_distance;
-  assign search_last   = process_bin == 3'(PROC_MAX) && temperature_bin == 3'(TEMP_BINS - 1);
+  assign search_last   = process_bin == 3'(PROC_USED - 1) && temperature_bin == TEMP_W'(TEMP_BINS - 1);
 
   assign raw     = (RAW_W + 2)'((best_volt + (VOLT_W'(1) <<< (VOLT_FRAC - 1))) >>> VOLT_FRAC);
   assign shifted = raw + (RAW_W + 2)'(offset_hold);
@@ -243,29 +306,34 @@ module railmeter_ctrl
     multiply_a = '0;
     multiply_b = '0;
     case (state)
-      SEARCH_R1: begin
-        multiply_a = r1_delta;
-        multiply_b = r1_delta;
-      end
-      SEARCH_R2: begin
-        multiply_a = r2_delta;
-        multiply_b = r2_delta;
+      SQUARE: begin
+        multiply_a = m;
+        multiply_b = m;
       end
       BIN_VOLT: begin
         multiply_a = rm_slope(index);
         multiply_b = m;
       end
+      BIN_CURVE: begin
+        multiply_a = rm_curve(index);
+        multiply_b = m_square;
+      end
       BIN_R1: begin
         multiply_a = rm_r1_per_volt(index);
         multiply_b = volt_operand;
+      end
+      BLEND: begin
+        multiply_a = blend_operand;
+        multiply_b = OPERAND_W'(share);
       end
       default: ;
     endcase
   end
 
-  assign multiply_start = state == SEARCH_R1 || state == SEARCH_R2 ||
-                          state == BIN_VOLT  || state == BIN_R1;
+  assign multiply_start = state == SQUARE || state == BIN_VOLT || state == BIN_CURVE || state == BIN_R1 ||
+                          state == BLEND;
   assign divide_start   = state == CAPTURED;
+  assign share_start    = state == SHARE && blend;
 
   // --------------------------------------------------------------------------
   // Sequencer
@@ -282,15 +350,23 @@ module railmeter_ctrl
       c1_hold       <= '0;
       c2_hold       <= '0;
       m             <= '0;
+      m_square      <= '0;
       process_bin       <= '0;
       temperature_bin   <= '0;
       first         <= 1'b0;
-      distance      <= '0;
       best_distance <= '0;
       best_process_bin  <= '0;
       volt          <= '0;
       best_volt     <= '0;
-      best_residual <= '0;
+      found         <= 1'b0;
+      blend         <= 1'b0;
+      previous_volt <= '0;
+      previous_error <= '0;
+      low_volt      <= '0;
+      low_error     <= '0;
+      high_volt     <= '0;
+      high_error    <= '0;
+      share         <= '0;
       window_done   <= 1'b0;
       code          <= '0;
       done          <= 1'b0;
@@ -303,7 +379,7 @@ module railmeter_ctrl
           if (enable_sync) begin
             fast        <= range;
             cal_hold    <= cal;
-            proc_hold   <= proc_code > 3'(PROC_MAX) ? 3'(PROC_MAX) : proc_code;
+            proc_hold   <= proc_code > 3'(PROC_USED - 1) ? 3'(PROC_USED - 1) : proc_code;
             offset_hold <= cal ? 12'sd0 : $signed(offset);
             state       <= START_DELAY;
           end
@@ -346,44 +422,41 @@ module railmeter_ctrl
             process_bin     <= cal_hold ? 3'd0 : proc_hold;
             temperature_bin <= '0;
             first       <= 1'b1;
+            state       <= SQUARE;
+          end
+        end
+
+        SQUARE:
+          state <= SQUARE_WAIT;
+
+        // M squared is held to the operand range, as the model does.
+        SQUARE_WAIT: begin
+          if (multiply_done) begin
+            m_square <= square_full > PRODUCT_W'(OPERAND_HIGH) ? OPERAND_HIGH[OPERAND_W-1:0]
+                                                               : square_full[OPERAND_W-1:0];
             if (cal_hold)
-              state <= SEARCH_R1;
+              state <= SEARCH;
             else
               state <= BIN_VOLT;
           end
         end
 
-        SEARCH_R1:
-          state <= SEARCH_R1_WAIT;
-
-        SEARCH_R1_WAIT: begin
-          if (multiply_done) begin
-            distance <= DISTANCE_W'(product);
-            state    <= SEARCH_R2;
+        // One table point per cycle, codes outer and temperature bins inner
+        SEARCH: begin
+          first <= 1'b0;
+          if (search_better) begin
+            best_distance    <= distance_next;
+            best_process_bin <= process_bin;
           end
-        end
-
-        SEARCH_R2:
-          state <= SEARCH_R2_WAIT;
-
-        SEARCH_R2_WAIT: begin
-          if (multiply_done) begin
-            first <= 1'b0;
-            if (search_better) begin
-              best_distance <= distance_next;
-              best_process_bin  <= process_bin;
-            end
-            if (search_last) begin
-              process_bin     <= search_better ? process_bin : best_process_bin;
-              temperature_bin <= '0;
-              first       <= 1'b1;
-              state       <= BIN_VOLT;
-            end else begin
-              if (temperature_bin == 3'(TEMP_BINS - 1))
-                process_bin <= process_bin + 3'd1;
-              temperature_bin <= temperature_bin + 3'd1;
-              state       <= SEARCH_R1;
-            end
+          if (search_last) begin
+            process_bin     <= search_better ? process_bin : best_process_bin;
+            temperature_bin <= '0;
+            first           <= 1'b1;
+            state           <= BIN_VOLT;
+          end else begin
+            if (temperature_bin == TEMP_W'(TEMP_BINS - 1))
+              process_bin <= process_bin + 3'd1;
+            temperature_bin <= temperature_bin + 1'b1;
           end
         end
 
@@ -393,6 +466,16 @@ module railmeter_ctrl
         BIN_VOLT_WAIT: begin
           if (multiply_done) begin
             volt  <= volt_next;
+            state <= BIN_CURVE;
+          end
+        end
+
+        BIN_CURVE:
+          state <= BIN_CURVE_WAIT;
+
+        BIN_CURVE_WAIT: begin
+          if (multiply_done) begin
+            volt  <= volt_curved;
             state <= BIN_R1;
           end
         end
@@ -400,19 +483,56 @@ module railmeter_ctrl
         BIN_R1:
           state <= BIN_R1_WAIT;
 
+        // The residual falls with the bin. The first bin at or below zero
+        // and the bin before it are blended at the zero; bin 0 stands alone
+        // when it is already there, and the last bin when none is.
         BIN_R1_WAIT: begin
           if (multiply_done) begin
-            first <= 1'b0;
-            if (first || residual < best_residual) begin
-              best_residual <= residual;
-              best_volt     <= volt;
+            if (crossing) begin
+              found <= 1'b1;
+              if (temperature_bin == '0) begin
+                best_volt <= volt;
+              end else begin
+                blend      <= 1'b1;
+                low_volt   <= previous_volt;
+                low_error  <= previous_error;
+                high_volt  <= volt;
+                high_error <= r1_error;
+              end
+            end else if (!found) begin
+              previous_volt  <= volt;
+              previous_error <= r1_error;
+              best_volt      <= volt;
             end
-            if (temperature_bin == 3'(TEMP_BINS - 1))
-              state <= FINISH;
+            if (temperature_bin == TEMP_W'(TEMP_BINS - 1))
+              state <= SHARE;
             else begin
-              temperature_bin <= temperature_bin + 3'd1;
+              temperature_bin <= temperature_bin + 1'b1;
               state       <= BIN_VOLT;
             end
+          end
+        end
+
+        SHARE:
+          if (blend)
+            state <= SHARE_WAIT;
+          else
+            state <= FINISH;
+
+        SHARE_WAIT: begin
+          if (share_done) begin
+            share <= share_quotient;
+            state <= BLEND;
+          end
+        end
+
+        BLEND:
+          state <= BLEND_WAIT;
+
+        BLEND_WAIT: begin
+          if (multiply_done) begin
+            best_volt <= low_volt + VOLT_W'(product >>> SHARE_FRAC);
+            state     <= FINISH;
           end
         end
 

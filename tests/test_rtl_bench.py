@@ -32,7 +32,8 @@ def test_bench_passes_on_clean_rtl(tmp_path):
     assert figures["failures"] == "0"
     assert figures["x_outputs"] == "0"
     assert float(figures["cpu_s"]) > 0.0
-    for name in ("dr1_dead_r2", "dr5_convert_4", "dr9_proc_7", "pulse_in_window", "cosim_convert_same"):
+    for name in ("dr1_dead_r2", "dr5_convert_4", "dr5_convert_8", "dr9_proc_7", "code_7", "pulse_in_window",
+                 "cosim_convert_same"):
         assert re.search(rf"^step {name} \w+: pass$", result.stdout, re.MULTILINE)
 
 
@@ -127,6 +128,13 @@ def test_ring_periods_give_exact_counts():
         assert rtl.REF_LOW_FS <= reference <= rtl.REF_HIGH_FS
         assert r1 * c1 == reference * window and r2 * c2 == reference * window
         assert reference % 2 == 0 and r1 % 2 == 0 and r2 % 2 == 0
+
+
+def test_bin_of_known_temperatures():
+    assert rtl.bin_of(0.0) == 3
+    assert rtl.bin_of(42.5) == 7 or rtl.bin_of(42.5) == 8
+    assert rtl.bin_of(85.0) == 12
+    assert rtl.bin_of(-40.0) == 0 and rtl.bin_of(200.0) == 15
 
 
 def test_ring_periods_refuse_ratios_out_of_range():

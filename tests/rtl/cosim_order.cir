@@ -29,7 +29,7 @@ bcode code 0 v=(v(o0)+2*v(o1)+4*v(o2)+8*v(o3)+16*v(o4)+32*v(o5)+64*v(o6)+128*v(o
 
 .control
 set num_threads=1
-tran 1n 6u
+tran 1n 9.5u
 let last = length(time) - 1
 let code_value = v(code)[last]
 let done_value = v(done)[last] / 1.2

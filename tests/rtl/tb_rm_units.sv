@@ -46,7 +46,7 @@ module tb_rm_units;
     .quotient (quotient)
   );
 
-  rm_multiplier u_multiplier (
+  rm_multiplier #(.DIGIT(12)) u_multiplier (
     .clk     (clk),
     .clear_n (clear_n),
     .start   (multiply_start),

@@ -1,0 +1,78 @@
+# ============================================================================
+# population.mk    process-spread sweeps and tables of the calibration
+# ============================================================================
+
+RING_NETLISTS    ?=
+POPULATION_TAG   := $(if $(RING_NETLISTS),extracted,schematic)
+POPULATION_DIR   := build/population/$(POPULATION_TAG)
+SNAPSHOT         := $(POPULATION_DIR)/circuits
+TRAINING         := build/population/training_$(POPULATION_TAG).csv
+HELD_APART       := build/population/held_apart_$(POPULATION_TAG)
+TRAINING_PARTS   := tt ss ff tt_res_wcs tt_res_bcs mid_ss mid_ff \
+                    $(foreach seed,1 2 3 4 5 6 7 8 9 10,draw_$(seed))
+HELD_APART_PARTS := $(foreach seed,201 202 203 204 205 206 207 208,draw_$(seed))
+TRAINING_CSV     := $(foreach part,$(TRAINING_PARTS),$(POPULATION_DIR)/train/$(part).csv)
+HELD_APART_CSV   := $(foreach part,$(HELD_APART_PARTS),$(POPULATION_DIR)/held/$(part).csv)
+
+TABLE_FLAGS      ?= --free-code
+
+.PHONY: population held-apart tables
+
+# ----------------------------------------------------------------------------
+# Netlist snapshot
+# ----------------------------------------------------------------------------
+# Every part reads the netlists from one snapshot, so an edit of circuits/
+# during a sweep cannot split the population, and a newer netlist renews the
+# snapshot and every part. RING_NETLISTS=build/extracted puts the extracted
+# rings in place of the schematic ones.
+
+$(SNAPSHOT)/railmeter_analog.spice: $(wildcard circuits/*.spice) \
+                                    $(if $(RING_NETLISTS),$(wildcard $(RING_NETLISTS)/rm_ring_*.spice))
+	mkdir -p $(dir $@)
+	cp circuits/*.spice $(dir $@)
+	$(if $(RING_NETLISTS),cp $(RING_NETLISTS)/rm_ring_ref.spice $(RING_NETLISTS)/rm_ring_r1.spice \
+	    $(RING_NETLISTS)/rm_ring_r2.spice $(dir $@))
+	sha256sum $(dir $@)*.spice > $(POPULATION_DIR)/circuits.sha
+
+# ----------------------------------------------------------------------------
+# Training sweep
+# ----------------------------------------------------------------------------
+# Each part is one ngspice session over 5 supplies and 4 temperatures.
+
+population: $(TRAINING)
+
+$(TRAINING): $(TRAINING_CSV)
+	cat $(firstword $^) > $@
+	$(foreach file,$(wordlist 2,$(words $^),$^),tail -n +2 $(file) >> $@;)
+	@echo "training population: $(words $^) parts in $@"
+
+$(POPULATION_DIR)/train/%.csv: sizing/process_points.py $(SNAPSHOT)/railmeter_analog.spice
+	mkdir -p $(dir $@)
+	$(PYTHON) sizing/process_points.py --part $* --out $@ --folder $(dir $@)run_$* --circuits $(SNAPSHOT)
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+tables: $(TRAINING)
+	$(PYTHON) tables/rm_tables.py --out rtl/rm_tables_pkg.sv $(TABLE_FLAGS) $<
+
+# ----------------------------------------------------------------------------
+# Held-apart sweep
+# ----------------------------------------------------------------------------
+# Eight draws apart from the training and test draws, at 1.08, 1.20 and
+# 1.32 V and 0, 42.5 and 85 C, judged by the population bench's arithmetic
+# with the committed tables.
+
+held-apart: $(HELD_APART).csv
+	$(PYTHON) benches/population.py --sweep $< | tee $(HELD_APART).txt
+
+$(HELD_APART).csv: $(HELD_APART_CSV)
+	cat $(firstword $^) > $@
+	$(foreach file,$(wordlist 2,$(words $^),$^),tail -n +2 $(file) >> $@;)
+	@echo "held-apart population: $(words $^) parts in $@"
+
+$(POPULATION_DIR)/held/%.csv: sizing/process_points.py $(SNAPSHOT)/railmeter_analog.spice
+	mkdir -p $(dir $@)
+	$(PYTHON) sizing/process_points.py --part $* --out $@ --folder $(dir $@)run_$* --circuits $(SNAPSHOT) \
+	    --short --vdd 1.08 1.20 1.32 --temp 0 42.5 85

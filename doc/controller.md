@@ -2,9 +2,9 @@
 
 ## 1. Function
 
-railmeter_ctrl counts the divided clocks of rings R1 and R2 over a window of N divided reference periods (N = 1024 fine, 128 fast), forms R1 = C1/N, R2 = C2/N and M = (C1 - C2)/C1, and turns them into a 15-bit voltage code (volts times 2^14) with the stored process code and offset. A calibration at 1.20 V returns the process code and the offset instead. Every step is sequential integer arithmetic in the clk domain, and model/rm_arith.py repeats it bit for bit. The slope, intercept and R1 line of each process and temperature bin come from rtl/rm_tables_pkg.sv, which tables/rm_tables.py generates.
+railmeter_ctrl counts the divided clocks of rings R1 and R2 over a window of N divided reference periods (N = 1024 fine, 128 fast), forms R1 = C1/N, R2 = C2/N and M = (C1 - C2)/C1, and turns them into a 15-bit voltage code (volts times 2^14) with the stored process code and offset. A calibration at 1.20 V returns the process code and the offset instead. Every step is sequential integer arithmetic in the clk domain, and model/rm_arith.py repeats it bit for bit. The parabola of V against M and the R1 line of each process code and temperature bin come from rtl/rm_tables_pkg.sv, which tables/rm_tables.py generates from a training population of process points (see the calibration description).
 
-The controller holds one 24 by 24 bit multiplier that takes four bits per cycle, one restoring divider, a 16-state sequencer and the table ROM. No clock-gate cell is used in this first cut, so clk runs through the idle controller.
+The controller holds one 24 by 24 bit multiplier that takes twelve bits per cycle, two restoring dividers (M, and the share of the upper bin in the interpolation), a 21-state sequencer and the table ROM of 8 codes by 16 temperature bins. The package sets how many codes are in use (PROC_USED, 8 in the committed tables). No clock-gate cell is used in this first cut, so clk runs through the idle controller.
 
 ## 2. Ports
 
@@ -20,7 +20,7 @@ The ports are listed in the following table. All inputs except enable and ring_e
 | r2_clk | in | 1 | divided R2 ring clock, up to 400 MHz |
 | range | in | 1 | 0 fine window (N = 1024), 1 fast window (N = 128) |
 | cal | in | 1 | 1 makes the conversion a calibration at 1.20 V |
-| proc_code | in | 3 | stored process code, 0 (ss) to 4 (ff); 5 to 7 are taken as 4 |
+| proc_code | in | 3 | stored process code; the kit's ss, tt and ff give 0, 2 and 4; a code past PROC_USED - 1 is taken as PROC_USED - 1 |
 | offset | in | 12 | stored offset in code LSBs, two's complement |
 | window_done | out | 1 | counts are held; drops ring_en; held until enable falls |
 | code | out | 15 | voltage code 1 to 32767, 0 after a time-out, {proc[2:0], offset[11:0]} after a calibration |
@@ -30,7 +30,7 @@ The ports are listed in the following table. All inputs except enable and ring_e
 
 ### 3.1 Conversion sequence
 
-enable passes a two-flop synchroniser whose asynchronous clear is enable itself, so every low pulse, however short, aborts the conversion and clears done, window_done and code. On the first clk edge that sees the synchronised enable, range, cal, proc_code and offset are registered. proc_code is limited to 4 there, and the offset is taken as 0 when cal is 1. Later changes of these inputs have no effect until the next rise of enable.
+enable passes a two-flop synchroniser whose asynchronous clear is enable itself, so every low pulse, however short, aborts the conversion and clears done, window_done and code. On the first clk edge that sees the synchronised enable, range, cal, proc_code and offset are registered. proc_code is limited to PROC_USED - 1 there, and the offset is taken as 0 when cal is 1. Later changes of these inputs have no effect until the next rise of enable.
 
 After 8 clk cycles run rises. It reaches the reference domain through two flops, and the next reference edge raises gate. gate stays high for exactly N reference periods while an 11-bit counter counts them. R1 and R2 each take gate through two flops of their own clock and count with 13-bit counters while their copy is high. Each counter holds at 8191 rather than wrapping. Each of the three domains sets started when its copy of gate is seen high and stopped when it is seen low again. The clk domain takes the six flags through two-flop synchronisers, waits for all three started flags and then for all three stopped flags, and copies C1 and C2. window_done rises on the following clk edge, which drops ring_en and clears the ring domains.
 
@@ -41,25 +41,28 @@ The following table gives the length of each phase, measured in the RTL bench at
 | Phase | clk cycles |
 |---|---|
 | enable rise to gate rise | 11 to 13 |
-| window | N reference periods (80 fast, 585 fine at 12.5 ns) |
+| window | N reference periods (80 fast, 640 fine at 12.5 ns) |
 | gate fall to counts held | about 4 |
-| arithmetic of a conversion | 154 |
-| arithmetic of a calibration | 794 |
-| fast conversion, enable to done | about 251 |
+| arithmetic of a conversion | about 240 |
+| arithmetic of a calibration | about 368 |
+| fast conversion, enable to done | 338 |
+| fast calibration, enable to done | 466 |
 | time-out, enable to done | 4098 to 4099 |
 
-A 12-bit timer starts at the edge that registers the inputs. When it has reached 4095 with the flags still missing, the next edge ends the conversion with code 0, done and window_done. The arithmetic takes 24 cycles for the division, 16 for each of the 8 temperature bins and, in a calibration, 16 for each of the 40 table points.
+A 12-bit timer starts at the edge that registers the inputs. When it has reached 4095 with the flags still missing, the next edge ends the conversion with code 0, done and window_done. The arithmetic takes 24 cycles for the division, 4 for M squared, 12 for each of the 16 temperature bins, about 21 for the interpolation and, in a calibration, one for each of the 16 table points of every code in use (128 with 8 codes). The enable-to-done figures are from the wrapper log of the RTL bench (`signoff sim signoff/railmeter.toml rtl`, reference period 12.5 ns, clk 50 MHz). A conversion without interpolation (a part at bin 0 or past bin 15) ends about 20 cycles sooner. At 1.08 V on the slow corner the reference period is about 15 ns, which adds about 16 cycles to the fast window.
 
 ### 3.3 Arithmetic
 
 The arithmetic runs after the counts are held.
 
 1. M is (C1 - C2)/C1, the magnitude truncated to 20 fraction bits by the divider. A magnitude of 8 or more, C1 = 0 included, saturates to 2^23 - 1.
-2. In a calibration, the 40 table points are searched for the smallest (R1 - R1ref)^2 + (R2 - R2ref)^2, process bin outer and temperature bin inner, and the first point wins a tie. Its process bin is used below.
-3. For each temperature bin t of the process bin, V_t = intercept + slope * M and the R1 that the bin predicts at V_t is R1ref + R1slope * (V_t - 1.20 V). The bin with the smallest |R1 - R1 predicted| is kept, the first winning a tie.
-4. The raw code is V_t rounded to the nearest code LSB. A conversion returns the raw code plus the offset, held to 1 to 32767. A calibration returns {p[2:0], offset[11:0]} with offset = 19661 - raw code, held to -2048 to 2047.
+2. M squared is (M * M) >> 20, held to 2^23 - 1.
+3. In a calibration, the 16 table points of every code in use are searched for the smallest L1 distance (|R1 - R1ref| << R1_WEIGHT) + (|Q - Qref| << CROSS_WEIGHT), with Q = R2 - ((R1 * TILT) >> 4) and Qref formed the same way from the table point, code outer and temperature bin inner. The first point wins a tie, and its code is used below. TILT is a 4-bit constant, so the search needs no multiplier and takes one cycle a point.
+4. For each of the 16 temperature bins t of the code, V_t = intercept + slope * M + curve * M^2, and the residual e_t = R1 - (R1ref + R1slope * (V_t - 1.20 V)).
+5. If e_0 <= 0, V = V_0. Otherwise the first bin t with e_t <= 0 and the bin before it are interpolated: share = (e_(t-1) << 12) / (e_(t-1) - e_t) by the second divider, and V = V_(t-1) + (((V_t - V_(t-1)) * share) >> 12), the difference held to 24 bits. If no residual is zero or negative, V = V_15.
+6. The raw code is V rounded to the nearest code LSB. A conversion returns the raw code plus the offset, held to 1 to 32767. A calibration returns {p[2:0], offset[11:0]} with offset = 19661 - raw code, held to -2048 to 2047.
 
-A calibration therefore makes exactly the bin choice of a later conversion of the same counts, and that conversion returns 19661.
+A calibration therefore makes exactly the bin choice and interpolation of a later conversion of the same counts, and that conversion returns 19661.
 
 ### 3.4 Number formats
 
@@ -71,26 +74,31 @@ The formats are given in the following table. Every value is a plain integer, an
 | R1ref, R2ref (table) | 20 unsigned | 16 | 2^-16 |
 | M | 24 signed | 20 | 2^-20 |
 | slope (table) | 24 signed | 4 below a code LSB | 2^-18 V per unit M |
+| curve (table) | 24 signed | 4 below a code LSB | 2^-18 V per unit M^2 |
+| M squared | 24 signed, saturated | 20 | 2^-20 |
 | intercept (table) | 28 signed | 8 below a code LSB | 2^-22 V |
 | V_t | 32 signed | 8 below a code LSB | 2^-22 V |
 | V_t - 1.20 V, multiplier operand | 24 signed, saturated | 8 below a code LSB | 2^-22 V |
 | R1slope (table) | 24 signed | 20 | 2^-20 per V |
-| R1 residual | 26 | 16 | 2^-16 |
-| squared distance | 48 unsigned | 32 | 2^-32 |
+| R1 residual | 26 signed | 16 | 2^-16 |
+| share of the upper bin | 14 unsigned | 12 | 2^-12 |
+| Q, R2 less TILT * R1 | 32 signed | 16 | 2^-16 |
+| L1 distance | 28 unsigned | 16 | 2^-16 |
 
-The product slope * M is shifted right by 16 to reach the scale of V_t, and R1slope * (V_t - 1.20 V) by 26 to reach the scale of R1. Both shifts are arithmetic and round toward minus infinity. 1.20 V is taken as 19661 code LSBs. With the generated tables the arithmetic adds less than 0.01 mV to a code (the truncation of M, 2^-20 times a slope below 0.5 V per unit M, and the steps of slope and intercept), apart from the rounding to one code LSB (61 uV).
+The products slope * M and curve * M^2 are shifted right by 16 to reach the scale of V_t, R1slope * (V_t - 1.20 V) by 26 to reach the scale of R1, and the interpolation product by 12. The shifts are arithmetic and round toward minus infinity. 1.20 V is taken as 19661 code LSBs. With the generated tables the arithmetic adds less than 0.01 mV to a code (the truncation of M, 2^-20 times a slope below 0.5 V per unit M, and the steps of slope and intercept), apart from the rounding to one code LSB (61 uV).
 
 ## 4. Tables
 
-tables/rm_tables.py reads the channel sweeps (columns corner, vdd, temp, t_ref_ns, t_r1_ns, t_r2_ns, one grid of supply by temperature per corner, lines starting with # ignored) and writes rtl/rm_tables_pkg.sv. `make tables` runs it on build/channels/sweep_{ss,tt,ff}.csv, or on the files in SWEEP_CSV. The steps are these:
+tables/rm_tables.py reads population sweeps (columns part, vdd, temp, t_ref_ns, t_r1_ns, t_r2_ns, one grid of supply by temperature per part, lines starting with # ignored; a column named corner is read as part) and writes rtl/rm_tables_pkg.sv. `make tables RING_NETLISTS=build/extracted` runs it with the flag --free-code on build/population/training_extracted.csv, which `make -j3 population RING_NETLISTS=build/extracted` writes; without RING_NETLISTS both use the schematic rings (see the calibration description). The steps are these:
 
 1. R1 = t_ref/t_r1 and R2 = t_ref/t_r2 at every point.
-2. At each supply, R1 and R2 are interpolated linearly in temperature to the eight bin centres (5.3 to 79.7 C, 10.625 C apart). No value is extrapolated.
-3. Process bins 0, 2 and 4 are ss, tt and ff. Bins 1 and 3 take, point by point, the mean of the R1 and R2 values of their two neighbouring corners, and are then fitted like a corner.
-4. In each bin, V is fitted against M by least squares over the supply points, and R1 against V. R1ref is the R1 line at 1.20 V and R2ref is R2 interpolated linearly in supply at 1.20 V.
-5. Each value is rounded to its format. A value that does not fit stops the generator.
+2. The anchor parts ss, mid_ss, tt, mid_ff, ff, tt_res_wcs and tt_res_bcs take codes 0 to 6. Every other part is a draw.
+3. A code's R1 and R2 at each supply and at each of the sixteen bin centres (-25.5 to 110.5 C, 9.06 C apart) are the means over its members. A member's ratios are interpolated linearly in temperature, and continued along the end segments of its grid past 0 and 85 C.
+4. In each bin, V is fitted against M by a least-squares parabola over the supply points, and R1 against V by a line. R1ref is the R1 line at 1.20 V and R2ref is R2 interpolated linearly in supply at 1.20 V.
+5. TILT is the median slope of R2ref against R1ref between neighbouring bins within 0 to 85 C, in sixteenths. Each draw is placed in the code that the calibration search returns most often over its temperatures at 1.20 V; with --free-code, code 7 starts from the draw farthest from its code after the first placement. Steps 3 to 5 are run four times in all.
+6. Each value is rounded to its format. Codes past the last in use repeat it. A value that does not fit, or an ss, tt or ff part that calibrates to any code but 0, 2 or 4 at 0 or 85 C, stops the generator.
 
-The generator prints the worst residual of the V(M) fits in mV and of the R1(V) fits. The package banner names the command, the inputs with a digest, and says when the inputs are synthetic. The committed package was generated by `make tables` from the channel sweeps of `make -j3 sweep` at tt, ss and ff (schematic), with a worst V(M) residual of 3.9 mV (process bin 0, temperature bin 0). The synthetic sweeps in tests/cases/ serve the generator's own tests.
+The generator prints the worst residual of the V(M) fits in mV and of the R1(V) fits, the number of parts per code, and for every anchor the number of one-degree steps from 0 to 85 C at which it calibrates to another code. The package banner names the command, the inputs with a digest, the members of each code, and says when the inputs are synthetic. The synthetic population in tests/cases/ serves the generator's own tests.
 
 ## 5. d_cosim wrapper
 
@@ -153,15 +161,16 @@ The directed steps are listed in the following table.
 | Group | Steps |
 |---|---|
 | DR1 | back-to-back conversions with other frequencies, enable dropped mid-window, each of the three rings dead (time-out at 4095 to 4105 cycles, code 0), a conversion after a time-out |
-| DR5 | five calibrations at counts whose bin choice is within one count of a tie (four fast, one fine), each followed by a conversion of the same counts with the stored trim, which must return exactly 19661 |
+| DR5 | for every code in use a fast calibration, and one fine calibration at code 2, each at counts of that code whose bin choice is within one count of a tie, followed by a conversion of the same counts with the stored trim, which must return exactly 19661 |
 | CAL | a second calibration with the first result fed back returns the same code |
-| DR9 | range, cal, proc_code and offset changed inside the window (fine to fast and fast to fine); proc_code 4 to 7 |
+| DR9 | range, cal, proc_code and offset changed inside the window (fine to fast and fast to fine); proc_code PROC_USED - 1 to 7 |
+| CODE | a fast conversion at every code in use |
 | PULSE | a 7 ns low pulse on enable after done and inside a window, each followed by a fresh conversion |
 | RESET | outputs after enable falls with the clock stopped, at start and inside a window |
 | MODEL | fine conversions at slow and fast points, offsets of -2048 and 2047 |
-| UNIT | divider and multiplier against exact results, edges and 40 fixed-seed draws each |
+| UNIT | divider and multiplier (twelve bits per cycle, as in the controller) against exact results, edges and 40 fixed-seed draws each |
 | STORE | the wrapper's store through calibration, conversion and a second calibration, its vector order and its log |
 
 Each step checks the code, the held counts, the gate width (N reference periods to 1 fs), that done and window_done rise together and hold for 20 cycles, and that all outputs are 0 within 1 ns of enable falling. x_outputs counts unknown output bits at every clk edge after the first reset and at every fall of enable.
 
-yosys reads the RTL with `read_slang rtl/*.sv; synth -top railmeter_ctrl`, which gives 4908 generic cells, 544 of them flip-flops. Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.
+yosys reads the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 8763 generic cells, 753 of them flip-flops (tables from the schematic training sweep; the table ROM and the second divider account for most of the growth over the five-bin controller). Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.

@@ -18,15 +18,15 @@ Every figure below comes from `make crossings CROSS_JOBS=1`, which runs `signoff
 
 | Point (corner, VMON, temperature) | Start-up (ns) | Active power (uW) | Standby (nA) | Divider level (mV) | Start pulse (mV) | Smallest ratio | Shortest divided period (ns) | M |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold, 1.08 V, 0 C | 7.56 | 53.5 | 0.04 | 3.54 | 254 | 1.715 | 7.344 | -0.0167 |
-| ff_hot, 1.08 V, 85 C | 7.72 | 80.8 | 68.62 | 2.55 | 344 | 2.772 | 4.341 | -0.0886 |
-| ff_hot, 1.32 V, 0 C | 5.09 | 183.8 | 2.16 | 3.15 | 319 | 2.092 | **2.386** | -0.6683 |
-| ss_res_bcs, 1.08 V, 0 C | 7.56 | 55.9 | 0.04 | 3.56 | 254 | 1.744 | 6.654 | 0.0940 |
-| ss_res_bcs, 1.32 V, 85 C | 6.75 | 118.0 | 3.74 | 2.80 | 259 | 2.450 | 4.006 | -0.2267 |
-| ff_res_wcs, 1.08 V, 85 C | 7.72 | 77.5 | 68.62 | 2.54 | 344 | 2.444 | 4.341 | -0.2347 |
-| ff_res_wcs, 1.32 V, 0 C | 5.09 | 177.7 | 2.16 | 3.15 | 319 | 1.821 | **2.386** | -0.9172 |
+| ss_cold, 1.08 V, 0 C | 7.56 | 53.5 | 0.04 | 3.54 | 254 | 1.591 | 7.467 | 0.0727 |
+| ff_hot, 1.08 V, 85 C | 7.72 | 80.8 | 68.62 | 2.55 | 344 | 2.711 | 4.725 | 0.0219 |
+| ff_hot, 1.32 V, 0 C | 5.09 | 183.8 | 2.16 | 3.15 | 319 | 2.093 | 2.643 | -0.5063 |
+| ss_res_bcs, 1.08 V, 0 C | 7.56 | 55.9 | 0.04 | 3.56 | 254 | 1.590 | 6.654 | 0.1737 |
+| ss_res_bcs, 1.32 V, 85 C | 6.75 | 118.0 | 3.74 | 2.80 | 259 | 2.450 | 4.401 | -0.1168 |
+| ff_res_wcs, 1.08 V, 85 C | 7.72 | 77.5 | 68.62 | 2.54 | 344 | 2.444 | 4.831 | -0.1094 |
+| ff_res_wcs, 1.32 V, 0 C | 5.09 | 177.7 | 2.16 | 3.15 | 319 | 1.821 | 2.643 | -0.7311 |
 
-Every block works at every crossing, and every row is met except one. At ff, 1.32 V, 0 C the divided R2 clock has a period of 2.386 ns, below the 2.5 ns ring clock period of the controller's constraints, with either passive corner. The ring schematics of the commit before the drawn core gave 2.643 ns at the same point (`signoff sim signoff/railmeter.toml rings --corner ff_hot --samples 0 --at vdd=1.32 --at temp=0` on a copy of that commit), so the drawn R2 is about 10% faster than the schematic that it was sized on. The row divided_period_range (rings bench at 1.08 and 1.32 V, 0 and 85 C, every corner) covers this point in CI and stays open until R2 is slowed (see the design note on R2 at the fastest point).
+Every block works at every crossing, and every row is met. The first run of this table, on the first drawing of the core, gave a divided R2 period of 2.386 ns at ff, 1.32 V, 0 C with either passive corner, below the 2.5 ns ring clock period of the controller's constraints. The drawn R2 ran about 10% faster than the schematic with wire estimates that it was sized on (2.643 ns there), so its hv lengths were raised to 0.54 and 0.50 um (see the design note on R2 at the fastest point). The start-up, ratio, period and M columns above come from `make crossings CROSS_BENCHES="startup rings" CROSS_JOBS=2` on the redrawn core, and the power, standby and divider columns from the run before the change, which moved only R2. The row divided_period_range (rings bench at 1.08 and 1.32 V, 0 and 85 C, every corner) covers the fastest point in CI.
 
 The start pulse is the highest level of a divided clock before its first edge, while the headed rails ramp up. It stays below 345 mV at every point, under a third of the rail, and has no row. The former divider gave 319 mV in the same deck at tt, against 326 mV for the new one, so the pulse comes from the ramp of the buffer and the headed rail rather than from the output stage.
 
