@@ -87,8 +87,8 @@ A finding whose cover is not built yet says so.
      - range changed mid-conversion overran the counters, and proc_code 5
        to 7 indexed past the tables.
      - minor
-     - Inputs are registered at the start, and proc_code above 4 is
-       taken as 4.
+     - Inputs are registered at the start, and proc_code is limited to
+       the codes in use (all eight with the present tables, see CP1).
      - RTL bench steps ``dr9_fine_to_fast``, ``dr9_fast_to_fine`` and
        ``dr9_proc_4`` to ``dr9_proc_7``.
 
@@ -117,9 +117,10 @@ with their state in this design.
      - Process bins 1 and 3 are only interpolated, and no run places a part
        between the kit's corners.
      - margin
-     - Bins 1 and 3 are to be built from runs with device parameters midway
-       between corners, and such parts held to the error rows.
-     - Not covered yet: listed in signoff/pending.
+     - Codes 1 and 3 are anchored by runs with every device parameter
+       midway between tt and the slow or fast corner, and fitted over
+       their member draws (see RV1).
+     - Own population rows, which hold both midway points.
    * - SR3
      - A low pulse on enable shorter than a clk period restarts the rings
        but not the controller, so the old code stays with done high.
@@ -131,10 +132,11 @@ with their state in this design.
      - Nothing checks that the divided ring clocks stay within the 2.5 ns
        clock period that the counters are timed for.
      - margin
-     - The model bench is to fail when any divided ring period over its grid
-       is shorter than the SDC's ring clock period.
-     - Not covered yet: the model bench is not built; the channel sweep
-       reports the shortest divided period at each corner.
+     - The rings bench holds the shortest divided period against 2.5 ns
+       over supply and temperature at every corner, and with mismatch at
+       1.20 V. The model bench is to hold it over its grid as well.
+     - Own rows ``divided_period_range`` and ``divided_period_mismatch``.
+       The model bench's check is not built (signoff/pending).
 
 3. Review of the first landing
 ==============================
@@ -256,3 +258,107 @@ was built. The five findings are listed below.
        search without a multiplier.
      - .ci/run prints CPU and wall time; the population bench prints its
        CPU seconds.
+
+5. Reading of the calibration scheme
+====================================
+
+The calibration description was read by one fresh reader with only the
+specification and that page, before the controller was changed. The reader
+worked cases by hand and with small numerical models of its own, and ran no
+circuit. Its ten findings and their outcome are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SC1
+     - The aimed fine budget summed to exactly 30 mV and left out mismatch,
+       the interpolation in temperature and the shift from schematic to
+       extracted rings.
+     - blocks
+     - The page gives measured terms in place of an aimed sum, the tables
+       come from the extracted rings, and the interpolation is a measured
+       term. Mismatch and jitter are not measured in these rows.
+     - Population rows. Mismatch and jitter wait for the model bench
+       (signoff/pending, model_bench).
+   * - SC2
+     - The whole-circuit rows trim in the fast window, but the rows and the
+       budget trimmed only in the fine window, so a fast trim could reach
+       54 mV with the model's 10 mV allowance.
+     - blocks
+     - The population bench also trims in the fast window and converts in
+       the fast window, and the page states how fast and fine counts are
+       scaled against the tables.
+     - Own row ``population_fast_trim_error`` (50 mV).
+   * - SC3
+     - Four of the six test parts (the crossings and the midway points) are
+       training anchors, so only two draws judge parts outside the fit.
+     - margin
+     - The page names the anchors as such. The crossings and midway points
+       stay in the CI rows, since the specification asks for them by name.
+     - The two stored test draws in CI, and ``make held-apart`` (eight
+       further draws, trims at 0, 42.5 and 85 C), recorded in the
+       calibration description.
+   * - SC4
+     - A nearest-point search picks another code for a part on its own
+       curve half-way between two table points, and a guard at the
+       training temperatures does not see it.
+     - margin
+     - The distance is taken across the code curves (R2 less a tilt times
+       R1), and the generator prints every one-degree step from 0 to 85 C
+       at which an anchor calibrates to another code. The midway point
+       between tt and ff still calibrates to a neighbouring code at about
+       half of those steps.
+     - Locked row process_code at 0 and 85 C; the generator's guard
+       refuses tables in which ss, tt or ff leave codes 0, 2 and 4 there.
+   * - SC5
+     - The resistor crossings move R1 as a temperature shift does, so
+       codes 5 and 6 could alias with code 2.
+     - margin
+     - Measured rather than merged: with the tilted search tt with
+       res_wcs calibrated to its own code at every one-degree step and tt
+       with res_bcs at 81 of 86 (schematic, training sweep).
+     - Population rows over both crossings.
+   * - SC6
+     - Tables from the schematic rings meet binding rows on the extracted
+       rings.
+     - margin
+     - The tables are generated from the extracted rings.
+     - Every corner row of signoff/railmeter.toml, on the extracted rings.
+   * - SC7
+     - The rows convert only at grid temperatures and supplies, where the
+       interpolation is exact.
+     - margin
+     - Trims at every 3 C were evaluated with periods interpolated between
+       grid points (recorded in the calibration description). The CI rows
+       keep 0 and 85 C to stay near their CPU budget.
+     - ``make held-apart`` at 0, 42.5 and 85 C.
+   * - SC8
+     - Equal search distances always go to the lower code, and the
+       placement vote can tie.
+     - minor
+     - No change to the search: the first point wins, bit for bit in the
+       RTL and the model. The placement vote's tie goes to the code nearest
+       2, as the page states.
+     - Model test ``test_process_search_picks_nearest_in_both_orders``.
+   * - SC9
+     - A stored code 7, as from an erased store, was converted as code 6
+       with no offset computed for it.
+     - minor
+     - Code 7 is a code in use with its own tables. An erased store is for
+       the system to flag, since the IP cannot know that a code was never
+       written.
+     - RTL bench step ``code_7``.
+   * - SC10
+     - The cycle counts left out the division, and the arithmetic may
+       outlast the fast window.
+     - minor
+     - The controller description gives every phase. The rings are powered
+       down at window_done, before the arithmetic.
+     - RTL bench wrapper log: 338 cycles for a fast conversion and 466 for
+       a fast calibration from enable to done.

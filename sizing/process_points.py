@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice_run                                  # noqa: E402
 from measure import MeasureError, average_period, parse_rows   # noqa: E402
+from sweep_channels import testbench_lines                    # noqa: E402
 
 ROOT     = spice_run.ROOT
 MODELS   = spice_run.MODELS
@@ -226,24 +227,6 @@ def circuit_lines(rings=None, circuits=None):
             raise PopulationError(f"netlist {path} not found")
         lines.append(f".include {path.resolve()}")
     return lines
-
-
-def testbench_lines():
-    """railmeter_analog with enable through a kit buffer, kit-cell loads on every output."""
-    return [
-        "vsource  vsrc    0 {vdd}",
-        "rsource  vsrc    vmon 0.5",
-        "vbench   vbench  0 {vdd}",
-        "venable  en_src  0 pwl(0 0 2n 0 2.1n {vdd})",
-        "renable  en_src  en_in 100",
-        "xenable  enable  en_in vbench 0 sg13g2_buf_1",
-        "xtie     window_done   vbench 0 sg13g2_tielo",
-        "xdut     vmon 0 enable window_done ring_en ref_clk r1_clk r2_clk railmeter_analog",
-        "xload_en  load_en  ring_en vbench 0 sg13g2_buf_1",
-        "xload_ref load_ref ref_clk vbench 0 sg13g2_buf_1",
-        "xload_r1  load_r1  r1_clk  vbench 0 sg13g2_buf_1",
-        "xload_r2  load_r2  r2_clk  vbench 0 sg13g2_buf_1",
-    ]
 
 
 def deck_text(name, point, grid, rings=None, settle_ns=SETTLE_NS, periods=PERIODS, circuits=None):

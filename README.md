@@ -25,18 +25,33 @@ The analog channels and the controller share the monitored rail, as shown below.
 
 ## 2. Results
 
-The figures below are the latest runs of the project's benches, all on the schematic (no block is drawn yet). Each names the bench and corner that made it.
+The drawn core rm_rings holds the three rings. Every bench simulates their capacitance-only extractions, while the headers, buffers, dividers and kit cells stay schematics with junction areas and estimated wire loads. The table below gives the figures of the clean-clone CI run named under it, for the specification's rows and the project's own rows alike, with the bench that made each figure.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 7.13 mV | 12.13 mV | 2.83 mV | convert |
-| process code from calibration at 1.20 V, 0 and 85 C | exact | 2, 2 | 0, 0 | 4, 4 | calibrate |
-| start-up to full swing, 1.08 / 1.32 V | 20 ns | 6.99 / 5.43 ns | 7.77 / 5.33 ns | 7.36 / 6.04 ns | startup |
-| active power, fine window, 1.20 V, 27 C | 400 uW | 93.6 uW | | | power |
-| standby current, 1.32 V, 85 C | 500 nA | | | 73.6 nA | standby |
+| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 3.33 mV | 2.70 mV | 4.15 mV | convert, extracted rings |
+| process code from calibration at 1.20 V, 0 and 85 C | exact | CAL_TT | CAL_SS | CAL_FF | calibrate, extracted rings |
+| start-up to full swing, 1.08 / 1.32 V | 20 ns | 6.95 / 5.42 ns | 7.56 / 5.35 ns | 7.72 / 6.28 ns | startup, extracted rings |
+| active power, fine window, 1.20 V, 27 C | 400 uW | 98.1 uW | | | power, extracted rings |
+| standby current, 1.32 V, 85 C | 500 nA | | | 74.1 nA | standby, extracted rings |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | rtl (Icarus) |
+| divided clock level against its rail (own) | 30 mV | 2.73 mV | 3.54 mV | 2.87 mV | divider, extracted rings |
+| smaller of R1 and R2 against the reference, 8 mismatch samples, 1.20 V (own) | at least 1.5 | 2.030 | 1.671 | 2.657 | rings, extracted rings |
+| shortest divided ring period, 8 mismatch samples, 1.20 V (own) | at least 2.5 ns | 4.258 ns | 5.257 ns | 3.700 ns | rings, extracted rings |
+| shortest divided ring period, 1.08 and 1.32 V, 0 and 85 C (own) | at least 2.5 ns | 3.210 ns | 3.957 ns | 2.643 ns | rings, extracted rings |
+| smaller ring ratio of the drawn core alone (own) | at least 1.5 | 2.073 | 1.594 | 2.637 | rings_core in signoff/rings.toml, extracted |
 
-The stored trim of the convert runs was p = 2 and offset -109 LSB at tt, p = 0 and -184 at ss_cold, and p = 4 and +22 at ff_hot. Each figure comes from `signoff sim signoff/railmeter.toml BENCH --corner C` on the schematic with estimated wire loads, and the clean-clone run of .ci/run gave the same figures in its sign-off table. The fine-window and fast-window error rows of the behavioural model, the model's agreement with the transistors, the drawn core and the controller's flow are not built yet, and stand in signoff/pending with every other open item. The channel sweeps give ring periods of 7.90 ns at the slowest reference point (ss, 1.08 V, 85 C) against 8 ns, and 1.32 ns for R2 at the fastest (ff, 1.32 V, 0 C) against 1.25 ns (sizing/sweep_channels.py, schematic).
+The process-spread rows below have no corner of their own. Their bench simulates the extracted rings with its own model sections at each test part (two stored global-process draws, tt MOS with res_wcs and with res_bcs, and the points midway between tt and ss and between tt and ff), at 1.08, 1.20 and 1.32 V and 0 and 85 C, trims at 1.20 V at 0 C and again at 85 C, and converts through the controller's bit-exact arithmetic with fixed-seed counter phases (calibration description, section 8).
+
+| Row (own) | Limit | Worst | Bench, source |
+|---|---|---|---|
+| fine window after a fine trim | 30 mV | 22.04 mV | population, model arithmetic on extracted ring runs |
+| fast window after a fine trim | 50 mV | 21.06 mV | population, same |
+| fast window after a fast trim | 50 mV | 22.60 mV | population, same |
+
+The drawn core passes the kit's DRC deck with no error, matches its schematic in LVS, and measures 56.5 by 58.0 um, 3279 um² (`signoff run signoff/rings.toml`). The stored trim of the convert runs was p = 2 and offset -21 LSB at tt, p = 0 and -17 at ss_cold, and p = 4 and +191 at ff_hot. Both planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on) and the layout fault (reference ring drawn without its substrate tie) were caught. CI_SENTENCE BOUND_SENTENCE
+
+The behavioural model and its rows (fine and fast error with mismatch, model agreement, the stretch rows), the controller's clock gate and the kit's OpenROAD flow with its slack rows are not built yet, and stand in signoff/pending with every other open item. The fine and fast error rows of the specification are therefore not measured; the own process-spread rows above judge the calibration without mismatch or jitter.
 
 ## 3. Use
 
@@ -47,9 +62,19 @@ make convert
 make test
 ```
 
-`make test` builds the d_cosim model of the controller, runs the project's own pytest tests, prints the open items of signoff/pending and ends on the verdict of `signoff run signoff/railmeter.toml`. signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test`. One whole run of .ci/run on a clean clone with an empty HOME took 1331 s of wall time on 8 cores and ended on SIGNOFF OPEN, with the three convert runs (about 1100 to 1450 CPU seconds each) as its critical path.
+`make test` builds the d_cosim model of the controller, draws the core and extracts its rings, runs the project's own pytest tests, prints the open items of signoff/pending, and then runs `signoff run` on signoff/rings.toml (the drawn core) and on signoff/railmeter.toml (the monitor). signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test` and repeats both verdicts, the monitor's last, after the run's wall and CPU time.
 
-Other targets are `make tables` (rebuilds rtl/rm_tables_pkg.sv from the channel sweeps), `make -j3 sweep` (the channel sweeps at tt, ss and ff), `make rtl-test` and `make bench BENCH=startup CORNER=ss_cold`.
+Other targets are listed below. The longer ones are run outside CI and their results are recorded in doc/.
+
+| Target | Work |
+|---|---|
+| `make -j3 population RING_NETLISTS=build/extracted` | training sweep of the calibration over process spread (seven anchors and ten global draws) |
+| `make tables RING_NETLISTS=build/extracted` | rtl/rm_tables_pkg.sv from the training sweep |
+| `make -j3 held-apart RING_NETLISTS=build/extracted` | eight further draws, trimmed at 0, 42.5 and 85 C |
+| `make layout`, `make check-rules`, `make layout-png` | GDS of the core, own LU.b and wide-line spacing check, picture |
+| `make crossings`, `make convert-mismatch` | short benches at the range crossings, and the whole circuit under one mismatch draw |
+| `make -j2 convert-bound` | the convert bench at tt with its own and with the channel sweeps' solver settings |
+| `make rtl-test`, `make bench BENCH=startup CORNER=ss_cold` | controller bench, one bench at one corner |
 
 ## 4. Contents
 
@@ -58,15 +83,17 @@ The project is laid out as follows.
 | Folder | Contents |
 |---|---|
 | circuits/ | hand-written SPICE subcircuits, one block per file |
-| sizing/ | sizing script, its gm/ID and delay tables, and the channel sweep |
+| layout/ | layout script of the drawn core, own rule check, picture script |
+| sizing/ | sizing script, its gm/ID and delay tables, the channel sweep and the process-point runs |
 | rtl/ | railmeter_ctrl in SystemVerilog, the generated tables, the d_cosim wrapper |
-| tables/ | generator of rtl/rm_tables_pkg.sv |
+| tables/ | generator of rtl/rm_tables_pkg.sv from the training population |
 | model/ | bit-exact integer arithmetic of the controller |
 | benches/ | ngspice decks and command benches |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations of the monitor and of the drawn core, locked limits and the pending list |
 | tests/ | pytest tests, Icarus testbenches, planted faults and own test inputs |
-| doc/ | controller description, design review table and design notes |
+| doc/ | controller, calibration, layout, crossing and error-budget descriptions, design review table, design notes and the core's picture |
+| mk/ | make fragments of the controller, layout, population and crossing targets |
 
 ## 5. Tools
 
-The machine provides ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout, OpenROAD and signoff, with the kit under PDK_ROOT. Python scripts use the standard library alone, and pytest is installed into build/venv from PyPI by `make venv`.
+The machine provides ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout (with its Python module in $PYTHON_EXE), OpenROAD and signoff, with the kit under PDK_ROOT. Python scripts use the standard library alone, the layout scripts also the klayout module, and pytest is installed into build/venv from PyPI by `make venv`.
