@@ -30,7 +30,7 @@ The drawn core rm_rings holds the three rings. Every bench simulates their capac
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 3.33 mV | 2.70 mV | 4.15 mV | convert, extracted rings |
-| process code from calibration at 1.20 V, 0 and 85 C | exact | CAL_TT | CAL_SS | CAL_FF | calibrate, extracted rings |
+| process code from calibration at 1.20 V, 0 and 85 C | exact | 2, 2 | 0, 0 | 4, 4 | calibrate, extracted rings |
 | start-up to full swing, 1.08 / 1.32 V | 20 ns | 6.95 / 5.42 ns | 7.56 / 5.35 ns | 7.72 / 6.28 ns | startup, extracted rings |
 | active power, fine window, 1.20 V, 27 C | 400 uW | 98.1 uW | | | power, extracted rings |
 | standby current, 1.32 V, 85 C | 500 nA | | | 74.1 nA | standby, extracted rings |
