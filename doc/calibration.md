@@ -77,4 +77,17 @@ The figures of the committed tables are given in the following table. They come 
 | ss, tt, ff decks | 24.3 mV (ff) | 25.3 mV | 24.2 mV | training sweep |
 | training and test parts, trims every 3 C | 23.9 mV | 25.4 mV | 26.4 mV | training sweep, periods interpolated in temperature |
 
-Fast calibrations at 1.20 V at 0 and 85 C return codes 0, 2 and 4 for the ss, tt and ff decks with 16 random phase pairs each. The ff deck shares code 4 with a fast training draw, which costs it most of its margin; ss and tt read 1.2 and 4.5 mV. The held-apart sweep was run on the rings before R2 was lengthened (worst 24.9 mV fine over eight draws, trims at 0, 42.5 and 85 C) and has not been repeated on the present rings.
+Fast calibrations at 1.20 V at 0 and 85 C return codes 0, 2 and 4 for the ss, tt and ff decks with 16 random phase pairs each. The ff deck shares code 4 with a fast training draw, which costs it most of its margin; ss and tt read 1.2 and 4.5 mV. The held-apart sweep (`make -j3 held-apart RING_NETLISTS=build/extracted`, eight draws, seeds 201 to 208, at 1.08, 1.20 and 1.32 V and 0, 42.5 and 85 C, trims at all three temperatures) read at most 15.7 mV fine (draw 201), 15.8 mV fast and 13.1 mV fast after a fast trim on the present rings. On the rings before R2 was lengthened, with the tables of that time, it had read 24.9 mV fine.
+
+## 9. Attempts
+
+The scheme was reached in three recorded attempts, each measured by benches/population.py on the same test parts. The first two were measured on the schematic rings and the third on both the schematic and the extracted rings.
+
+| Attempt | Scheme | Draws, fine / fast | Crossings, fine / fast | Midway, fine / fast | Corners, fine |
+|---|---|---|---|---|---|
+| 1 | corner tables of the first landing: five process bins from the ss, tt and ff sweeps, eight bins over 0 to 85 C, squared-distance search | 51.7 / 49.8 mV | 70.9 / 71.7 mV | 18.8 / 20.0 mV | 18.4 mV |
+| 2 | seven anchors and six draws in eight codes, nearest-point L1 search, sixteen bins, a straight line per bin | 16.6 / 17.6 mV | 10.7 / 12.3 mV | 24.4 / 26.2 mV | 27.7 mV |
+| 3, schematic | search across the code curves, interpolated bins, a parabola per bin, code 7 a free cluster, 19 training parts | 18.7 / 18.7 mV | 8.4 / 9.9 mV | 18.2 / 16.3 mV | 26.5 mV |
+| 3, extracted | the same on the present drawn rings, 17 training parts | 18.5 / 18.6 mV | 5.2 / 5.2 mV | 22.0 / 21.1 mV | 24.3 mV |
+
+Attempt 1 missed both rows, and its calibration moved the code with the trim temperature. Attempt 2 met them on the test parts, but trims at every 3 C (periods interpolated between grid temperatures) reached 42 mV on a training part, from the nearest-point search, the bin sawtooth and the bow of V against M, which attempt 3 removes in turn. With attempt 3 on the present rings the same check reads at most 23.9 mV fine and 26.4 mV after a fast trim. The third attempt is the committed scheme. A change in the rings that would lower the part-to-part spread of dM/dT (for example another split of R1's stage delay between rppd and MOS) was not studied, so the placement term stays the largest.

@@ -57,13 +57,13 @@ Both finished runs meet the specification's 50 mV. The seed 1 draw at ss_cold st
 
 ## 5. Ring channel rows at the corners
 
-The divider and rings benches also hold the project's own rows at the specification's corners in CI. Their figures at the time of the crossings are given in the following table, from `signoff sim signoff/railmeter.toml divider rings --corner tt,ss_cold,ff_hot` with the drawn rings extracted and the other blocks as schematics. The mismatch rows run 8 samples at 1.20 V.
+The divider and rings benches also hold the project's own rows at the specification's corners in CI. Their figures on the present core are given in the following table, from the clean-clone CI run of `signoff run signoff/railmeter.toml`, with the drawn rings extracted and the other blocks as schematics. The mismatch rows run 8 samples at 1.20 V.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| divider_levels | 30 mV | 2.74 mV | 3.54 mV | 2.96 mV |
+| divider_levels | 30 mV | 2.73 mV | 3.54 mV | 2.87 mV |
 | ring_ratio_mismatch, least of 8 | 1.5 | 2.030 | 1.671 | 2.657 |
-| divided_period_mismatch, least of 8 | 2.5 ns | 3.839 ns | 4.781 ns | 3.309 ns |
-| divided_period_range, least of 4 | 2.5 ns | 2.914 ns | 3.613 ns | **2.386 ns** (1.32 V, 0 C) |
+| divided_period_mismatch, least of 8 | 2.5 ns | 4.258 ns | 5.257 ns | 3.700 ns |
+| divided_period_range, least of 4 | 2.5 ns | 3.210 ns | 3.957 ns | 2.643 ns (1.32 V, 0 C) |
 
-The 8 samples at tt gave divided periods of 10.748 to 10.822 ns for the reference, 5.119 to 5.294 ns for R1 and 3.839 to 3.954 ns for R2, so the kit's mismatch moves R1 by about 1.1% (sigma) against the reference. The start-up, power and standby rows were run again on the same netlists after the divider change, and still hold. Start-up took at most 6.95, 7.56 and 7.72 ns at tt, ss_cold and ff_hot against 20 ns, active power was 100.6 uW at tt against 400 uW, and standby current was 74.1 nA at ff_hot against 500 nA. A rings run takes 10 to 18 CPU seconds and a divider run 12 to 15, so the own rows add 36 rings runs and 3 divider runs, about 8 CPU-minutes, to a CI run.
+On the first drawing of the core, the 8 samples at tt gave divided periods of 10.748 to 10.822 ns for the reference, 5.119 to 5.294 ns for R1 and 3.839 to 3.954 ns for R2, so the kit's mismatch moves R1 by about 1.1% (sigma) against the reference. The same CI run gave start-up within 7.72 ns against 20 ns, active power of 98.1 uW against 400 uW at tt, and standby current of 74.1 nA against 500 nA at ff_hot. A rings run takes 10 to 18 CPU seconds and a divider run 12 to 15, so the own rows add 36 rings runs and 3 divider runs, about 8 CPU-minutes, to a CI run.
