@@ -51,7 +51,7 @@ The process-spread rows below have no corner of their own. Their bench simulates
 
 The held-apart sweep of eight further draws, trimmed at 0, 42.5 and 85 C, read at most 15.7 mV fine and 15.8 mV fast on the same rings and tables (`make -j3 held-apart RING_NETLISTS=build/extracted`, outside CI). The tables were fitted over seven anchor parts and ten draws in three recorded attempts (calibration description, section 9).
 
-The drawn core passes the kit's DRC deck with no error, matches its schematic in LVS, and measures 56.5 by 58.0 um, 3279 um² (`signoff run signoff/rings.toml`). The stored trim of the convert runs was p = 2 and offset -21 LSB at tt, p = 0 and -17 at ss_cold, and p = 4 and +191 at ff_hot. Both planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on) and the layout fault (reference ring drawn without its substrate tie) were caught. These figures come from one run of .ci/run on a clean clone with an empty HOME (commit b2c09b6; the later commits change only documents and the wording of signoff/pending), which took 1492 s of wall time and 6971 CPU seconds on 8 cores, with an eight-draw population sweep running beside it for part of that time. It ended on SIGNOFF PASS for the drawn core and on SIGNOFF OPEN for the monitor, every failing item being on the pending list. The three convert runs took 1058 to 1357 CPU seconds each and were its critical path. The same convert bench at tt with the channel sweeps' solver settings (reltol 1e-4 and a 20 ps step cap, `make -j2 convert-bound`, outside CI, 3916 CPU seconds) stored p = 2 and offset -36 and read 1.86 mV. Its codes lie within 38 LSB (2.3 mV) of those of the CI run, which bounds the numerical error of the bench's figure at tt.
+The drawn core passes the kit's DRC deck with no error, matches its schematic in LVS, and measures 56.5 by 58.0 um, 3279 um² (`signoff run signoff/rings.toml`). The stored trim of the convert runs was p = 2 and offset -21 LSB at tt, p = 0 and -17 at ss_cold, and p = 4 and +191 at ff_hot. Both planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on) and the layout fault (reference ring drawn without its substrate tie) were caught. These figures come from one run of .ci/run on a clean clone with an empty HOME (commit b2c09b6; the later commits change only documents, the wording of signoff/pending and the picture of the core, and remove three unused test inputs), which took 1492 s of wall time and 6971 CPU seconds on 8 cores, with an eight-draw population sweep running beside it for part of that time. It ended on SIGNOFF PASS for the drawn core and on SIGNOFF OPEN for the monitor, every failing item being on the pending list. The three convert runs took 1058 to 1357 CPU seconds each and were its critical path. A second clean-clone run on commit 06375fc gave the same figures in 1507 s of wall time and 7682 CPU seconds, exit 0. The same convert bench at tt with the channel sweeps' solver settings (reltol 1e-4 and a 20 ps step cap, `make -j2 convert-bound`, outside CI, 3916 CPU seconds) stored p = 2 and offset -36 and read 1.86 mV. Its codes lie within 38 LSB (2.3 mV) of those of the CI run, which bounds the numerical error of the bench's figure at tt.
 
 The behavioural model and its rows (fine and fast error with mismatch, model agreement, the stretch rows), the controller's clock gate and the kit's OpenROAD flow with its slack rows are not built yet, and stand in signoff/pending with every other open item. The fine and fast error rows of the specification are therefore not measured; the own process-spread rows above judge the calibration without mismatch or jitter.
 
