@@ -45,15 +45,15 @@ Every run finished with done, so the controller and the channels work at these c
 
 ## 4. Whole circuit under one mismatch draw
 
-`make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of about 20 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs below were made on a copy of the commit before the drawn core (schematic rings with wire estimates, the committed tables and controller) with the static-output divider, because the controller in the working tree did not compile at the time. The stored trim of each run is given beside its errors. Without mismatch and with the former divider, the same commit gave 7.13 mV (p = 2, offset -109) at tt and 12.13 mV (p = 0, offset -184) at ss_cold (railmeter, section 2).
+`make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of about 20 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs on the present design (drawn and extracted rings with R2 at 0.54 and 0.50 um, the tables fitted over process spread, the convert bench of commit f5c096d) are given in the following table, with the stored trim of each run beside its errors. The same corners without mismatch read 3.33 mV (p = 2, offset -21) at tt and 2.70 mV (p = 0, offset -17) at ss_cold in CI (railmeter, section 2).
 
 | Corner | Draw | Command | Stored p, offset | Error at 1.32 / 1.20 / 1.08 V | err_max_mv | CPU |
 |---|---|---|---|---|---|---|
-| tt | seed 1 | `make convert-mismatch` | 2, -109 | -8.94 / +0.45 / -7.29 mV | 8.94 | 1107 s |
-| ss_cold | seed 1 | `make convert-mismatch` | | ngspice stopped at 665.6 ns, "Timestep too small" | none | |
-| ss_cold | seed 2 | `make MISMATCH_SAMPLE=2 build/channels-x/convert-mismatch/ss_cold/result.txt` | 0, -170 | -1.57 / +2.95 / -7.90 mV | 7.90 | 925 s |
+| tt | seed 1 | `make convert-mismatch CROSS_DIR=build/mm1` | 2, -96 | -0.34 / +0.45 / +0.03 mV | 0.45 | 1446 s |
+| ss_cold | seed 1 | same | 0, -64 | +2.02 / +0.38 / +0.09 mV | 2.02 | 1304 s |
+| ss_cold | seed 2 | `make build/mm2/convert-mismatch/ss_cold/result.txt MISMATCH_SAMPLE=2 CROSS_DIR=build/mm2` | 0, -36 | +0.19 / +0.38 / -1.49 mV | 1.49 | 1339 s |
 
-Both finished runs meet the specification's 50 mV. The seed 1 draw at ss_cold stopped inside the calibration window, while every divided clock was settled. The same deck ran past that point to 800 ns with the former divider, with the new divider and no mismatch, and with the same draw and a 190 ps step cap in place of 200 ps, so the stop is an accident of the step sequence rather than a fault of the circuit (see the design note on the stopped convert run). It is listed here as an unfinished case.
+Every run meets the specification's 50 mV, and the process code stays that of the corner under each draw. The first runs of this target were made on a copy of the commit before the drawn core (schematic rings with wire estimates, the corner tables and controller of that commit) with the static-output divider. They gave 8.94 mV at tt (seed 1, p = 2, offset -109, 1107 CPU s) and 7.90 mV at ss_cold (seed 2, p = 0, offset -170, 925 CPU s). Seed 1 at ss_cold stopped there at 665.6 ns with "Timestep too small", inside the calibration window while every divided clock was settled. The same deck had run past that point with the former divider, with the new divider and no mismatch, and with the same draw and a 190 ps step cap, so the stop was an accident of the step sequence rather than a fault of the circuit (see the design note on the stopped convert run). The same draw runs through on the present design, as the table shows.
 
 ## 5. Ring channel rows at the corners
 
