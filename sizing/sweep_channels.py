@@ -63,7 +63,9 @@ def sweep_deck(corner, vdds, temps):
                     lines.append(f"meas tran {name}_{edge} when v({net})={vdd / 2:.4f} "
                                  f"rise={rise} td={SETTLE_NS}n > /dev/null")
                     fields.append(f"{name}_{edge}=$&{name}_{edge}")
+            # A failed measurement keeps its old value, so each is destroyed after use.
             lines.append("echo ROW " + " ".join(fields))
+            lines.append("destroy all")
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 

@@ -173,4 +173,4 @@ The directed steps are listed in the following table.
 
 Each step checks the code, the held counts, the gate width (N reference periods to 1 fs), that done and window_done rise together and hold for 20 cycles, and that all outputs are 0 within 1 ns of enable falling. x_outputs counts unknown output bits at every clk edge after the first reset and at every fall of enable.
 
-yosys reads the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 8763 generic cells, 753 of them flip-flops (tables from the schematic training sweep; the table ROM and the second divider account for most of the growth over the five-bin controller). Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.
+yosys reads the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 9348 generic cells, 752 of them flip-flops, with the committed tables from the extracted training sweep (yosys 0.69; the table ROM and the second divider account for most of the growth over the five-bin controller). The count depends on the table contents, and the schematic sweep's tables gave 8763. Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.
