@@ -19,14 +19,12 @@
 
 vsource vsrc    0 {vdd}
 rsource vsrc    vmon 5
-vclock  clk_src 0 pulse(0 1.2 10n 0.2n 0.2n 9.8n 20n)
-rclock  clk_src clk_pin 50
 venable en_src  0 pwl(0 0 400n 0 400.2n 1.2)
 renable en_src  enable_pin 50
 vrange  range_pin 0 1.2
 vcal    cal_pin   0 1.2
 
-xh vmon 0 clk_pin enable_pin range_pin cal_pin done_a
+xh vmon 0 enable_pin range_pin cal_pin done_a
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 rm_harness
 
 * ----------------------------------------------------------------------------
@@ -36,7 +34,10 @@ xh vmon 0 clk_pin enable_pin range_pin cal_pin done_a
 .control
 set num_threads=1
 save v(done_a) v(c12) v(c13) v(c14)
-tran 200p 11u
+* Largest step 1 ns: inside the window the ring edges hold the step near
+* 33 ps on average, and outside it nothing switches but the controller's
+* digital clock, which puts no time point into the analog solution.
+tran 1n 11u
 meas tran done find v(done_a) at=10.9u
 meas tran b12  find v(c12)    at=10.9u
 meas tran b13  find v(c13)    at=10.9u

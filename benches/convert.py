@@ -34,7 +34,6 @@ STEPS = [
 ENABLE_NS   = 400
 RELEASE_NS  = 600
 EDGE_NS     = 100
-CLOCK_NS    = 20
 SOURCE_OHM  = 5
 
 
@@ -100,14 +99,18 @@ def measures():
     return lines, names
 
 
-# The whole circuit runs at reltol=1e-3 and a 200 ps step cap to fit its CPU
-# budget. Load time of the PSP devices dominates, and 1e-4 doubled the run.
+# The whole circuit runs at reltol=1e-3 to fit its CPU budget: load time of
+# the PSP devices dominates, and 1e-4 doubled the run. The largest step is
+# 1 ns: inside the windows the ring edges hold the step near 33 ps on
+# average, and outside them only the controller's digital clock switches,
+# which puts no time point into the analog solution (the harness). A 200 ps
+# cap, as before, only added time points between the windows.
 # CONVERT_SOLVER=sweep selects the channel sweeps' settings instead, for the
 # run that bounds the numerical error of the bench's figure.
 
 SOLVERS = {
     # name     reltol  step cap
-    "bench":  ("1e-3", "200p"),
+    "bench":  ("1e-3", "1n"),
     "sweep":  ("1e-4", "20p"),
 }
 
@@ -136,14 +139,12 @@ def write_deck(folder, model):
 
 vsource vsrc 0 pwl({vmon_pwl()})
 rsource vsrc vmon {SOURCE_OHM}
-vclock clk_src 0 pulse(0 1.2 {CLOCK_NS / 2}n 0.2n 0.2n {CLOCK_NS / 2 - 0.2}n {CLOCK_NS}n)
-rclock clk_src clk_pin 50
 venable en_src 0 pwl({enable_pwl()})
 renable en_src enable_pin 50
 vrange range_pin 0 1.2
 vcal cal_pin 0 pwl({cal_pwl()})
 
-xh vmon 0 clk_pin enable_pin range_pin cal_pin done_a {code_nodes} rm_harness
+xh vmon 0 enable_pin range_pin cal_pin done_a {code_nodes} rm_harness
 
 .control
 set num_threads=1

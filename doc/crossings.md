@@ -45,7 +45,7 @@ Every run finished with done, so the controller and the channels work at these c
 
 ## 4. Whole circuit under one mismatch draw
 
-`make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of about 20 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs on the present design (drawn and extracted rings with R2 at 0.54 and 0.50 um, the tables fitted over process spread, the convert bench of commit f5c096d) are given in the following table, with the stored trim of each run beside its errors. The same corners without mismatch read 3.33 mV (p = 2, offset -21) at tt and 2.70 mV (p = 0, offset -17) at ss_cold in CI (railmeter, section 2).
+`make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of about 20 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs on the present design (drawn and extracted rings with R2 at 0.54 and 0.50 um, the tables fitted over process spread, the convert bench of commit f5c096d) are given in the following table, with the stored trim of each run beside its errors. The same corners without mismatch read 3.33 mV (p = 2, offset -21) at tt and 2.70 mV (p = 0, offset -17) at ss_cold in the clean-clone CI runs of commits b2c09b6 and 06375fc. These runs and the table's were all made with the bench of that time, whose clock came from an analog pulse source and whose step was capped at 200 ps; the present bench, with a digital clock source and a 1 ns largest step, was not run under mismatch.
 
 | Corner | Draw | Command | Stored p, offset | Error at 1.32 / 1.20 / 1.08 V | err_max_mv | CPU |
 |---|---|---|---|---|---|---|
