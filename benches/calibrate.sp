@@ -7,8 +7,8 @@
 .include ../circuits/rm_rings.spice
 .include harness.spice
 
-* reltol=5e-4 rather than the convert deck's 1e-3: at tt, 85 C the looser
-* tolerance stopped inside the window with "Timestep too small".
+* reltol=5e-4, as in the convert deck: at tt, 85 C a tolerance of 1e-3
+* stopped inside the window with "Timestep too small".
 .option reltol=5e-4
 .model railmeter_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/railmeter_cosim.vvp"]
 .csparam expected = {proc_expected}

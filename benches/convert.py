@@ -99,18 +99,22 @@ def measures():
     return lines, names
 
 
-# The whole circuit runs at reltol=1e-3 to fit its CPU budget: load time of
-# the PSP devices dominates, and 1e-4 doubled the run. The largest step is
-# 1 ns: inside the windows the ring edges hold the step near 33 ps on
-# average, and outside them only the controller's digital clock switches,
-# which puts no time point into the analog solution (the harness). A 200 ps
-# cap, as before, only added time points between the windows.
-# CONVERT_SOLVER=sweep selects the channel sweeps' settings instead, for the
-# run that bounds the numerical error of the bench's figure.
+# The whole circuit runs at reltol=5e-4 to fit its CPU budget: load time of
+# the PSP devices dominates, and 1e-4 doubled the run. 1e-3 was about 20%
+# faster, but under the seed 1 mismatch draw at ss_cold it stopped with
+# "Timestep too small" inside a window, once on an earlier design and once
+# on the present one, where 5e-4 ran through (design notes on the stopped
+# convert runs); the calibrate deck had met the same at tt, 85 C.
+# The largest step is 1 ns: inside the windows the ring edges hold the step
+# near 33 ps on average, and outside them only the controller's digital
+# clock switches, which puts no time point into the analog solution (the
+# harness). A 200 ps cap, as before, only added time points between the
+# windows. CONVERT_SOLVER=sweep selects the channel sweeps' settings instead,
+# for the run that bounds the numerical error of the bench's figure.
 
 SOLVERS = {
     # name     reltol  step cap
-    "bench":  ("1e-3", "1n"),
+    "bench":  ("5e-4", "1n"),
     "sweep":  ("1e-4", "20p"),
 }
 

@@ -195,8 +195,11 @@ bit-exact arithmetic. The four findings are listed below.
      - margin
      - The calibration's nearest-point search needs no multiplier (one
        cycle a table point), the whole-circuit slots follow the
-       controller's cycle counts, and new benches are short.
-     - .ci/run prints the CPU seconds of the run beside its wall time.
+       controller's cycle counts, new benches are short, and the
+       whole-circuit decks take the controller's clock from a digital
+       oscillator, which puts no time point between the windows.
+     - .ci/run prints the CPU seconds of the run beside its wall time
+       (5198 CPU s and 1033 s on 8 cores, clean clone of 18eac65).
 
 4. Changed calibration plan
 ===========================
