@@ -7,10 +7,10 @@
 *
 * The controller's 50 MHz clock is an XSPICE digital oscillator (rm_clk),
 * rising at 10 ns and every 20 ns after, as the pulse source it replaces. The
-* controller is RTL here, so its clock reaches no transistor, and the analog
-* edges of that source forced about 130 time points in every clock period,
-* which was a quarter of the convert run's CPU time outside the windows (see
-* the design note on the whole-circuit run time).
+* controller is RTL here, so its clock reaches no transistor. The analog edges
+* of that source forced about 130 time points in every clock period between
+* the windows, about a quarter of the convert run's CPU time (design note on
+* the whole-circuit runs near signoff's time limit).
 
 .subckt rm_harness vmon vss enable_pin range_pin cal_pin
 + done_a c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14

@@ -199,7 +199,7 @@ bit-exact arithmetic. The four findings are listed below.
        whole-circuit decks take the controller's clock from a digital
        oscillator, which puts no time point between the windows.
      - .ci/run prints the CPU seconds of the run beside its wall time
-       (5198 CPU s and 1033 s on 8 cores, clean clone of 18eac65).
+       (4988 CPU s and 1066 s on 8 cores, clean clone of 25b3e9c).
 
 4. Changed calibration plan
 ===========================

@@ -29,7 +29,7 @@ The drawn core rm_rings holds the three rings. Every bench simulates their capac
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 4.74 mV | 1.07 mV | 6.89 mV | convert, extracted rings |
+| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 3.15 mV | 2.63 mV | 7.29 mV | convert, extracted rings |
 | process code from calibration at 1.20 V, 0 and 85 C | exact | 2, 2 | 0, 0 | 4, 4 | calibrate, extracted rings |
 | start-up to full swing, 1.08 / 1.32 V | 20 ns | 6.95 / 5.42 ns | 7.56 / 5.35 ns | 7.72 / 6.28 ns | startup, extracted rings |
 | active power, fine window, 1.20 V, 27 C | 400 uW | 98.1 uW | | | power, extracted rings |
@@ -51,7 +51,7 @@ The process-spread rows below have no corner of their own. Their bench simulates
 
 The held-apart sweep of eight further draws, trimmed at 0, 42.5 and 85 C, read at most 15.7 mV fine and 15.8 mV fast on the same rings and tables (`make -j3 held-apart RING_NETLISTS=build/extracted`, outside CI). The tables were fitted over seven anchor parts and ten draws in three recorded attempts (calibration description, section 9).
 
-The drawn core passes the kit's DRC deck with no error, matches its schematic in LVS, and measures 56.5 by 58.0 um, 3279 um² (`signoff run signoff/rings.toml`). The stored trim of the convert runs was p = 2 and offset -44 LSB at tt, p = 0 and -17 at ss_cold, and p = 4 and +191 at ff_hot. Both planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on) and the layout fault (reference ring drawn without its substrate tie) were caught. These figures come from one run of .ci/run on a clean clone with an empty HOME (commit 18eac65), which took 1033 s of wall time and 5198 CPU seconds on 8 cores, with a convert-bound sweep and three mismatch convert runs beside it for part of that time, and exited with 0. It ended on SIGNOFF PASS for the drawn core and on SIGNOFF OPEN for the monitor, every failing item being on the pending list. The three convert runs took 722 to 935 CPU seconds each and the six calibrate runs 233 to 304. The whole-circuit decks take the controller's clock from a digital oscillator and a 1 ns largest step since that commit; before it, two clean-clone runs here (commits b2c09b6 and 06375fc) took about 1500 s and 7000 to 7700 CPU seconds and read 3.33, 2.70 and 4.15 mV, and a run of the same commit on the landing machine failed in the spec step, most likely because a whole-circuit run passed its time limit (design note on the whole-circuit runs near signoff's time limit). The convert bench at tt with the channel sweeps' solver settings (reltol 1e-4 and a 20 ps step cap, `make -j2 convert-bound`, outside CI) was last run on the bench with the former clock source: in 3916 CPU seconds it stored p = 2 and offset -36 and read 1.86 mV. Its codes lie within 49 LSB (3.0 mV) of those of the CI run above, which bounds the numerical error of the bench's figure at tt.
+The drawn core passes the kit's DRC deck with no error, matches its schematic in LVS, and measures 56.5 by 58.0 um, 3279 um² (`signoff run signoff/rings.toml`). The stored trim of the convert runs was p = 2 and offset -59 LSB at tt, p = 0 and +11 at ss_cold, and p = 4 and +154 at ff_hot. Both planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on) and the layout fault (reference ring drawn without its substrate tie) were caught. These figures come from one run of .ci/run on a clean clone with an empty HOME (commit 25b3e9c), which took 1066 s of wall time and 4988 CPU seconds on 8 cores, with three mismatch convert runs beside it at low priority, and exited with 0. It ended on SIGNOFF PASS for the drawn core and on SIGNOFF OPEN for the monitor, every failing item being on the pending list. The three convert runs took 782 to 1028 CPU seconds each and the six calibrate runs 196 to 260. The whole-circuit decks take the controller's clock from a digital oscillator and a 1 ns largest step since commit 18eac65, and the convert deck runs at reltol 5e-4 since 25b3e9c. The clean-clone run of 18eac65 (convert at reltol 1e-3) read 4.74, 1.07 and 6.89 mV in 1033 s and 5198 CPU seconds. Before the clock change, two clean-clone runs here (commits b2c09b6 and 06375fc) took about 1500 s and 7000 to 7700 CPU seconds and read 3.33, 2.70 and 4.15 mV, and a run of the next commits on the landing machine failed in the spec step, most likely because a whole-circuit run passed its time limit (design note on the whole-circuit runs near signoff's time limit). The convert bench at tt with the channel sweeps' solver settings (reltol 1e-4 and a 20 ps step cap, `make bound-sweep`, outside CI, commit 18eac65, whose sweep settings are those of the present bench) took 3333 CPU seconds, stored p = 2 and offset -36 and read 1.87 mV. Its codes lie within 23 LSB (1.4 mV) of those of the CI run above, which bounds the numerical error of the bench's figure at tt.
 
 The behavioural model and its rows (fine and fast error with mismatch, model agreement, the stretch rows), the controller's clock gate and the kit's OpenROAD flow with its slack rows are not built yet, and stand in signoff/pending with every other open item. The fine and fast error rows of the specification are therefore not measured; the own process-spread rows above judge the calibration without mismatch or jitter.
 

@@ -45,13 +45,15 @@ Every run finished with done, so the controller and the channels work at these c
 
 ## 4. Whole circuit under one mismatch draw
 
-`make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of about 20 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs on the present design (drawn and extracted rings with R2 at 0.54 and 0.50 um, the tables fitted over process spread, the convert bench of commit f5c096d) are given in the following table, with the stored trim of each run beside its errors. The same corners without mismatch read 3.33 mV (p = 2, offset -21) at tt and 2.70 mV (p = 0, offset -17) at ss_cold in the clean-clone CI runs of commits b2c09b6 and 06375fc. These runs and the table's were all made with the bench of that time, whose clock came from an analog pulse source and whose step was capped at 200 ps; the present bench, with a digital clock source and a 1 ns largest step, was not run under mismatch.
+`make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of 13 to 17 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs on the present design and bench (drawn and extracted rings with R2 at 0.54 and 0.50 um, the tables fitted over process spread, the convert bench of commit 25b3e9c with its digital clock source, 1 ns largest step and reltol 5e-4) are given in the following table, with the stored trim of each run beside its errors. The same corners without mismatch read 3.15 mV (p = 2, offset -59) at tt and 2.63 mV (p = 0, offset +11) at ss_cold in the clean-clone CI run of that commit.
 
 | Corner | Draw | Command | Stored p, offset | Error at 1.32 / 1.20 / 1.08 V | err_max_mv | CPU |
 |---|---|---|---|---|---|---|
-| tt | seed 1 | `make convert-mismatch CROSS_DIR=build/mm1` | 2, -96 | -0.34 / +0.45 / +0.03 mV | 0.45 | 1446 s |
-| ss_cold | seed 1 | same | 0, -64 | +2.02 / +0.38 / +0.09 mV | 2.02 | 1304 s |
-| ss_cold | seed 2 | `make build/mm2/convert-mismatch/ss_cold/result.txt MISMATCH_SAMPLE=2 CROSS_DIR=build/mm2` | 0, -36 | +0.19 / +0.38 / -1.49 mV | 1.49 | 1339 s |
+| tt | seed 1 | `make convert-mismatch CROSS_DIR=build/mm1` | 2, -111 | -1.26 / -1.81 / -0.89 mV | 1.81 | 874 s |
+| ss_cold | seed 1 | same | 0, -64 | -0.54 / +0.38 / +0.09 mV | 0.54 | 782 s |
+| ss_cold | seed 2 | `make build/mm2/convert-mismatch/ss_cold/result.txt MISMATCH_SAMPLE=2 CROSS_DIR=build/mm2` | 0, -45 | +2.14 / -0.17 / -2.05 mV | 2.14 | 780 s |
+
+With the bench before commit 18eac65 (analog pulse clock, 200 ps step cap, reltol 1e-3) the same draws read 0.45 mV at tt (seed 1, p = 2, offset -96), and 2.02 mV (seed 1, offset -64) and 1.49 mV (seed 2, offset -36) at ss_cold, in 1304 to 1446 CPU s; the corners without mismatch then read 3.33 mV at tt and 2.70 mV at ss_cold (clean-clone CI runs of commits b2c09b6 and 06375fc). With the digital clock at reltol 1e-3 (commit 18eac65), seed 1 read 0.45 mV at tt and stopped at ss_cold (design note on the stopped convert run), and seed 2 read 2.69 mV at ss_cold.
 
 Every run meets the specification's 50 mV, and the process code stays that of the corner under each draw. The first runs of this target were made on a copy of the commit before the drawn core (schematic rings with wire estimates, the corner tables and controller of that commit) with the static-output divider. They gave 8.94 mV at tt (seed 1, p = 2, offset -109, 1107 CPU s) and 7.90 mV at ss_cold (seed 2, p = 0, offset -170, 925 CPU s). Seed 1 at ss_cold stopped there at 665.6 ns with "Timestep too small", inside the calibration window while every divided clock was settled. The same deck had run past that point with the former divider, with the new divider and no mismatch, and with the same draw and a 190 ps step cap, so the stop was an accident of the step sequence rather than a fault of the circuit (see the design note on the stopped convert run). The same draw runs through on the present design, as the table shows.
 

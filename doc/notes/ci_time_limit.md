@@ -7,3 +7,5 @@ Where the time went (ngspice `rusage all` on copies of the ff_hot convert deck, 
 Fix: the harness makes the controller's clock with an XSPICE digital oscillator (d_osc, 50 MHz, rising at 10 ns as before), which puts no point into the analog solution, and the two whole-circuit decks take a 1 ns largest step. Between windows the points fell to one per nanosecond. `signoff sim signoff/railmeter.toml convert` and `calibrate` (extracted rings, one run per corner) then took 848, 756 and 978 CPU seconds for convert at tt, ss_cold and ff_hot (was 1264, 1169 and 1458) and 285 to 326 s for calibrate (was 392 to 497), with the same process codes. The convert errors became 4.74, 1.07 and 6.89 mV (were 3.33, 2.70 and 4.15): the stored offset at tt moved from -21 to -44 LSB, and at ff_hot the 1.32 V code moved by 45 LSB while the other two codes did not change, which is a step of one count in the fast window. The ss_cold figure of 1.07 mV against 50 mV made signoff ask whether the unit prefix was lost, so the convert bench lists err_max_mv in as_printed.
 
 The clean-clone CI run of commit 18eac65 then took 1033 s of wall time and 5198 CPU seconds on 8 cores and exited with 0; its convert runs took 722 to 935 CPU seconds and its calibrate runs 233 to 304, with the same figures as the `signoff sim` runs above.
+
+A mismatch run at ss_cold then stopped at reltol=1e-3 (design note on the stopped convert runs), so the convert deck runs at reltol=5e-4 since commit 25b3e9c. Its clean-clone CI run took 1066 s of wall time and 4988 CPU seconds and exited with 0; the convert runs took 782 to 1028 CPU seconds (limit 1800 s of wall time) and read 3.15, 2.63 and 7.29 mV, and the calibrate runs took 196 to 260 s (limit 600 s).
