@@ -100,11 +100,13 @@ def measures():
 
 
 # The whole circuit runs at reltol=5e-4 to fit its CPU budget: load time of
-# the PSP devices dominates, and 1e-4 doubled the run. 1e-3 was about 20%
-# faster, but under the seed 1 mismatch draw at ss_cold it stopped with
+# the PSP devices dominates, and 1e-4 doubled the run. 1e-3 took about 10%
+# less (clean-clone CI runs of commits 18eac65 and 25b3e9c), but under the
+# seed 1 mismatch draw at ss_cold it stopped with
 # "Timestep too small" inside a window, once on an earlier design and once
-# on the present one, where 5e-4 ran through (design notes on the stopped
-# convert runs); the calibrate deck had met the same at tt, 85 C.
+# on the present one, where 5e-4 ran through (design note on the
+# whole-circuit run stopped under one mismatch draw); the calibrate deck had
+# met the same at tt, 85 C.
 # The largest step is 1 ns: inside the windows the ring edges hold the step
 # near 33 ps on average, and outside them only the controller's digital
 # clock switches, which puts no time point into the analog solution (the

@@ -53,7 +53,7 @@ Every run finished with done, so the controller and the channels work at these c
 | ss_cold | seed 1 | same | 0, -64 | -0.54 / +0.38 / +0.09 mV | 0.54 | 782 s |
 | ss_cold | seed 2 | `make build/mm2/convert-mismatch/ss_cold/result.txt MISMATCH_SAMPLE=2 CROSS_DIR=build/mm2` | 0, -45 | +2.14 / -0.17 / -2.05 mV | 2.14 | 780 s |
 
-With the bench before commit 18eac65 (analog pulse clock, 200 ps step cap, reltol 1e-3) the same draws read 0.45 mV at tt (seed 1, p = 2, offset -96), and 2.02 mV (seed 1, offset -64) and 1.49 mV (seed 2, offset -36) at ss_cold, in 1304 to 1446 CPU s; the corners without mismatch then read 3.33 mV at tt and 2.70 mV at ss_cold (clean-clone CI runs of commits b2c09b6 and 06375fc). With the digital clock at reltol 1e-3 (commit 18eac65), seed 1 read 0.45 mV at tt and stopped at ss_cold (design note on the stopped convert run), and seed 2 read 2.69 mV at ss_cold.
+With the bench before commit 18eac65 (analog pulse clock, 200 ps step cap, reltol 1e-3) the same draws read 0.45 mV at tt (seed 1, p = 2, offset -96), and 2.02 mV (seed 1, offset -64) and 1.49 mV (seed 2, offset -36) at ss_cold, in 1304 to 1446 CPU s; the corners without mismatch then read 3.33 mV at tt and 2.70 mV at ss_cold (clean-clone CI runs of commits b2c09b6 and 06375fc). With the digital clock at reltol 1e-3 (commit 18eac65), seed 1 read 0.45 mV at tt and stopped at ss_cold (design note on the whole-circuit run stopped under one mismatch draw), and seed 2 read 2.69 mV at ss_cold.
 
 Every run meets the specification's 50 mV, and the process code stays that of the corner under each draw. The first runs of this target were made on a copy of the commit before the drawn core (schematic rings with wire estimates, the corner tables and controller of that commit) with the static-output divider. They gave 8.94 mV at tt (seed 1, p = 2, offset -109, 1107 CPU s) and 7.90 mV at ss_cold (seed 2, p = 0, offset -170, 925 CPU s). Seed 1 at ss_cold stopped there at 665.6 ns with "Timestep too small", inside the calibration window while every divided clock was settled. The same deck had run past that point with the former divider, with the new divider and no mismatch, and with the same draw and a 190 ps step cap, so the stop was an accident of the step sequence rather than a fault of the circuit (see the design note on the stopped convert run). The same draw runs through on the present design, as the table shows.
 

@@ -8,4 +8,4 @@ Fix: the harness makes the controller's clock with an XSPICE digital oscillator 
 
 The clean-clone CI run of commit 18eac65 then took 1033 s of wall time and 5198 CPU seconds on 8 cores and exited with 0; its convert runs took 722 to 935 CPU seconds and its calibrate runs 233 to 304, with the same figures as the `signoff sim` runs above.
 
-A mismatch run at ss_cold then stopped at reltol=1e-3 (design note on the stopped convert runs), so the convert deck runs at reltol=5e-4 since commit 25b3e9c. Its clean-clone CI run took 1066 s of wall time and 4988 CPU seconds and exited with 0; the convert runs took 782 to 1028 CPU seconds (limit 1800 s of wall time) and read 3.15, 2.63 and 7.29 mV, and the calibrate runs took 196 to 260 s (limit 600 s).
+A mismatch run at ss_cold then stopped at reltol=1e-3 (design note on the whole-circuit run stopped under one mismatch draw), so the convert deck runs at reltol=5e-4 since commit 25b3e9c. Its clean-clone CI run took 1066 s of wall time and 4988 CPU seconds and exited with 0; the convert runs took 782 to 1028 CPU seconds (limit 1800 s of wall time) and read 3.15, 2.63 and 7.29 mV, and the calibrate runs took 196 to 260 s (limit 600 s).
