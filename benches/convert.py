@@ -10,7 +10,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import wholecircuit as wc
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import wholecircuit as wc      # noqa: E402
+import ring_runs               # noqa: E402
+import rm_arith as arith       # noqa: E402
+import rm_model as model       # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -170,13 +174,46 @@ quit
 # Run
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+# The rings alone, with the same netlists, source, supply steps and
+# tolerance, then the model replays the logged windows. Their largest step
+# is 50 ps: with 1 ns they stopped with "Timestep too small" in start-up at
+# tt, 1.20 V, and inside the whole circuit's windows the ring edges hold the
+# step well below either cap.
+
+RINGS_ALONE_STEP_PS = 50
+
+
+def agreement(folder, found):
+    records = wc.parse_windows((folder / "windows.log").read_text(), len(STEPS))
+    reltol, _ = solver_settings()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    points = [(volts, temp) for volts, _, _ in STEPS]
+    text = ring_runs.deck_text(points, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                               options=f"reltol={reltol}", step_ps=RINGS_ALONE_STEP_PS, uic=False,
+                               source_ohm=SOURCE_OHM)
+    log = ring_runs.run(text, folder / "rings_alone", "rings")
+    rows = ring_runs.rows_from_log(log, points)
+    periods = [tuple(row[f"t_{ring}_ns"] for ring in model.RINGS) for row in rows]
+    tables = arith.load_package(ROOT / "rtl" / "rm_tables_pkg.sv")
+    codes = model.replay(tables, records, periods, model.FAST)
+    for record, (code, c1, c2, store) in zip(records, codes):
+        print(f"model conversion {record['number']}: c1 {c1} (circuit {record['c1']}), "
+              f"c2 {c2} (circuit {record['c2']}), code {code} (circuit {record['code']}), store {store}")
+    return model.agreement_mv(records, codes)
+
+
 def compile_model(folder):
     model = folder / "railmeter_cosim.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     package = [s for s in sources if s.endswith("_pkg.sv")]
     others = [s for s in sources if not s.endswith("_pkg.sv")]
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    cells = [str(kit / "sg13g2_udp.v"), str(kit / "sg13g2_stdcell.v")]
     subprocess.run(["iverilog", "-g2012", "-o", str(model), "-s", "railmeter_cosim"]
-                   + package + others, check=True)
+                   + cells + package + others, check=True)
     return model
 
 
@@ -214,6 +251,13 @@ def main():
     print(f"window times of every conversion in {folder / 'windows.log'}")
     _, largest = wc.worst(errors)
     print(f"err_max_mv = {abs(largest):.2f}")
+
+    try:
+        agree, where = agreement(folder, found)
+    except (wc.MeasureError, model.ModelError, ring_runs.RunError) as error:
+        sys.exit(f"model agreement: {error}")
+    print(f"agree_worst_conversion = {where}")
+    print(f"agree_max_mv = {abs(agree):.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

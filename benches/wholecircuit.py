@@ -80,3 +80,43 @@ def worst(errors):
         raise MeasureError("no conversion to judge")
     index = max(range(len(errors)), key=lambda k: abs(errors[k]))
     return index, errors[index]
+
+
+# ----------------------------------------------------------------------------
+# Window log
+# ----------------------------------------------------------------------------
+# One line per conversion from the d_cosim wrapper: times in ns, -1 for an
+# edge that never came.
+
+_WINDOW = re.compile(
+    r"^conversion (?P<number>\d+) start (?P<start>\S+) end (?P<end>\S+) cal (?P<cal>[01]) "
+    r"range (?P<range>[01]) proc (?P<proc>\d+) offset (?P<offset>-?\d+)"
+    r" ref (?P<ref>(?:\S+ ){3}\S+) r1 (?P<r1>(?:\S+ ){3}\S+) r2 (?P<r2>(?:\S+ ){3}\S+)"
+    r" c1 (?P<c1>\d+) c2 (?P<c2>\d+) code (?P<code>\d+)$")
+EDGES = ("rise", "fall", "first", "last")
+
+
+def parse_windows(text, expected):
+    """Records of the window log, in order; each edge must have come."""
+    records = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = _WINDOW.match(line.strip())
+        if not match:
+            raise MeasureError(f"window log line {number} is garbled")
+        record = {name: int(match[name]) for name in ("number", "cal", "range", "proc", "offset",
+                                                      "c1", "c2", "code")}
+        record["start"], record["end"] = float(match["start"]), float(match["end"])
+        for ring in ("ref", "r1", "r2"):
+            try:
+                times = [float(word) for word in match[ring].split()]
+            except ValueError:
+                raise MeasureError(f"window log line {number} has an unreadable {ring} time") from None
+            if any(value < 0.0 for value in times):
+                raise MeasureError(f"conversion {record['number']}: an edge of {ring} never came")
+            record[ring] = dict(zip(EDGES, times))
+        records.append(record)
+    if len(records) != expected:
+        raise MeasureError(f"{len(records)} conversions in the window log, {expected} expected")
+    return records

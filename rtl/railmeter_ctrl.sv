@@ -68,17 +68,38 @@ module railmeter_ctrl
   } state_t;
 
   // --------------------------------------------------------------------------
-  // Enable synchroniser
+  // Enable synchroniser and clock gate
   // --------------------------------------------------------------------------
   // enable is the asynchronous clear of every clk-domain register, so any low
-  // pulse aborts and the synchroniser output rises two clk edges after enable.
+  // pulse aborts and enable_sync rises two clk edges after enable.
+  // clock_enable rises beside enable_sync, so the first gated_clk edge is the
+  // one on which the sequencer first sees it. Should enable_meta resolve
+  // differently in the two, the conversion starts one edge later.
+  // clock_enable falls on the edge that raises done, the last edge to pass
+  // the gate. Its asynchronous clear is safe on GATE, because a fall never
+  // shortens a gated_clk pulse.
+  logic enable_meta;
   logic enable_sync;
+  logic clock_enable;
+  logic finishing;
+  logic gated_clk;
 
-  rm_sync2 u_enable_sync (
-    .clk     (clk),
-    .clear_n (enable),
-    .d       (1'b1),
-    .q       (enable_sync)
+  always_ff @(posedge clk or negedge enable) begin
+    if (!enable) begin
+      enable_meta  <= 1'b0;
+      enable_sync  <= 1'b0;
+      clock_enable <= 1'b0;
+    end else begin
+      enable_meta  <= 1'b1;
+      enable_sync  <= enable_meta;
+      clock_enable <= enable_meta && !done && !finishing;
+    end
+  end
+
+  sg13g2_lgcp_1 u_clock_gate (
+    .GCLK (gated_clk),
+    .CLK  (clk),
+    .GATE (clock_enable)
   );
 
   // --------------------------------------------------------------------------
@@ -131,7 +152,7 @@ module railmeter_ctrl
   logic [2:0] stopped_sync;
 
   rm_sync2 #(.WIDTH(6)) u_flag_sync (
-    .clk     (clk),
+    .clk     (gated_clk),
     .clear_n (enable),
     .d       ({ref_started, r1_started, r2_started, ref_stopped, r1_stopped, r2_stopped}),
     .q       ({started_sync, stopped_sync})
@@ -160,7 +181,7 @@ module railmeter_ctrl
     .FRAC       (M_FRAC),
     .QUOTIENT_W (QUOTIENT_W)
   ) u_divider (
-    .clk      (clk),
+    .clk      (gated_clk),
     .clear_n  (enable),
     .start    (divide_start),
     .dividend (c1_hold >= c2_hold ? c1_hold - c2_hold : c2_hold - c1_hold),
@@ -170,7 +191,7 @@ module railmeter_ctrl
   );
 
   rm_multiplier #(.WIDTH(OPERAND_W), .DIGIT(12)) u_multiplier (
-    .clk     (clk),
+    .clk     (gated_clk),
     .clear_n (enable),
     .start   (multiply_start),
     .a       (multiply_a),
@@ -222,7 +243,7 @@ module railmeter_ctrl
     .FRAC       (SHARE_FRAC),
     .QUOTIENT_W (SHARE_W)
   ) u_share (
-    .clk      (clk),
+    .clk      (gated_clk),
     .clear_n  (enable),
     .start    (share_start),
     .dividend (share_dividend),
@@ -259,6 +280,7 @@ module railmeter_ctrl
   logic signed [RAW_W+1:0]        raw;
   logic signed [RAW_W+1:0]        shifted;
   logic signed [RAW_W+1:0]        trimmed;
+  logic                           timed_out;
 
   assign index = {process_bin, temperature_bin};
 
@@ -302,6 +324,10 @@ module railmeter_ctrl
   assign shifted = raw + (RAW_W + 2)'(offset_hold);
   assign trimmed = (RAW_W + 2)'(CODE_REF) - raw;
 
+  // Conditions raising done on the next edge
+  assign timed_out = (state == WAIT_STARTED || state == WAIT_STOPPED) && timer == TIMEOUT;
+  assign finishing = state == FINISH || timed_out;
+
   always_comb begin
     multiply_a = '0;
     multiply_b = '0;
@@ -338,7 +364,7 @@ module railmeter_ctrl
   // --------------------------------------------------------------------------
   // Sequencer
   // --------------------------------------------------------------------------
-  always_ff @(posedge clk or negedge enable) begin
+  always_ff @(posedge gated_clk or negedge enable) begin
     if (!enable) begin
       state         <= IDLE;
       timer         <= '0;
@@ -556,7 +582,7 @@ module railmeter_ctrl
       endcase
 
       // A time-out leaves code at 0 and reports done with window_done.
-      if ((state == WAIT_STARTED || state == WAIT_STOPPED) && timer == TIMEOUT) begin
+      if (timed_out) begin
         window_done <= 1'b1;
         done        <= 1'b1;
       end

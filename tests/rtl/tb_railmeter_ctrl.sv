@@ -73,14 +73,19 @@ module tb_railmeter_ctrl;
   // --------------------------------------------------------------------------
   // Bookkeeping
   // --------------------------------------------------------------------------
-  int          failures   = 0;
-  int          x_outputs  = 0;
-  int          steps_run  = 0;
-  int          step_fails = 0;
-  logic        x_watch    = 1'b0;
-  logic [14:0] store_code = {3'd2, 12'd0};
-  real         gate_rise  = -1.0;
-  real         gate_width = -1.0;
+  int          failures      = 0;
+  int          x_outputs     = 0;
+  int          steps_run     = 0;
+  int          step_fails    = 0;
+  logic        x_watch       = 1'b0;
+  logic [14:0] store_code    = {3'd2, 12'd0};
+  real         gate_rise     = -1.0;
+  real         gate_width    = -1.0;
+  string       step_now      = "reset_clock_stopped";
+  int          clk_edges     = 0;
+  int          gated_edges   = 0;
+  int          clk_at_done   = -1;
+  int          gated_at_done = -1;
 
   function automatic int unknown_bits(input logic [16:0] value);
     int count = 0;
@@ -100,6 +105,39 @@ module tb_railmeter_ctrl;
   always @(posedge clk)
     if (x_watch)
       x_outputs += unknown_bits({window_done, done, code});
+
+  // --------------------------------------------------------------------------
+  // Gated clock
+  // --------------------------------------------------------------------------
+  // The controller's registers, apart from the enable synchroniser and the
+  // gate enable, see gated_clk. It must not pulse while enable is low, before
+  // the synchronised enable is high, or once done is high, and it must pulse
+  // on every clk edge from the third after the rise of enable up to the edge
+  // that raises done.
+  always @(posedge enable) begin
+    clk_edges     = 0;
+    gated_edges   = 0;
+    clk_at_done   = -1;
+    gated_at_done = -1;
+  end
+
+  always @(posedge clk)
+    clk_edges++;
+
+  always @(posedge dut.gated_clk) begin
+    gated_edges++;
+    if (enable !== 1'b1)
+      fail(step_now, "gated clk edge while enable is low");
+    else if (dut.enable_sync !== 1'b1)
+      fail(step_now, "gated clk edge before the synchronised enable");
+    else if (done !== 1'b0)
+      fail(step_now, "gated clk edge after done");
+  end
+
+  always @(posedge done) begin
+    clk_at_done   = clk_edges;
+    gated_at_done = gated_edges;
+  end
 
   always @(posedge dut.gate)
     gate_rise = $realtime;
@@ -147,6 +185,7 @@ module tb_railmeter_ctrl;
     logic [14:0] held;
 
     name       = step_name[s];
+    step_now   = name;
     step_fails = 0;
     range      = step_fast[s];
     cal        = step_cal[s];
@@ -232,6 +271,9 @@ module tb_railmeter_ctrl;
         fail(name, $sformatf("code %0d differs from the stored %0d", code, store_code));
       if (window_done !== 1'b1)
         fail(name, "window_done low with done");
+      $display("gated_clk %s %0d", name, gated_at_done);
+      if (gated_at_done != clk_at_done - 2)
+        fail(name, $sformatf("%0d gated clk edges up to done, %0d clk edges", gated_at_done, clk_at_done));
       if (step_timeout[s]) begin
         if (cycles + 6 < 4095 || cycles + 6 > 4105)
           fail(name, $sformatf("time-out after %0d cycles, 4095 to 4105 expected", cycles + 6));

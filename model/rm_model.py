@@ -1,0 +1,373 @@
+# ============================================================================
+# rm_model.py    behavioural model of the rail monitor
+# ============================================================================
+
+import csv
+import math
+import random
+from dataclasses import dataclass
+from pathlib import Path
+
+import rm_arith as arith
+
+FINE        = 1024
+FAST        = 128
+LSB_PER_V   = 1 << arith.CODE_FRAC
+VOLT_REF    = arith.CODE_REF / LSB_PER_V
+TRIM_VDD    = 1.20
+COLUMNS     = ("vdd", "temp", "t_ref_ns", "t_r1_ns", "t_r2_ns")
+RINGS       = ("ref", "r1", "r2")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Ring table
+# ----------------------------------------------------------------------------
+# Divided periods on a full supply-by-temperature grid. Between grid points
+# the frequency of each ring is interpolated, quadratic in supply through
+# every grid supply and then in temperature through every grid temperature.
+
+def lagrange(xs, ys, x):
+    total = 0.0
+    for i, (xi, yi) in enumerate(zip(xs, ys)):
+        weight = 1.0
+        for j, xj in enumerate(xs):
+            if j != i:
+                weight *= (x - xj) / (xi - xj)
+        total += weight * yi
+    return total
+
+
+class RingTable:
+    def __init__(self, rows):
+        self.points = {}
+        for row in rows:
+            key = (round(float(row["vdd"]), 6), round(float(row["temp"]), 6))
+            if key in self.points:
+                raise ModelError(f"ring table repeats {key[0]} V, {key[1]} C")
+            periods = tuple(float(row[f"t_{ring}_ns"]) for ring in RINGS)
+            if not all(math.isfinite(value) and value > 0.0 for value in periods):
+                raise ModelError(f"ring table has a period that is not positive at {key[0]} V, {key[1]} C")
+            self.points[key] = periods
+        self.vdds = sorted({key[0] for key in self.points})
+        self.temps = sorted({key[1] for key in self.points})
+        if len(self.vdds) < 2 or len(self.temps) < 2:
+            raise ModelError("ring table needs at least two supplies and two temperatures")
+        missing = [(v, t) for v in self.vdds for t in self.temps if (v, t) not in self.points]
+        if missing:
+            raise ModelError(f"ring table lacks {missing[0][0]} V, {missing[0][1]} C")
+
+    def periods(self, vdd, temp):
+        """Divided periods (reference, R1, R2) in ns."""
+        if not self.vdds[0] - 1e-9 <= vdd <= self.vdds[-1] + 1e-9:
+            raise ModelError(f"{vdd} V lies outside the table's {self.vdds[0]} to {self.vdds[-1]} V")
+        if not self.temps[0] - 1e-9 <= temp <= self.temps[-1] + 1e-9:
+            raise ModelError(f"{temp} C lies outside the table's {self.temps[0]} to {self.temps[-1]} C")
+        result = []
+        for ring in range(len(RINGS)):
+            along = [lagrange(self.vdds, [1.0 / self.points[(v, t)][ring] for v in self.vdds], vdd)
+                     for t in self.temps]
+            result.append(1.0 / lagrange(self.temps, along, temp))
+        return tuple(result)
+
+    def shortest(self):
+        """Shortest divided period of the grid and where it lies."""
+        return min((min(periods), key) for key, periods in self.points.items())
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"ring table {path} not found")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or any(name not in reader.fieldnames for name in COLUMNS):
+        raise ModelError(f"{path} lacks columns {', '.join(COLUMNS)}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        try:
+            rows.append({name: float(row[name]) for name in COLUMNS})
+        except (TypeError, ValueError):
+            raise ModelError(f"{path} row {number} is not readable") from None
+    return RingTable(rows)
+
+
+def write_table(rows, path, comment):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as out:
+        out.write(f"# {comment}\n")
+        writer = csv.DictWriter(out, fieldnames=COLUMNS, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({"vdd": f"{row['vdd']:.4f}", "temp": f"{row['temp']:g}",
+                             **{name: f"{row[name]:.6f}" for name in COLUMNS[2:]}})
+
+
+# ----------------------------------------------------------------------------
+# Counts
+# ----------------------------------------------------------------------------
+# The window is exactly N reference periods, so a ring of ratio R gives
+# floor(N R + phase) counted edges for a start phase in [0, 1). Jitter adds
+# a normal draw in counts.
+
+def ring_count(ratio, window, phase, jitter=0.0):
+    if not 0.0 <= phase < 1.0:
+        raise ModelError(f"start phase {phase} lies outside [0, 1)")
+    if not ratio > 0.0:
+        raise ModelError(f"ratio {ratio} is not positive")
+    return max(0, math.floor(window * ratio + phase + jitter))
+
+
+@dataclass
+class Jitter:
+    """Rms divided-period jitter of each ring as a share of its period (an estimate from .noise)."""
+    ref: float = 0.0
+    r1: float = 0.0
+    r2: float = 0.0
+
+    def counts_sigma(self, periods, window):
+        """Rms count error of R1 and R2 from the window's length and each ring's own phase walk."""
+        t_ref, t_r1, t_r2 = periods
+        window_ns = math.sqrt(window) * self.ref * t_ref
+        sigmas = []
+        for share, period in ((self.r1, t_r1), (self.r2, t_r2)):
+            edges = window * t_ref / period
+            own_ns = math.sqrt(edges) * share * period
+            sigmas.append(math.hypot(window_ns, own_ns) / period)
+        return tuple(sigmas)
+
+
+def window_counts(periods, window, generator, jitter=None):
+    """C1 and C2 of one window with random start phases from the generator."""
+    t_ref, t_r1, t_r2 = periods
+    sigmas = jitter.counts_sigma(periods, window) if jitter else (0.0, 0.0)
+    counts = []
+    for period, sigma in zip((t_r1, t_r2), sigmas):
+        phase = generator.random()
+        noise = generator.gauss(0.0, sigma) if sigma > 0.0 else 0.0
+        counts.append(ring_count(t_ref / period, window, phase, noise))
+    return tuple(counts)
+
+
+def edge_count(first_edge, period, gate_fall):
+    """Edges counted by a ring-domain counter from its first counted edge and the gate's fall.
+
+    Edges fall at first_edge + k period. The gate copy's first flop sees the
+    gate low at the first edge after the fall, the copy itself falls one edge
+    later, and that edge still counts, since it samples the copy high.
+    """
+    if not period > 0.0:
+        raise ModelError(f"ring period {period} is not positive")
+    if not gate_fall > first_edge:
+        raise ModelError(f"gate falls at {gate_fall} ns, before the first counted edge at {first_edge} ns")
+    seen_low = math.floor((gate_fall - first_edge) / period) + 1
+    return seen_low + 2
+
+
+# ----------------------------------------------------------------------------
+# Conversion without quantisation
+# ----------------------------------------------------------------------------
+# The controller's equations in real numbers on the same tables, for exact
+# ratios. The difference to the bit-exact run is the term of counts and
+# rounding.
+
+def ideal_tables(tables):
+    def real(name, frac):
+        return [value / (1 << frac) for value in getattr(tables, name)]
+    return {
+        "slope":     real("slope", arith.SLOPE_FRAC + arith.CODE_FRAC),
+        "curve":     real("curve", arith.CURVE_FRAC + arith.CODE_FRAC),
+        "intercept": real("intercept", arith.VOLT_FRAC + arith.CODE_FRAC),
+        "r1_ref":    real("r1_ref", arith.RATIO_FRAC),
+        "r1_volt":   real("r1_per_volt", arith.R1_SLOPE_FRAC),
+        "r2_ref":    real("r2_ref", arith.RATIO_FRAC),
+        "codes":     tables.codes,
+        "tilt":      tables.tilt / (1 << arith.TILT_FRAC),
+        "weights":   (1 << tables.r1_weight, 1 << tables.cross_weight),
+    }
+
+
+def ideal_volts(ideal, process, r1, r2):
+    """Rail in volts from exact ratios, with the bin interpolation of the controller."""
+    m = (r1 - r2) / r1
+    previous = None
+    for temperature in range(arith.TEMP_BINS):
+        index = arith.table_index(process, temperature)
+        volt = ideal["intercept"][index] + ideal["slope"][index] * m + ideal["curve"][index] * m * m
+        error = r1 - (ideal["r1_ref"][index] + ideal["r1_volt"][index] * (volt - VOLT_REF))
+        if error <= 0.0:
+            if previous is None:
+                return volt
+            low_volt, low_error = previous
+            return low_volt + (volt - low_volt) * low_error / (low_error - error)
+        previous = (volt, error)
+    return volt
+
+
+def ideal_process(ideal, r1, r2):
+    along_weight, cross_weight = ideal["weights"]
+    best = None
+    for process in range(ideal["codes"]):
+        for temperature in range(arith.TEMP_BINS):
+            index = arith.table_index(process, temperature)
+            cross = (r2 - r1 * ideal["tilt"]) - (ideal["r2_ref"][index] - ideal["r1_ref"][index] * ideal["tilt"])
+            distance = along_weight * abs(r1 - ideal["r1_ref"][index]) + cross_weight * abs(cross)
+            if best is None or distance < best[0]:
+                best = (distance, process)
+    return best[1]
+
+
+# ----------------------------------------------------------------------------
+# Trim and conversions
+# ----------------------------------------------------------------------------
+
+def code_error_mv(code, vdd):
+    return (code / LSB_PER_V - vdd) * 1000.0
+
+
+@dataclass
+class Worst:
+    """Error of largest magnitude, kept with its sign and where it was found."""
+    error_mv: float = 0.0
+    where: tuple = ()
+
+    def take(self, error_mv, where):
+        if abs(error_mv) > abs(self.error_mv) or not self.where:
+            self.error_mv, self.where = error_mv, where
+
+
+@dataclass
+class Errors:
+    fine: Worst
+    fast: Worst
+    ideal: Worst
+    trims: list
+
+
+def evaluate(tables, table, vdds, temps, cal_temps, seed, jitter=None):
+    """Worst errors after one fine trim at 1.20 V at each calibration temperature.
+
+    Every conversion after a trim, at each supply and temperature, in each
+    window, draws its own start phases. The quantisation-free run converts
+    exact ratios through the equations in real numbers.
+    """
+    generator = random.Random(seed)
+    ideal = ideal_tables(tables)
+    result = Errors(Worst(), Worst(), Worst(), [])
+    for cal_temp in cal_temps:
+        periods = table.periods(TRIM_VDD, cal_temp)
+        c1, c2 = window_counts(periods, FINE, generator, jitter)
+        process, offset = arith.split_calibration(arith.convert(tables, c1, c2, FINE, 1, 0, 0))
+        r1, r2 = periods[0] / periods[1], periods[0] / periods[2]
+        ideal_process_code = ideal_process(ideal, r1, r2)
+        ideal_offset = VOLT_REF - ideal_volts(ideal, ideal_process_code, r1, r2)
+        result.trims.append((cal_temp, process, offset, ideal_process_code))
+        for temp in temps:
+            for vdd in vdds:
+                periods = table.periods(vdd, temp)
+                where = (vdd, temp, cal_temp, process)
+                for window, worst in ((FINE, result.fine), (FAST, result.fast)):
+                    c1, c2 = window_counts(periods, window, generator, jitter)
+                    code = arith.convert(tables, c1, c2, window, 0, process, offset)
+                    worst.take(code_error_mv(code, vdd), where)
+                r1, r2 = periods[0] / periods[1], periods[0] / periods[2]
+                volts = ideal_volts(ideal, ideal_process_code, r1, r2) + ideal_offset
+                result.ideal.take((volts - vdd) * 1000.0, where)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Average power
+# ----------------------------------------------------------------------------
+# Channels from their transistor run; the controller from Liberty energies
+# per clock edge and the edges that the model counts.
+
+@dataclass
+class Controller:
+    """Flip-flops of each clock domain, energies per clocked edge and leakage (an estimate)."""
+    flops_ref: int
+    flops_ring: int
+    flops_clk: int
+    energy_clock_j: float
+    energy_data_j: float
+    leakage_w: float
+    fixed_cycles: int
+
+    def clk_cycles(self, window, t_ref, clk_ns):
+        """Gated clk cycles of a conversion: the window and a fixed number around it."""
+        return self.fixed_cycles + window * t_ref / clk_ns
+
+    def conversion_energy(self, window, periods, clk_ns):
+        t_ref, t_r1, t_r2 = periods
+        ring_edges = window * (1.0 + t_ref / t_r1 + t_ref / t_r2)
+        clocked = (self.flops_ref * window + self.flops_ring * (ring_edges - window)
+                   + self.flops_clk * self.clk_cycles(window, t_ref, clk_ns))
+        # A binary counter toggles two bits per count on average.
+        toggles = 2.0 * ring_edges
+        return clocked * self.energy_clock_j + toggles * self.energy_data_j
+
+
+def on_time_ns(window, t_ref, clk_ns, start_cycles, sync_cycles):
+    """ring_en high: the start wait, the window, and the flags' way back to clk."""
+    return (start_cycles + sync_cycles) * clk_ns + (window + 3) * t_ref
+
+
+def average_power_w(rate_hz, channel_w, on_ns, controller_j, standby_w):
+    duty = rate_hz * on_ns * 1e-9
+    if not 0.0 <= duty < 1.0:
+        raise ModelError(f"conversions of {on_ns} ns at {rate_hz} Hz leave no idle time")
+    return channel_w * duty + controller_j * rate_hz + standby_w * (1.0 - duty)
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the whole circuit
+# ----------------------------------------------------------------------------
+# The whole circuit logs when each window's gate rose and when each ring's
+# first counted edge came. From there the model counts with ring-alone
+# periods, so the start phases are common and only the periods and the
+# arithmetic can differ.
+
+def logged_counts(record, periods, window):
+    t_ref, t_r1, t_r2 = periods
+    gate_fall = record["ref"]["rise"] + window * t_ref
+    return (edge_count(record["r1"]["first"], t_r1, gate_fall),
+            edge_count(record["r2"]["first"], t_r2, gate_fall))
+
+
+def replay(tables, records, periods, window):
+    """Model codes of a logged sequence; a calibration's result is stored for those after it.
+
+    records and periods are in the same order; the first record must be a
+    calibration.
+    """
+    if not records or not records[0]["cal"]:
+        raise ModelError("the logged sequence does not start with a calibration")
+    if len(records) != len(periods):
+        raise ModelError(f"{len(records)} conversions against {len(periods)} period sets")
+    store = (0, 0)
+    codes = []
+    for record, ring_periods in zip(records, periods):
+        c1, c2 = logged_counts(record, ring_periods, window)
+        code = arith.convert(tables, c1, c2, window, record["cal"], *store)
+        if record["cal"]:
+            store = arith.split_calibration(code)
+        codes.append((code, c1, c2, store))
+    return codes
+
+
+def agreement_mv(records, codes):
+    """Largest difference of a conversion code, model against circuit, in mV, and its conversion."""
+    worst = None
+    for record, (code, _, _, _) in zip(records, codes):
+        if record["cal"]:
+            continue
+        difference = (code - record["code"]) * 1000.0 / LSB_PER_V
+        if worst is None or abs(difference) > abs(worst[0]):
+            worst = (difference, record["number"])
+    if worst is None:
+        raise ModelError("no conversion to compare")
+    return worst

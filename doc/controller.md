@@ -4,7 +4,7 @@
 
 railmeter_ctrl counts the divided clocks of rings R1 and R2 over a window of N divided reference periods (N = 1024 fine, 128 fast), forms R1 = C1/N, R2 = C2/N and M = (C1 - C2)/C1, and turns them into a 15-bit voltage code (volts times 2^14) with the stored process code and offset. A calibration at 1.20 V returns the process code and the offset instead. Every step is sequential integer arithmetic in the clk domain, and model/rm_arith.py repeats it bit for bit. The parabola of V against M and the R1 line of each process code and temperature bin come from rtl/rm_tables_pkg.sv, which tables/rm_tables.py generates from a training population of process points (see the calibration description).
 
-The controller holds one 24 by 24 bit multiplier that takes twelve bits per cycle, two restoring dividers (M, and the share of the upper bin in the interpolation), a 21-state sequencer and the table ROM of 8 codes by 16 temperature bins. The package sets how many codes are in use (PROC_USED, 8 in the committed tables). No clock-gate cell is used in this first cut, so clk runs through the idle controller.
+The controller holds one 24 by 24 bit multiplier that takes twelve bits per cycle, two restoring dividers (M, and the share of the upper bin in the interpolation), a 21-state sequencer and the table ROM of 8 codes by 16 temperature bins. The package sets how many codes are in use (PROC_USED, 8 in the committed tables). Apart from the enable synchroniser and the gate enable, every clk-domain register runs from clk through the kit's integrated clock-gate cell sg13g2_lgcp_1, which stops the clock while the controller is idle (section 3.5).
 
 ## 2. Ports
 
@@ -87,6 +87,19 @@ The formats are given in the following table. Every value is a plain integer, an
 
 The products slope * M and curve * M^2 are shifted right by 16 to reach the scale of V_t, R1slope * (V_t - 1.20 V) by 26 to reach the scale of R1, and the interpolation product by 12. The shifts are arithmetic and round toward minus infinity. 1.20 V is taken as 19661 code LSBs. With the generated tables the arithmetic adds less than 0.01 mV to a code (the truncation of M, 2^-20 times a slope below 0.5 V per unit M, and the steps of slope and intercept), apart from the rounding to one code LSB (61 uV).
 
+### 3.5 Clock gate
+
+The clk domain is split between clk itself and gated_clk, the output of one sg13g2_lgcp_1 cell, as the following table shows. The ring domains are not gated, since their clocks stop with ring_en.
+
+| Clock | Registers |
+|---|---|
+| clk | enable synchroniser (enable_meta, enable_sync), gate enable (clock_enable) |
+| gated_clk | sequencer state and timer, registered inputs, held counts, arithmetic registers, multiplier, both dividers, flag synchronisers, run, fast, window_done, done, code |
+
+clock_enable drives GATE. It is cleared with every other clk-domain register while enable is low, so gated_clk is then stopped. With the clk edges numbered from the first after the rise of enable, clock_enable rises on edge 2 together with enable_sync, so the first gated_clk pulse comes on edge 3, the edge that registers the inputs. The gate adds no cycle to a conversion. clock_enable falls on the edge that raises done, either from the last arithmetic state or from a time-out, and that edge is the last one to pass the gate. Until enable falls, the controller then holds code, done and window_done with its clock stopped.
+
+A conversion that raises done on clk edge k therefore sees k - 2 gated_clk pulses. The RTL bench counts 336 for a fast conversion and 895 for a fine one, both at a reference period of 12.5 ns and clk at 50 MHz. The fine window adds 896 reference periods, or 560 clk cycles, to the fast one. If enable rises within the resolution time of the synchroniser, enable_sync and clock_enable may rise on different edges, and the conversion then starts one edge later.
+
 ## 4. Tables
 
 tables/rm_tables.py reads population sweeps (columns part, vdd, temp, t_ref_ns, t_r1_ns, t_r2_ns, one grid of supply by temperature per part, lines starting with # ignored; a column named corner is read as part) and writes rtl/rm_tables_pkg.sv. `make tables RING_NETLISTS=build/extracted` runs it with the flag --free-code on build/population/training_extracted.csv, which `make -j3 population RING_NETLISTS=build/extracted` writes; without RING_NETLISTS both use the schematic rings (see the calibration description). The steps are these:
@@ -102,7 +115,7 @@ The generator prints the worst residual of the V(M) fits in mV and of the R1(V) 
 
 ## 5. d_cosim wrapper
 
-rtl/railmeter_cosim.sv puts railmeter_ctrl behind one input and one output vector for d_cosim, because Verilator's generator reorders ports. It is compiled by `make cosim` into build/cosim/railmeter_cosim.vvp, which ngspice loads with simulation="ivlng". The wrapper is simulation-only and is left out when synthesis defines SYNTHESIS.
+rtl/railmeter_cosim.sv puts railmeter_ctrl behind one input and one output vector for d_cosim, because Verilator's generator reorders ports. It is compiled by `make cosim`, together with the kit's Verilog model of its standard cells read from $PDK_ROOT, into build/cosim/railmeter_cosim.vvp, which ngspice loads with simulation="ivlng". The wrapper is simulation-only and is left out when synthesis defines SYNTHESIS.
 
 ### 5.1 Vector bits
 
@@ -152,7 +165,7 @@ A counted edge is a rising clock edge that sees the domain's gate copy high befo
 
 ## 6. Verification
 
-benches/rtl.py is the rtl command bench. It generates the expected values from model/rm_arith.py and the package into include files in its run folder, compiles three Icarus testbenches with `iverilog -g2012 -Wall`, runs them, and prints failures, x_outputs and cpu_s. It exits non-zero when a testbench cannot be compiled or run, or when a transcript or the wrapper log cannot be read.
+benches/rtl.py is the rtl command bench. It generates the expected values from model/rm_arith.py and the package into include files in its run folder, compiles three Icarus testbenches with `iverilog -g2012 -Wall` and the kit's cell model, runs them, and prints failures, x_outputs, gated_clk_cycles_fast, gated_clk_cycles_fine and cpu_s. Icarus skips the specify paths of the kit's model and reports 68 of them (ifnone with an edge-sensitive path), with one implicit wire. The bench counts these messages apart from the project's own warnings, which it prints in full. No define is needed. It exits non-zero when a testbench cannot be compiled or run, or when a transcript or the wrapper log cannot be read.
 
 The testbench ring clocks restart a fixed delay after each rise of ring_en and are held low while it is low. Each period is chosen so that N reference periods are a whole number of R1 and R2 periods, with no R edge on a reference edge, so the counts are known before the run and every code is checked exactly. The reference periods are 10 to 16 ns and R1 and R2 are 1.5 to 4 times faster, asynchronous to clk at 50 MHz.
 
@@ -168,9 +181,10 @@ The directed steps are listed in the following table.
 | PULSE | a 7 ns low pulse on enable after done and inside a window, each followed by a fresh conversion |
 | RESET | outputs after enable falls with the clock stopped, at start and inside a window |
 | MODEL | fine conversions at slow and fast points, offsets of -2048 and 2047 |
+| GATE | a fast and a fine conversion at code 2 and 1.20 V with a reference period of 12.5 ns, whose gated_clk pulses are printed |
 | UNIT | divider and multiplier (twelve bits per cycle, as in the controller) against exact results, edges and 40 fixed-seed draws each |
 | STORE | the wrapper's store through calibration, conversion and a second calibration, its vector order and its log |
 
-Each step checks the code, the held counts, the gate width (N reference periods to 1 fs), that done and window_done rise together and hold for 20 cycles, and that all outputs are 0 within 1 ns of enable falling. x_outputs counts unknown output bits at every clk edge after the first reset and at every fall of enable.
+Each step checks the code, the held counts, the gate width (N reference periods to 1 fs), that done and window_done rise together and hold for 20 cycles, and that all outputs are 0 within 1 ns of enable falling. Every gated_clk pulse is checked to come with enable and the synchronised enable high and done low, and each finished conversion must see exactly k - 2 pulses up to the done edge k. x_outputs counts unknown output bits at every clk edge after the first reset and at every fall of enable.
 
-yosys reads the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 9348 generic cells, 752 of them flip-flops, with the committed tables from the extracted training sweep (yosys 0.69; the table ROM and the second divider account for most of the growth over the five-bin controller). The count depends on the table contents, and the schematic sweep's tables gave 8763. Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.
+yosys reads the kit's typical Liberty with `read_liberty -lib`, so that sg13g2_lgcp_1 is known, and the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 9361 cells, 753 of them flip-flops and one the clock-gate cell, with the committed tables from the extracted training sweep (yosys 0.69; the table ROM and the second divider account for most of the growth over the five-bin controller). The count depends on the table contents, and the schematic sweep's tables gave 8763. Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.
