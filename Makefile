@@ -7,7 +7,7 @@ VENV    := build/venv
 CONFIG  := signoff/railmeter.toml
 CORNER  ?= tt
 
-.PHONY: all build venv sweep convert convert-bound bound-bench bound-sweep bench test signoff clean
+.PHONY: all build venv sweep convert convert-bound bound-bench bound-sweep bench figures test signoff clean
 
 all: build
 
@@ -22,6 +22,12 @@ build: cosim
 $(VENV)/bin/pytest:
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pytest
+
+# matplotlib serves the datasheet figures alone, so the tests never wait for
+# its install
+$(VENV)/matplotlib.stamp: $(VENV)/bin/pytest
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
 
 venv: $(VENV)/bin/pytest
 
@@ -66,6 +72,21 @@ bound-bench: build
 
 bound-sweep: build $(BOUND_CONFIG)
 	CONVERT_SOLVER=sweep signoff sim $(BOUND_CONFIG) convert --corner tt -j 1 --out build/bound/sweep
+
+# ----------------------------------------------------------------------------
+# Datasheet figures
+# ----------------------------------------------------------------------------
+# The population's test parts are simulated once, about 6 CPU-minutes, and
+# kept for later runs of the plotting script.
+
+FIGURE_POPULATION := build/figures/population.csv
+
+$(FIGURE_POPULATION): | $(EXTRACTED)
+	mkdir -p $(dir $@)
+	SIGNOFF_DIR=$(CURDIR)/build/figures/runs $(PYTHON) benches/population.py --rings build/extracted --save $@
+
+figures: $(VENV)/matplotlib.stamp $(FIGURE_POPULATION)
+	$(VENV)/bin/python doc/figures.py --population $(FIGURE_POPULATION)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -212,8 +212,18 @@ def compile_model(folder):
     others = [s for s in sources if not s.endswith("_pkg.sv")]
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     cells = [str(kit / "sg13g2_udp.v"), str(kit / "sg13g2_stdcell.v")]
-    subprocess.run(["iverilog", "-g2012", "-o", str(model), "-s", "railmeter_cosim"]
-                   + cells + package + others, check=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(model), "-s", "railmeter_cosim"]
+                              + cells + package + others, capture_output=True, text=True)
+    # Icarus draws a "sorry" on every edge-sensitive specify path of the kit's
+    # cell model, which it then ignores; those are counted, the rest shown.
+    kit_lines = [line for line in compiled.stderr.splitlines() if line.startswith(tuple(cells))]
+    for line in compiled.stderr.splitlines():
+        if line not in kit_lines:
+            print(line, file=sys.stderr)
+    if kit_lines:
+        print(f"iverilog: {len(kit_lines)} messages on the kit's cell model", file=sys.stderr)
+    if compiled.returncode != 0:
+        sys.exit(f"iverilog failed with {compiled.returncode}")
     return model
 
 

@@ -3,6 +3,7 @@
 # rtl.py    Icarus bench and reset test of railmeter_ctrl
 # ============================================================================
 
+import argparse
 import math
 import os
 import random
@@ -29,6 +30,8 @@ RTL_SOURCES = [
     "rtl/rm_divider.sv",
     "rtl/railmeter_ctrl.sv",
 ]
+KIT_FOLDER    = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+KIT_CELLS     = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 COSIM_SOURCE  = "rtl/railmeter_cosim.sv"
 RING_CLOCK    = "tests/rtl/tb_ring_clock.sv"
 CTRL_BENCH    = "tests/rtl/tb_railmeter_ctrl.sv"
@@ -36,6 +39,8 @@ COSIM_BENCH   = "tests/rtl/tb_railmeter_cosim.sv"
 UNIT_BENCH    = "tests/rtl/tb_rm_units.sv"
 UNIT_SEED     = 20
 PACKAGE       = ROOT / "rtl/rm_tables_pkg.sv"
+VECTORS       = ROOT / "tests/cases/model_vectors.csv"
+GATED_STEPS   = {"fast": "gate_fast", "fine": "gate_fine"}
 
 FAST          = 128
 FINE          = 1024
@@ -53,6 +58,8 @@ PRE_NONE, PRE_ABORT, PRE_COMPLETE, PRE_ABORT_STOPPED = range(4)
 
 _SUMMARY = re.compile(r"^summary steps (\d+) failures (\d+) x_outputs (\d+)\s*$")
 _STEP    = re.compile(r"^step (\S+)( \S+)?: (pass|FAIL)\b")
+_GATED   = re.compile(r"^gated_clk (\S+) (\d+)\s*$")
+_NAME    = re.compile(r"^\w+$")
 
 
 class BenchError(RuntimeError):
@@ -280,6 +287,13 @@ def plan_ctrl_steps(tables):
              counts=counts(4, hot, 1.32, FINE)),
         Step("model_fast_offset_max", "MODEL", proc=3, offset=2047, counts=counts(3, hot - 2, 1.16)),
     ]
+
+    # Gated clk edges are counted at a reference period close to 12.5 ns.
+    for name, window in ((GATED_STEPS["fast"], FAST), (GATED_STEPS["fine"], FINE)):
+        def period_miss(c1, c2, window=window):
+            return abs(ring_periods(c1, c2, window)[0] - REF_AIM_FS)
+        target = target_counts(table_point(tables, tt, warm, 1.20), window)
+        steps.append(Step(name, "GATE", window=window, counts=near_counts(*target, window, score=period_miss)))
     return steps
 
 
@@ -337,6 +351,110 @@ def check_plan(steps):
     for step, other in pairs:
         if step.code == other or (step.pre != PRE_NONE and step.counts == step.pre_counts):
             raise BenchError(f"step {step.name} cannot tell a fresh conversion from a stale one")
+
+
+# ----------------------------------------------------------------------------
+# Model vectors
+# ----------------------------------------------------------------------------
+# Counts and codes that the behavioural model wrote for every corner. A row
+# that uses the store carries the process code and offset that the last
+# calibration row before it returned.
+
+VECTOR_COLUMNS = ("name", "corner", "window", "cal", "use_store", "proc", "offset",
+                  "vdd", "temp", "c1", "c2", "code")
+VECTOR_KINDS   = (str, str, int, int, int, int, int, float, float, int, int, int)
+
+
+@dataclass
+class Vector:
+    name: str
+    corner: str
+    window: int
+    cal: int
+    use_store: int
+    proc: int
+    offset: int
+    vdd: float
+    temp: float
+    c1: int
+    c2: int
+    code: int
+
+
+def vector_problem(vector, names, calibrated):
+    offset_low, offset_high = arith.field_range(arith.OFFSET_BITS, True)
+    if not _NAME.match(vector.name) or vector.name in names:
+        return f"name {vector.name!r} is not a unique plain name"
+    if vector.window not in (FAST, FINE):
+        return f"window {vector.window} is neither {FAST} nor {FINE}"
+    if vector.cal not in (0, 1) or vector.use_store not in (0, 1):
+        return "cal and use_store must be 0 or 1"
+    if not 0 <= vector.proc < arith.PROC_BINS or not offset_low <= vector.offset <= offset_high:
+        return f"process code {vector.proc} or offset {vector.offset} out of range"
+    if not all(0 <= count < 1 << arith.COUNT_BITS for count in (vector.c1, vector.c2)):
+        return f"counts {vector.c1}, {vector.c2} do not fit {arith.COUNT_BITS} bits"
+    if not 0 <= vector.code <= arith.CODE_MAX:
+        return f"code {vector.code} does not fit {arith.CODE_BITS} bits"
+    if vector.use_store and not calibrated:
+        return "uses the store before any calibration row"
+    return None
+
+
+def read_vectors(path):
+    """Rows of the model vector file; a missing, empty or unreadable file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"model vector file {path} not found")
+    lines = [(number, line.strip()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip() and not line.startswith("#")]
+    if not lines or tuple(lines[0][1].split(",")) != VECTOR_COLUMNS:
+        raise BenchError(f"{path} does not begin with the columns {','.join(VECTOR_COLUMNS)}")
+    vectors, names, calibrated = [], set(), False
+    for number, line in lines[1:]:
+        fields = [text.strip() for text in line.split(",")]
+        if len(fields) != len(VECTOR_COLUMNS):
+            raise BenchError(f"{path} line {number} has {len(fields)} fields, {len(VECTOR_COLUMNS)} expected")
+        try:
+            vector = Vector(*(kind(text) for kind, text in zip(VECTOR_KINDS, fields)))
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not readable") from None
+        problem = vector_problem(vector, names, calibrated)
+        if problem:
+            raise BenchError(f"{path} line {number}: {problem}")
+        names.add(vector.name)
+        calibrated = calibrated or bool(vector.cal)
+        vectors.append(vector)
+    if not vectors:
+        raise BenchError(f"{path} holds no vectors")
+    return vectors
+
+
+def check_vectors(vectors, tables):
+    """Messages for every code or stored trim of the file that the arithmetic does not give."""
+    problems = []
+    store = None
+    for vector in vectors:
+        if vector.use_store and (vector.proc, vector.offset) != store:
+            problems.append((vector.name, f"stored process code {vector.proc} and offset {vector.offset} "
+                                          f"in the file, the calibration before gives {store}"))
+        code = arith.convert(tables, vector.c1, vector.c2, vector.window, vector.cal,
+                             vector.proc, vector.offset)
+        if code != vector.code:
+            problems.append((vector.name, f"code {vector.code} in the file, the arithmetic gives {code}"))
+        if vector.cal:
+            store = arith.split_calibration(vector.code)
+    return problems
+
+
+def vector_steps(vectors):
+    """Controller steps of the vectors; every one must have exact ring periods."""
+    missing = [f"{vector.name} ({vector.c1}, {vector.c2} in {vector.window})" for vector in vectors
+               if ring_periods(vector.c1, vector.c2, vector.window) is None]
+    if missing:
+        raise BenchError(f"no exact ring periods for model vectors {', '.join(missing)}")
+    return [Step(f"vector_{vector.name}", "VECTOR", window=vector.window, cal=vector.cal,
+                 proc=vector.proc, offset=vector.offset, use_store=vector.use_store,
+                 counts=(vector.c1, vector.c2)) for vector in vectors]
 
 
 # ----------------------------------------------------------------------------
@@ -453,14 +571,43 @@ def run_tool(command, cwd, what):
     return result
 
 
+def kit_cells():
+    """Verilog model and primitives of the kit's standard cells."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell model cannot be read")
+    paths = [Path(pdk_root) / KIT_FOLDER / name for name in KIT_CELLS]
+    for path in paths:
+        if not path.is_file():
+            raise BenchError(f"the kit's cell model {path} is missing")
+    return paths
+
+
+def split_warnings(lines, kit_paths):
+    """Own compiler lines, and the kit model's lines counted by message."""
+    prefixes = tuple(f"{path}:" for path in kit_paths)
+    own, kit = [], {}
+    for line in lines:
+        if not line.strip():
+            continue
+        if line.startswith(prefixes):
+            message = line.split(": ", 1)[1] if ": " in line else line
+            kit[message] = kit.get(message, 0) + 1
+        else:
+            own.append(line)
+    return own, kit
+
+
 def simulate(workdir, bench, top, extra_sources, plusargs=()):
     binary = workdir / f"{top}.vvp"
-    sources = [str(ROOT / path) for path in RTL_SOURCES + extra_sources + [RING_CLOCK, bench]]
+    kit = kit_cells()
+    sources = [str(path) for path in kit]
+    sources += [str(ROOT / path) for path in RTL_SOURCES + extra_sources + [RING_CLOCK, bench]]
     compiled = run_tool(["iverilog", "-g2012", "-Wall", "-I", str(workdir), "-s", top,
                          "-o", str(binary)] + sources, workdir, f"iverilog of {top}")
-    warnings = [line for line in compiled.stderr.splitlines() if line.strip()]
+    warnings, kit_messages = split_warnings(compiled.stderr.splitlines(), kit)
     ran = run_tool(["vvp", "-n", str(binary)] + list(plusargs), workdir, f"vvp of {top}")
-    return ran.stdout, warnings
+    return ran.stdout, warnings, kit_messages
 
 
 def parse_summary(text, expected_steps):
@@ -532,20 +679,49 @@ def check_log(records, steps):
     return problems
 
 
+def parse_gated(text, names):
+    """Gated clk edges of the named steps, from enable to done."""
+    found = {}
+    for line in text.splitlines():
+        match = _GATED.match(line)
+        if match:
+            if match.group(1) in found:
+                raise BenchError(f"two gated_clk lines for step {match.group(1)}")
+            found[match.group(1)] = int(match.group(2))
+        elif line.startswith("gated_clk"):
+            raise BenchError(f"unreadable gated_clk line: {line!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no gated_clk line for step {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Icarus bench and reset test of railmeter_ctrl")
+    parser.add_argument("--vectors", default=str(VECTORS), help="model vector file")
+    args = parser.parse_args(argv)
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     try:
         tables = arith.load_package(PACKAGE)
-        ctrl_steps = resolve(plan_ctrl_steps(tables), tables)
+        vectors = read_vectors(args.vectors)
+        vector_problems = check_vectors(vectors, tables)
+        model_steps = vector_steps(vectors)
+        ctrl_steps = resolve(plan_ctrl_steps(tables) + model_steps, tables)
         check_plan(ctrl_steps)
+
+        # The controller is held to the file's codes, and the file to the
+        # arithmetic above, so a wrong file fails even where the RTL agrees.
+        for step, vector in zip(model_steps, vectors):
+            step.code = vector.code
+
         cosim_steps = resolve(plan_cosim_steps(tables), tables)
         (workdir / "rtl_cases.svh").write_text(
             include_text(ctrl_steps, CTRL_COLUMNS, "STEP_COUNT", "load_steps"))
@@ -554,16 +730,17 @@ def main():
 
         (workdir / "rtl_unit_cases.svh").write_text(unit_text())
 
-        unit_text_out, unit_warnings = simulate(workdir, UNIT_BENCH, "tb_rm_units", [])
-        ctrl_text, ctrl_warnings = simulate(workdir, CTRL_BENCH, "tb_railmeter_ctrl", [])
+        unit_text_out, unit_warnings, unit_kit = simulate(workdir, UNIT_BENCH, "tb_rm_units", [])
+        ctrl_text, ctrl_warnings, ctrl_kit = simulate(workdir, CTRL_BENCH, "tb_railmeter_ctrl", [])
         log_path = workdir / "railmeter_cosim.log"
         if log_path.exists():
             log_path.unlink()
-        cosim_text, cosim_warnings = simulate(workdir, COSIM_BENCH, "tb_railmeter_cosim",
-                                              [COSIM_SOURCE], [f"+railmeter_log:{log_path}"])
+        cosim_text, cosim_warnings, cosim_kit = simulate(workdir, COSIM_BENCH, "tb_railmeter_cosim",
+                                                         [COSIM_SOURCE], [f"+railmeter_log:{log_path}"])
         ctrl_failures, ctrl_unknown = parse_summary(ctrl_text, len(ctrl_steps))
         cosim_failures, cosim_unknown = parse_summary(cosim_text, len(cosim_steps))
         unit_failures, unit_unknown = parse_summary(unit_text_out, 2)
+        gated = parse_gated(ctrl_text, GATED_STEPS.values())
         if not log_path.is_file():
             raise BenchError(f"the wrapper wrote no log at {log_path}")
         log_problems = check_log(parse_log(log_path.read_text()), cosim_steps)
@@ -576,12 +753,24 @@ def main():
             print(line)
     for problem in log_problems:
         print(f"step cosim_log: FAIL {problem}")
+    for name, problem in vector_problems:
+        print(f"step vector_{name}: FAIL {problem}")
     for warning in unit_warnings + ctrl_warnings + cosim_warnings:
         print(f"iverilog warning: {warning.replace('=', ' ')}")
-    print(f"steps run: 2 unit, {len(ctrl_steps)} controller, {len(cosim_steps)} wrapper, "
-          f"in {time.monotonic() - started:.1f} s")
-    print(f"failures = {unit_failures + ctrl_failures + cosim_failures + len(log_problems)}")
+
+    # The kit's cell model draws Icarus messages on specify paths that Icarus
+    # skips. They are counted apart from the project's own warnings.
+    for message in sorted(set(unit_kit) | set(ctrl_kit) | set(cosim_kit)):
+        times = [kit.get(message, 0) for kit in (unit_kit, ctrl_kit, cosim_kit)]
+        print(f"iverilog kit cell model, {max(times)} times a compile: {message.replace('=', ' ')}")
+    print(f"steps run: 2 unit, {len(ctrl_steps)} controller ({len(model_steps)} model vectors), "
+          f"{len(cosim_steps)} wrapper, in {time.monotonic() - started:.1f} s")
+    failures = unit_failures + ctrl_failures + cosim_failures + len(log_problems) + len(vector_problems)
+    print(f"failures = {failures}")
     print(f"x_outputs = {unit_unknown + ctrl_unknown + cosim_unknown}")
+    print(f"model_vectors = {len(model_steps)}")
+    for window, name in GATED_STEPS.items():
+        print(f"gated_clk_cycles_{window} = {gated[name]}")
     print(f"cpu_s = {cpu_seconds():.2f}")
     return 0
 

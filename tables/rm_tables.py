@@ -28,8 +28,13 @@ RANGE_HIGH     = 85.0
 VOLT_REF       = arith.CODE_REF / (1 << arith.CODE_FRAC)
 GRID_TOLERANCE = 1e-6
 PLACE_ROUNDS   = 4
+
+# The search weighs the distances along and across the code curves alike.
+# Weighing the cross term eight times sent mismatch samples of the fast
+# corner, trimmed at 60 to 85 C, to code 3 and a fine error of 43 mV
+# (design note on the fine error under mismatch).
 R1_WEIGHT      = 0
-CROSS_WEIGHT   = 3
+CROSS_WEIGHT   = 0
 
 
 class TableError(ValueError):

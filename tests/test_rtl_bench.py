@@ -4,6 +4,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -28,13 +29,43 @@ def test_bench_passes_on_clean_rtl(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     figures = dict(match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match)
-    assert set(figures) == {"failures", "x_outputs", "cpu_s"}
+    assert set(figures) == {"failures", "x_outputs", "model_vectors", "gated_clk_cycles_fast",
+                            "gated_clk_cycles_fine", "cpu_s"}
     assert figures["failures"] == "0"
     assert figures["x_outputs"] == "0"
+    vectors = rtl.read_vectors(rtl.VECTORS)
+    assert figures["model_vectors"] == str(len(vectors))
+    passed = re.findall(r"^step vector_\w+ VECTOR: pass$", result.stdout, re.MULTILINE)
+    assert len(passed) == len(vectors)
     assert float(figures["cpu_s"]) > 0.0
+
+    # Both reference periods are 12.5 ns, so the fine window adds 896 of them
+    # (560 clk cycles) to the gated clock of the fast conversion.
+    fast = int(figures["gated_clk_cycles_fast"])
+    fine = int(figures["gated_clk_cycles_fine"])
+    assert 320 <= fast <= 350
+    assert 540 <= fine - fast <= 580
     for name in ("dr1_dead_r2", "dr5_convert_4", "dr5_convert_8", "dr9_proc_7", "code_7", "pulse_in_window",
-                 "cosim_convert_same"):
+                 "gate_fine", "cosim_convert_same"):
         assert re.search(rf"^step {name} \w+: pass$", result.stdout, re.MULTILINE)
+
+
+def test_bench_catches_an_ungated_clock(tmp_path):
+    for folder in ("benches", "model", "tables", "rtl", "tests/rtl"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "tests" / "cases").mkdir()
+    shutil.copy(rtl.VECTORS, tmp_path / "tests" / "cases")
+    source = tmp_path / "rtl" / "railmeter_ctrl.sv"
+    text = source.read_text()
+    assert ".GATE (clock_enable)" in text
+    source.write_text(text.replace(".GATE (clock_enable)", ".GATE (1'b1)"))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(tmp_path / "benches" / "rtl.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^step dr1_first: FAIL gated clk edge after done$", result.stdout, re.MULTILINE)
+    assert re.search(r"^step \w+: FAIL gated clk edge while enable is low$", result.stdout, re.MULTILINE)
+    assert not re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------
@@ -77,6 +108,61 @@ def test_fail_line_under_a_clean_summary_fails():
     text = "step a DR1: FAIL code 3, expected 4\nsummary steps 1 failures 0 x_outputs 0\n"
     with pytest.raises(rtl.BenchError):
         rtl.parse_summary(text, 1)
+
+
+# ----------------------------------------------------------------------------
+# Gated clock counts
+# ----------------------------------------------------------------------------
+
+GATED = """step gate_fast GATE: pass
+gated_clk dr1_first 336
+gated_clk gate_fine 895
+gated_clk gate_fast 336
+step gate_fine GATE: pass
+"""
+
+
+def test_gated_counts_read():
+    names = list(rtl.GATED_STEPS.values())
+    assert rtl.parse_gated(GATED, names) == {"gate_fast": 336, "gate_fine": 895}
+
+
+def test_missing_gated_count_fails():
+    with pytest.raises(rtl.BenchError):
+        rtl.parse_gated(GATED.replace("gated_clk gate_fine 895\n", ""), ["gate_fast", "gate_fine"])
+
+
+def test_garbled_or_repeated_gated_count_fails():
+    with pytest.raises(rtl.BenchError):
+        rtl.parse_gated(GATED.replace("gate_fine 895", "gate_fine x"), ["gate_fast", "gate_fine"])
+    with pytest.raises(rtl.BenchError):
+        rtl.parse_gated(GATED + "gated_clk gate_fast 337\n", ["gate_fast", "gate_fine"])
+
+
+# ----------------------------------------------------------------------------
+# Kit cell model
+# ----------------------------------------------------------------------------
+
+def test_kit_messages_kept_apart(tmp_path):
+    kit = tmp_path / "sg13g2_stdcell.v"
+    lines = [f"{kit}:68: sorry: ifnone with an edge-sensitive path is not supported.",
+             f"{ROOT}/rtl/railmeter_ctrl.sv:90: warning: implicit definition of wire 'gated'.",
+             f"{kit}:66: sorry: ifnone with an edge-sensitive path is not supported.",
+             "",
+             f"{kit}:3101: warning: implicit definition of wire 'n1'."]
+    own, messages = rtl.split_warnings(lines, [kit])
+    assert own == [lines[1]]
+    assert messages == {"sorry: ifnone with an edge-sensitive path is not supported.": 2,
+                        "warning: implicit definition of wire 'n1'.": 1}
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(rtl.BenchError):
+        rtl.kit_cells()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(rtl.BenchError):
+        rtl.kit_cells()
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+# ============================================================================
+# rm_vectors.py    model vectors for the controller bench
+# ============================================================================
+
+import argparse
+import hashlib
+import random
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import rm_arith as arith    # noqa: E402
+import rm_model as model    # noqa: E402
+import rtl as bench         # noqa: E402
+
+PACKAGE    = ROOT / "rtl" / "rm_tables_pkg.sv"
+OUT        = ROOT / "tests" / "cases" / "model_vectors.csv"
+CORNERS    = ("tt", "ss_cold", "ff_hot")
+TABLES     = tuple(ROOT / "tests" / "cases" / f"model_ring_table_{corner}.csv" for corner in CORNERS)
+SEED       = 1
+CAL_TEMPS  = (0.0, 27.0, 85.0)
+VDDS       = (1.08, 1.20, 1.32)
+WINDOWS    = (bench.FINE, bench.FAST)
+REDRAWS    = 16
+EDGE_TEMPS = {bench.FINE: 20.0, bench.FAST: 65.0}
+EDGE_STEP  = 0.5
+EDGE_REACH = 4
+
+
+class VectorError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Counts
+# ----------------------------------------------------------------------------
+# The bench's ring clocks sit on a femtosecond grid, which cannot give every
+# count pair of a fine window. Such a pair is drawn again from the same
+# generator, so the start phases stay random and the run stays repeatable.
+
+def drawn_counts(table, vdd, temp, window, generator):
+    periods = table.periods(vdd, temp)
+    for _ in range(REDRAWS):
+        counts = model.window_counts(periods, window, generator)
+        if bench.ring_periods(*counts, window):
+            return counts
+    raise VectorError(f"no drawn counts at {vdd} V, {temp:g} C in a window of {window} have exact ring periods")
+
+
+def window_name(window):
+    return "fine" if window == bench.FINE else "fast"
+
+
+def vdd_name(vdd):
+    return f"{vdd:.2f}".replace(".", "v")
+
+
+def vector(name, corner, window, cal, use_store, store, vdd, temp, counts, code):
+    proc, offset = store
+    return {"name": name, "corner": corner, "window": window, "cal": cal, "use_store": use_store,
+            "proc": proc, "offset": offset, "vdd": f"{vdd:.2f}", "temp": f"{temp:g}",
+            "c1": counts[0], "c2": counts[1], "code": code}
+
+
+# ----------------------------------------------------------------------------
+# Calibrations and conversions
+# ----------------------------------------------------------------------------
+# Each calibration at 1.20 V is followed by a conversion at every supply, the
+# temperatures rotated so that three calibrations of a window meet every
+# supply and temperature once. The conversion at 1.20 V uses the other window.
+
+def trim_vectors(tables, table, corner, generator):
+    vectors = []
+    number = 0
+    for cal_window in WINDOWS:
+        other = bench.FAST if cal_window == bench.FINE else bench.FINE
+        for index, cal_temp in enumerate(CAL_TEMPS):
+            trim = f"{corner}_cal{number}"
+            counts = drawn_counts(table, model.TRIM_VDD, cal_temp, cal_window, generator)
+            code = arith.convert(tables, *counts, cal_window, 1, 0, 0)
+            vectors.append(vector(f"{trim}_{window_name(cal_window)}_{vdd_name(model.TRIM_VDD)}_{cal_temp:g}c",
+                                  corner, cal_window, 1, 0, (0, 0), model.TRIM_VDD, cal_temp, counts, code))
+            store = arith.split_calibration(code)
+
+            for step, vdd in enumerate(VDDS):
+                temp = CAL_TEMPS[(index + step) % len(CAL_TEMPS)]
+                window = other if step == 1 else cal_window
+                counts = drawn_counts(table, vdd, temp, window, generator)
+                code = arith.convert(tables, *counts, window, 0, *store)
+                vectors.append(vector(f"{trim}_{window_name(window)}_{vdd_name(vdd)}_{temp:g}c",
+                                      corner, window, 0, 1, store, vdd, temp, counts, code))
+            number += 1
+    return vectors
+
+
+# ----------------------------------------------------------------------------
+# Bin edges
+# ----------------------------------------------------------------------------
+# Exact ratios along a temperature sweep at 1.20 V show where the lower bin
+# of the controller's interpolation changes. Near the change nearest the
+# window's aim, two count pairs one count apart in C1 or C2 are found whose
+# bins are neighbours, both with exact ring periods.
+
+def temperature_of(tables, counts, window, store):
+    return arith.evaluate(tables, *counts, window, 0, *store).temperature
+
+
+def bin_changes(tables, table, window, store):
+    changes = []
+    previous = None
+    temp = table.temps[0]
+    while temp <= table.temps[-1] + 1e-9:
+        periods = table.periods(model.TRIM_VDD, temp)
+        counts = (round(window * periods[0] / periods[1]), round(window * periods[0] / periods[2]))
+        found = temperature_of(tables, counts, window, store)
+        if previous is not None and found != previous[1]:
+            changes.append((temp, counts))
+        previous = (counts, found)
+        temp += EDGE_STEP
+    return changes
+
+
+def edge_neighbour(tables, counts, window, store):
+    """A count pair one count away whose bin is the next one, or None."""
+    here = temperature_of(tables, counts, window, store)
+    c1, c2 = counts
+    for other in ((c1, c2 + 1), (c1, c2 - 1), (c1 + 1, c2), (c1 - 1, c2)):
+        if bench.ring_periods(*other, window) is None:
+            continue
+        if abs(temperature_of(tables, other, window, store) - here) == 1:
+            return other
+    return None
+
+
+def edge_vectors(tables, table, corner, window, store):
+    changes = bin_changes(tables, table, window, store)
+    changes.sort(key=lambda change: abs(change[0] - EDGE_TEMPS[window]))
+    for temp, counts in changes:
+        def score(c1, c2):
+            return int(edge_neighbour(tables, (c1, c2), window, store) is None)
+        try:
+            pair = bench.near_counts(*counts, window, reach=EDGE_REACH, score=score)
+        except bench.BenchError:
+            continue
+        other = edge_neighbour(tables, pair, window, store)
+        if other is None:
+            continue
+        vectors = []
+        for counts_here in sorted((pair, other)):
+            found = temperature_of(tables, counts_here, window, store)
+            code = arith.convert(tables, *counts_here, window, 0, *store)
+            vectors.append(vector(f"{corner}_edge_{window_name(window)}_bin{found}", corner, window, 0, 1,
+                                  store, model.TRIM_VDD, temp, counts_here, code))
+        return vectors
+    raise VectorError(f"no bin edge of {corner} in a window of {window} has exact ring periods on both sides")
+
+
+# ----------------------------------------------------------------------------
+# File
+# ----------------------------------------------------------------------------
+
+def corner_vectors(tables, table, corner, seed=SEED):
+    generator = random.Random(seed)
+    vectors = trim_vectors(tables, table, corner, generator)
+
+    # Edges follow the last calibration, whose store they use.
+    store = (vectors[-1]["proc"], vectors[-1]["offset"])
+    for window in WINDOWS:
+        vectors += edge_vectors(tables, table, corner, window, store)
+    return vectors
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def file_text(vectors, command, inputs):
+    lines = ["# Generated file, do not edit. Rebuild with `make vectors`.",
+             f"# Command  {command}"]
+    lines += [f"# Input    {shown(path)}  sha256 {file_digest(path)}" for path in inputs]
+    lines.append(f"# Seed     {SEED}, start phases of rm_model.window_counts, no jitter")
+    lines.append(",".join(bench.VECTOR_COLUMNS))
+    for row in vectors:
+        lines.append(",".join(str(row[name]) for name in bench.VECTOR_COLUMNS))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model vectors of the controller bench")
+    parser.add_argument("--out", default=str(OUT), help="vector file to write")
+    parser.add_argument("--package", default=str(PACKAGE), help="generated tables")
+    parser.add_argument("tables", nargs="*", default=[str(path) for path in TABLES],
+                        help="ring tables, one for each of tt, ss_cold and ff_hot in that order")
+    args = parser.parse_args(argv)
+    if len(args.tables) != len(CORNERS):
+        print(f"rm_vectors: {len(args.tables)} ring tables, {len(CORNERS)} expected", file=sys.stderr)
+        return 2
+    command = " ".join(["python3", "model/rm_vectors.py", "--out", str(shown(args.out))]
+                       + [str(shown(path)) for path in args.tables])
+    try:
+        if not Path(args.package).is_file():
+            raise VectorError(f"tables {args.package} not found")
+        tables = arith.load_package(args.package)
+        vectors = []
+        for corner, path in zip(CORNERS, args.tables):
+            vectors += corner_vectors(tables, model.read_table(path), corner)
+        text = file_text(vectors, command, list(args.tables) + [args.package])
+    except (VectorError, model.ModelError, arith.ArithError, bench.BenchError) as error:
+        print(f"rm_vectors: {error}", file=sys.stderr)
+        return 2
+    Path(args.out).write_text(text)
+    print(f"{len(vectors)} vectors written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
