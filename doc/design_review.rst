@@ -55,8 +55,10 @@ A finding whose cover is not built yet says so.
      - blocks
      - The model takes ring periods and window edge times from the
        whole-circuit run.
-     - Not covered yet: the model is not built. The convert bench writes the
-       gate-edge and first ring-edge times it will use.
+     - convert bench figure ``agree_max_mv`` (model row model_agreement),
+       from ring-alone runs at the same rail steps and the logged gate and
+       first-edge times; model tests ``test_logged_counts_match_a_window_of_the_whole_circuit``
+       and ``test_edge_count_of_known_edges``.
    * - DR5
      - Calibration and conversion chose temperature bins by different rules,
        so a conversion right after the trim could be a bin step off.
@@ -70,8 +72,9 @@ A finding whose cover is not built yet says so.
      - margin
      - Trim and conversion quantisation are budgeted apart, and R1 and R2
        run at least 1.5 times the reference.
-     - Not covered yet: the model bench is not built. The sizing report
-       gives the frequency ratios at tt.
+     - model bench, which trims in the fine window and prints
+       ``ideal_err_max_mv``, the error of a quantisation-free run, beside
+       the fine and fast errors.
    * - DR7
      - The CPU budget missed fault reruns and the drawn core.
      - margin
@@ -80,9 +83,13 @@ A finding whose cover is not built yet says so.
    * - DR8
      - The average-power stretch left out the controller.
      - minor
-     - The controller's energy is to be estimated from Liberty and toggles,
-       and clk gated while idle.
-     - Not covered yet: the model bench and the clock gate are not built.
+     - The controller's energy is estimated from Liberty energies and the
+       model's edge counts, and clk passes the kit's clock-gate cell, closed
+       while idle.
+     - model bench figures ``p_channels_uw``, ``p_controller_uw`` and
+       ``p_avg_uw``; RTL bench figures ``gated_clk_cycles_fast`` and
+       ``gated_clk_cycles_fine`` and its check that no gated edge comes
+       while idle.
    * - DR9
      - range changed mid-conversion overran the counters, and proc_code 5
        to 7 indexed past the tables.
@@ -134,9 +141,10 @@ with their state in this design.
      - margin
      - The rings bench holds the shortest divided period against 2.5 ns
        over supply and temperature at every corner, and with mismatch at
-       1.20 V. The model bench is to hold it over its grid as well.
-     - Own rows ``divided_period_range`` and ``divided_period_mismatch``.
-       The model bench's check is not built (signoff/pending).
+       1.20 V. The model bench holds it over its grid, with mismatch, and
+       fails below the ring clock period of the controller's constraints.
+     - Own rows ``divided_period_range``, ``divided_period_mismatch`` and
+       ``divided_period_model``.
 
 3. Review of the first landing
 ==============================
@@ -239,10 +247,13 @@ was built. The five findings are listed below.
        so about one fast count decides the code.
      - margin
      - The code stands for the process coordinate that a 1.20 V
-       calibration observes: the search weighs the distance across the
-       code curves (R2 less a tilt times R1) eight times the distance
-       along them.
-     - Locked row process_code at 0 and 85 C, and the population rows.
+       calibration observes: the search measures the distance across the
+       code curves (R2 less a tilt times R1) and along them. The cross term
+       was first weighed eight times; under mismatch that sent fast-corner
+       samples trimmed hot to code 3 (43 mV), so both terms now weigh
+       alike (design note on the fine error under mismatch).
+     - Locked row process_code at 0 and 85 C, the population rows and the
+       model rows with mismatch.
    * - CP4
      - No locked row judges process spread, and the corner header already
        loads mos_tt, so a bench that adds mos_tt_stat loads it twice.
@@ -287,8 +298,8 @@ circuit. Its ten findings and their outcome are listed below.
      - The page gives measured terms in place of an aimed sum, the tables
        come from the extracted rings, and the interpolation is a measured
        term. Mismatch and jitter are not measured in these rows.
-     - Population rows. Mismatch and jitter wait for the model bench
-       (signoff/pending, model_bench).
+     - Population rows, and the model bench rows fine_error and fast_error,
+       which add mismatch samples and jitter.
    * - SC2
      - The whole-circuit rows trim in the fast window, but the rows and the
        budget trimmed only in the fine window, so a fast trim could reach

@@ -57,7 +57,7 @@ The behavioural model and its rows (fine and fast error with mismatch, model agr
 
 ## 3. Use
 
-Two commands do all set-up and work. The first runs the main job, the whole-circuit bench at the typical corner, and prints its codes and errors. It exits non-zero until the behavioural model exists, because the model-agreement row of the same bench stays unmeasured. The second runs the tests and the whole sign-off.
+Two commands do all set-up and work. The first runs the main job, the whole-circuit bench at the typical corner, which prints its codes, its errors and the model's agreement with them. The second runs the tests and the whole sign-off.
 
 ```
 make convert
@@ -77,6 +77,9 @@ Other targets are listed below. The longer ones are run outside CI and their res
 | `make crossings`, `make convert-mismatch` | short benches at the range crossings, and the whole circuit under one mismatch draw |
 | `make -j2 convert-bound` | the convert bench at tt with its own and with the channel sweeps' solver settings |
 | `make rtl-test`, `make bench BENCH=startup CORNER=ss_cold` | controller bench, one bench at one corner |
+| `make vectors` | tests/cases/model_vectors.csv, the controller bench's vectors from the model's ring tables |
+| `make flow` | the kit's OpenROAD flow of railmeter_ctrl into build/flow |
+| `make figures` | the datasheet's curves (installs matplotlib into build/venv) |
 
 ## 4. Contents
 
@@ -89,13 +92,14 @@ The project is laid out as follows.
 | sizing/ | sizing script, its gm/ID and delay tables, the channel sweep and the process-point runs |
 | rtl/ | railmeter_ctrl in SystemVerilog, the generated tables, the d_cosim wrapper |
 | tables/ | generator of rtl/rm_tables_pkg.sv from the training population |
-| model/ | bit-exact integer arithmetic of the controller |
+| model/ | behavioural model, bit-exact integer arithmetic of the controller, vector generator |
+| flow/ | constraints and settings of the kit's OpenROAD flow for railmeter_ctrl |
 | benches/ | ngspice decks and command benches |
 | signoff/ | sign-off configurations of the monitor and of the drawn core, locked limits and the pending list |
 | tests/ | pytest tests, Icarus testbenches, planted faults and own test inputs |
-| doc/ | controller, calibration, layout, crossing and error-budget descriptions, design review table, design notes and the core's picture |
-| mk/ | make fragments of the controller, layout, population and crossing targets |
+| doc/ | datasheet and its figures, controller, calibration, layout, flow, crossing and error-budget descriptions, design review table, design notes and the core's picture |
+| mk/ | make fragments of the controller, layout, population, crossing, vector and flow targets |
 
 ## 5. Tools
 
-The machine provides ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout (with its Python module in $PYTHON_EXE), OpenROAD and signoff, with the kit under PDK_ROOT. Python scripts use the standard library alone, the layout scripts also the klayout module, and pytest is installed into build/venv from PyPI by `make venv`.
+The machine provides ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout (with its Python module in $PYTHON_EXE), OpenROAD and signoff, with the kit under PDK_ROOT. Python scripts use the standard library alone, the layout scripts also the klayout module, and pytest is installed into build/venv from PyPI by `make venv`. matplotlib is installed there by `make figures` alone, so CI never needs it.

@@ -41,7 +41,7 @@ The calibration compares the measured (R1, R2) with the 16 table points of every
 
 distance = (|R1 - R1ref| << R1_WEIGHT) + (|Q - Qref| << CROSS_WEIGHT), with Q = R2 - (TILT * R1) >> 4.
 
-TILT is the median slope of R2 against R1 along the code curves in sixteenths, so Q hardly moves along a curve and the cross term measures the process coordinate. TILT is a 4-bit constant, so the search needs shifts and adds only and takes one clock cycle a point. R1_WEIGHT is 0 and CROSS_WEIGHT is 3, because a step along a curve between two table points must not outweigh the distance between two curves. With the code found, the calibration runs the conversion's own bin choice and returns offset = 19661 - code, so a conversion of the calibration's own counts returns exactly 19661. The fast window's counts enter as C << 9 and the fine window's as C << 6, both with 16 fraction bits, so one fast count is eight fine counts.
+TILT is the median slope of R2 against R1 along the code curves in sixteenths, so Q hardly moves along a curve and the cross term measures the process coordinate. TILT is a 4-bit constant, so the search needs shifts and adds only and takes one clock cycle a point. R1_WEIGHT and CROSS_WEIGHT are both 0, so the two terms weigh alike. A cross weight of 3 was used first, so that a step along a curve between two table points could not outweigh the distance between two curves, but under mismatch it sent samples of the fast corner trimmed at 60 to 85 C to code 3 and a fine error of 43 mV, where equal weights read 31 mV with no change on the training and test parts (design note on the fine error under mismatch). With the code found, the calibration runs the conversion's own bin choice and returns offset = 19661 - code, so a conversion of the calibration's own counts returns exactly 19661. The fast window's counts enter as C << 9 and the fine window's as C << 6, both with 16 fraction bits, so one fast count is eight fine counts.
 
 ## 6. Conversion
 
