@@ -12,7 +12,6 @@ import time
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
-RESULTS = Path("results/ihp-sg13g2/railmeter_ctrl/base")
 REPORTS = Path("reports/ihp-sg13g2/railmeter_ctrl/base")
 CORNERS = ("slow", "fast")
 

@@ -38,10 +38,10 @@ The flow repairs both Liberty corners at once (CORNERS = slow fast). The librari
 
 | Setting | Value | Reason |
 |---|---|---|
-| core utilisation, placement density | 40%, 0.62 | detailed routing took 35 CPU minutes here, 51 at 55% without padding |
+| core utilisation, placement density | 40%, 0.62 | shorter detailed routing than at 55% (section 5) |
 | cell padding | one site each side | pin access on Metal2 |
 | routing tracks | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | on the cells' site and row grid |
-| global routing capacity | 30% held back, 50% on Metal2 | room for pin access; detailed routing fell from 35 to 26 CPU minutes |
+| global routing capacity | 30% held back, 50% on Metal2 | room for pin access (section 5) |
 | clock tree | at most 8 sinks a cluster, buffers every 100 um | Liberty's fanout limit of 8 |
 | timing repair | after the tree, with the constraints read again | port budgets follow the tree |
 | setup and hold margin of the repair | 0.05 ns | |
@@ -53,18 +53,36 @@ After the flow, OpenROAD times the routed layout once for each corner, with only
 
 ## 4. Results
 
-The figures below come from the flow bench (`signoff sim signoff/railmeter.toml flow --corner tt`).
+The figures below come from the flow bench, `signoff sim signoff/railmeter.toml flow --corner tt`, on the tree of commit 8d3fc8e, clock gate included. A run of `make flow` with the same settings just before gave identical timing reports, and the checks of the clock gate's enable and of Liberty's limits below come from it.
 
 | Figure | Value | Limit |
 |---|---|---|
-| routing violations after detailed routing | RESULT | |
-| antenna violations | RESULT | |
-| violations, the sum | RESULT | 0 |
-| setup slack, slow corner | RESULT | at least 0 |
-| hold slack, slow corner | RESULT | at least 0 |
-| setup slack, fast corner | RESULT | at least 0 |
-| hold slack, fast corner | RESULT | at least 0 |
-| cell area without filler | RESULT | |
-| cells without filler | RESULT | |
+| routing violations after detailed routing | 0 | |
+| antenna violations (nets) | 0 | |
+| violations, the sum | 0 | 0 |
+| setup slack, slow corner | 0.356 ns (r2_clk) | at least 0 |
+| hold slack, slow corner | 0.207 ns | at least 0 |
+| setup slack, fast corner | 1.595 ns | at least 0 |
+| hold slack, fast corner | 0.055 ns | at least 0 |
+| cell area without filler | 163053 um² | |
+| cells without filler | 12852 | |
+| die, core | 665 by 665 um, 629 by 627 um | |
 
-RUNTIME
+The worst setup paths are the 13-bit ring counters at the slow corner (0.36 to 0.62 ns). The clk domain's worst path, from the temperature bin through the table ROM into the calibration distance, has 1.31 ns to spare at 20 ns. The enable of the clock gate meets its setup with 18 ns and its hold with 1.4 ns at the slow corner. Liberty's slew, capacitance and fanout limits are met at the slow corner.
+
+## 5. Run time
+
+The bench took 927 s of wall time and 1687 CPU seconds, of which detailed routing took 1230 CPU seconds on two threads. This is far over the 6 CPU minutes budgeted for the flow. The 12852 cells are mostly the top level's table ROM and datapath (about 8400 cells after synthesis) and the multiplier (about 3100). The router starts with about 3800 violations, nearly all on Metal2 at the cells' pins, and needs seven passes to clear them. The bench's time-out is set to 45 minutes.
+
+Detailed routing alone took the following CPU time in the runs that chose the settings, on two threads and with other work on the machine, which moves such times by a fifth or more.
+
+| Utilisation, density, padding | Held back on Metal2 | Violations after the first pass | Detailed routing |
+|---|---|---|---|
+| 55%, 0.65, none | 30% | 6494 | 51 min |
+| 40%, 0.62, one site | 30% | 5590 | 35 min |
+| 40%, 0.62, one site | 50% | 3832 | 26 min |
+| same, the bench's run | 50% | 3832 | 20.5 min |
+
+## 6. Checks not run
+
+The flow bench does not run the kit's DRC or LVS decks on the GDS, nor signoff's own timing, crossing and equivalence checks of a digital block, since the controller has no configuration of kind block. The router's own check and OpenROAD's antenna check stand in for layout checks, and the RTL bench in Icarus for function.

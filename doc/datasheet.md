@@ -1,0 +1,156 @@
+# railmeter supply droop monitor
+
+## 1. Description
+
+railmeter measures the 1.2 V digital rail of an image sensor on which it sits (VMON) and returns a 15-bit code equal to volts times 2^14, one LSB being 61 uV. Three ring oscillators with unlike delay cells run from VMON: a reference ring of long-channel lv inverters, ring R1 of short lv inverters that drive each next gate through 45 kOhm of rppd, and ring R2 of hv inverters. The controller counts R1 and R2 over a window of 1024 (fine) or 128 (fast) divided reference periods. The two ratios fix the process code and temperature bin, and a parabola of V against M = (C1 - C2)/C1 for that bin gives the code. No voltage reference, bias current or temperature sensor is needed. A single calibration at 1.20 V, at any temperature, returns a process code and an offset that the system stores and feeds back. The technique is relative reference modelling, after Chung and Sun, "An All-Digital Voltage Sensor for Static Voltage Drop Measurements" (sections II and III).
+
+The monitor is made of two blocks, shown below. railmeter_analog is a transistor-level macro on VMON: three PMOS headers for power-down, the drawn ring core rm_rings, a buffer and a true single-phase divide-by-two per ring, and two kit cells that make ring_en and stop. railmeter_ctrl is synthesisable SystemVerilog on the kit's standard cells.
+
+```
+ enable ─┬──────────────► nor2b ◄── window_done        railmeter_analog
+         │                  │ ring_en, stop
+ VMON ───┼─────┬────────────┼──────────┬───────────────┐
+         │  header       header     header             │
+         │  REF ring     R1 ring    R2 ring    rm_rings│
+         │  lv, long     lv + rppd  hv                 │
+         │  buffer       buffer     buffer             │
+         │  TSPC /2      TSPC /2    TSPC /2            │
+         │    │ ref_clk    │ r1_clk   │ r2_clk         │
+ ┌───────┴────┴────────────┴──────────┴────────────────┴──┐
+ │ railmeter_ctrl: window gate, counters, synchronisers,  │
+ │ process and temperature bins, divider, linear code     │
+ └───┬────────────────────────────────────────────┬───────┘
+  clk, range, cal, proc_code, offset          code[14:0], done
+```
+
+## 2. Ports
+
+The ports of the monitor are listed in the following table. The nets between the two blocks (ring_en, window_done, ref_clk, r1_clk, r2_clk) stay inside the monitor.
+
+| Port | Block | Dir | Width | Function |
+|---|---|---|---|---|
+| VMON | analog | supply | 1 | monitored rail and supply of the channels, 1.08 to 1.32 V |
+| VSS | both | ground | 1 | ground |
+| enable | both | in | 1 | high starts a conversion and powers the channels; low aborts and clears |
+| clk | ctrl | in | 1 | controller clock, 10 to 50 MHz |
+| range | ctrl | in | 1 | 0 fine window (1024 reference periods), 1 fast window (128) |
+| cal | ctrl | in | 1 | 1 makes the conversion a calibration at 1.20 V |
+| proc_code | ctrl | in | 3 | stored process code |
+| offset | ctrl | in | 12 | stored offset in code LSBs, two's complement |
+| code | ctrl | out | 15 | voltage code 1 to 32767; 0 after a time-out; {proc_code, offset} after a calibration |
+| done | ctrl | out | 1 | code is valid; held until enable falls |
+
+The controller's own ports and number formats are given in the controller description (sections 2 and 3.4).
+
+## 3. Electrical characteristics
+
+The figures below come from one run of .ci/run on a clean clone of commit 8d3fc8e (empty HOME), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
+
+The rows of the specification are listed in the following table.
+
+| Parameter | Limit | Worst | Where | Source, bench |
+|---|---|---|---|---|
+| whole circuit, fast calibration at 1.20 V then conversions at 1.32, 1.20, 1.08 V, error | at most 50 mV | 7.29 mV | ff_hot (tt 3.15, ss_cold 2.63) | extracted, convert |
+| process code from a fast calibration at 1.20 V, 0 and 85 C | 0, 2, 4 at ss, tt, ff | 0, 2, 4 | every corner | extracted, calibrate |
+| enable to full swing, slowest ring, 1.08 and 1.32 V | at most 20 ns | 7.72 ns | ff_hot, 1.08 V | extracted, startup |
+| active power of the channels, fine window, 1.20 V, 27 C | at most 400 uW | 98.1 uW | tt | extracted, power |
+| standby current of the channels, 1.32 V, 85 C | at most 500 nA | 74.1 nA | ff_hot | extracted, standby |
+| fine-window error after one fine trim, 1.08 to 1.32 V, 0 to 85 C, with mismatch | at most 30 mV | 30.95 mV, missed | ff_hot sample 2 (ss_cold 29.68, tt 8.23) | model, model |
+| fast-window error after one fine trim, same conditions | at most 50 mV | 31.75 mV | ff_hot sample 1 (ss_cold 29.80, tt 9.76) | model, model |
+| model against the whole circuit, fast-window codes of the same sequence | at most 10 mV | 3.72 mV | tt (ss_cold 2.26, ff_hot 0.73) | model and extracted, convert |
+| fine-window error, stretch | at most 16 mV | 30.95 mV, missed | ff_hot sample 2 | model, model |
+| average power, one fine conversion a millisecond, 1.20 V, 27 C, stretch | at most 1 uW | 19.8 uW, missed | tt | model, model |
+| controller bench failures against the model's vectors | 0 | 0 | | Icarus, rtl |
+| unknown output bits after reset | 0 | 0 | | Icarus, rtl |
+| routing and antenna violations of the controller | 0 | 0 | | OpenROAD flow, flow |
+| setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.356 and 0.207 ns | | OpenROAD flow, flow |
+| setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.595 and 0.055 ns | | OpenROAD flow, flow |
+
+The fine-window row is missed at the fast corner by three of its eight mismatch samples. The calibration tables leave about 25 mV at the fast corner without mismatch, and no choice of process code brings sample 1 within 30 mV (design note on the fine error under mismatch). The row stands open in signoff/pending. The quantisation-free run of the model reads within 1 mV of the fine figure at every corner (8.07, 29.54 and 31.23 mV), so the error is the tables' and not the counts'. Average power is dominated by the controller: 18.7 uW at tt is its estimate from the kit's typical Liberty (753 flip-flops clocked through about 810 gated cycles, and 1.34 uW of cell leakage), against 1.1 uW from the channels (97.9 uW for about 11.3 us) and 1.3 nW of channel standby.
+
+The project's own rows are listed in the following table.
+
+| Parameter | Limit | Worst | Where | Source, bench |
+|---|---|---|---|---|
+| fine error at tt without mismatch (target of the planted rppd short) | at most 30 mV | 4.59 mV | tt | model, model |
+| shortest divided ring period over the model's grid, with mismatch | at least 2.5 ns | 2.607 ns | ff_hot sample 7, 1.32 V, 0 C | model, model |
+| shortest divided ring period, 1.08 and 1.32 V, 0 and 85 C | at least 2.5 ns | 2.643 ns | ff_hot, 1.32 V, 0 C | extracted, rings |
+| shortest divided ring period, 1.20 V, with mismatch | at least 2.5 ns | 3.70 ns | ff_hot sample 7 | extracted, rings |
+| smaller of R1 and R2 against the reference, 1.20 V, with mismatch | at least 1.5 | 1.671 | ss_cold sample 5 | extracted, rings |
+| divided clock level against its rail | at most 30 mV | 3.54 mV | ss_cold | extracted, divider |
+| fine error over the test population of process draws, trims at 0 and 85 C | at most 30 mV | 19.27 mV | mid_ff | model arithmetic on extracted ring runs, population |
+| fast error over the same parts, fine trim | at most 50 mV | 18.63 mV | draw_102 | same |
+| fast error over the same parts, fast trim | at most 50 mV | 22.60 mV | draw_102 | same |
+
+The model estimates the period jitter of the divided clocks from .noise of one stage of each ring held at its switching point, at 1.20 V: 2.7 ps for the reference, 1.8 ps for R1 and 2.0 ps for R2 at tt (an estimate; ngspice's devices make no noise in a transient). R1's rppd resistor contributes 0.30 mV of the 0.74 mV rms at its stage's node. Over a fine window this moves a count by about 0.02, far below the quantisation.
+
+## 4. Operation
+
+### 4.1 Conversion
+
+A conversion starts on the rise of enable, which powers the three channels at once through ring_en, without waiting for clk. The controller registers range, cal, proc_code and offset, waits 8 clk cycles for the rings to settle (they reach full swing within 8 ns), and opens a window of exactly N divided reference periods. R1 and R2 are counted while the window is open, each through its own two-flop synchroniser of the window gate. When all three domains have reported the window closed, the counts are held and window_done rises, which powers the channels down. The arithmetic then runs in the clk domain, and done rises with the code. code and done are held until enable falls, and enable low clears every register, so a new conversion needs a low pulse on enable.
+
+### 4.2 Calibration
+
+A calibration is a conversion with cal = 1, made once with VMON at 1.20 V, at any temperature. The controller searches the table points of every process code for the nearest one to the measured (R1, R2) and then runs the conversion's own bin choice, so a later conversion of the same counts returns exactly 19661 (1.20 V). The result on code is {p[2:0], offset[11:0]}, with offset = 19661 minus the untrimmed code, saturated to -2048 to 2047. The system stores the 15 bits and drives them back on proc_code and offset for every later conversion. The fine window is the recommended calibration, since its quantisation is about eight times smaller (section 3, model rows); the fast window is what the whole-circuit rows use.
+
+### 4.3 Power-down
+
+With enable low, or once window_done has risen, the three headers are off and the buffers and dividers are clamped, so the channels draw only leakage. The controller's clk passes the kit's clock-gate cell, which is closed while enable is low and from the edge that raises done until enable falls. Only the enable synchroniser and the gate enable stay on the free clock. The ring-domain registers are cleared while ring_en is low, and their clocks are stopped.
+
+### 4.4 Timing
+
+The timing of a conversion in clk cycles at 50 MHz is given in the following table, from the RTL bench with a reference period of 12.5 ns. At the typical corner and 1.20 V the divided reference period is 10.8 ns, and at the slow corner and 1.08 V up to 15.9 ns; the window scales with it.
+
+| Phase | clk cycles |
+|---|---|
+| enable to window start | 11 to 13 |
+| window, fast | 128 reference periods (80 cycles at 12.5 ns) |
+| window, fine | 1024 reference periods (640 cycles at 12.5 ns) |
+| window end to counts held | about 4 |
+| fast conversion, enable to done | 338 |
+| fine conversion, enable to done | 897 |
+| fast calibration, enable to done | 466 |
+| time-out (a ring that never starts), enable to done with code 0 | 4098 to 4099 |
+
+## 5. Integration
+
+### 5.1 Trim storage
+
+The calibration result is one 15-bit word, {p, offset}, to be kept in fuses or non-volatile memory and fed back on proc_code and offset. Codes 0 to 7 are all in use; the kit's ss, tt and ff corners calibrate to 0, 2 and 4. The offset is applied after the table arithmetic, so a wrong word moves every later code by the offset error and may pick the wrong process table.
+
+### 5.2 Timing constraints
+
+flow/railmeter_ctrl.sdc constrains the controller. clk is 20 ns. ref_clk, r1_clk and r2_clk are the divided ring clocks, constrained at 2.5 ns (400 MHz), which every divided ring period over the specification's range must exceed (section 3, rows on the shortest divided period). The four clocks are asynchronous groups: flags cross through two-flop synchronisers, and the counts are copied only after the flags show them static. enable and ring_en are asynchronous clears and are false paths. Both Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) are timed with a 5% derate, one corner at a time. They span the VMON range, so the controller may share the monitored rail.
+
+The kit's stock OpenROAD flow routes railmeter_ctrl with no violation, in 163053 um² of cells (12852 cells) on a 665 by 665 um die, with 0.356 ns of setup and 0.207 ns of hold slack at the slow Liberty corner and 1.595 and 0.055 ns at the fast one (flow description, section 4).
+
+### 5.3 Supply
+
+VMON is both the monitored rail and the supply of the channels. The channels draw about 98 uW at 1.20 V, 27 C, typical, while a window is open, with edges at up to 400 MHz from three rings. The measurement is of the rail at the monitor's own pins, averaged over the window (about 11 us fine, 1.4 us fast at typical), so the monitor should sit where the droop is to be measured, with its own VMON and VSS straps to the grid. The source impedance of the rail is part of the reading: the whole-circuit benches drive VMON through 5 Ohm.
+
+### 5.4 Placement
+
+The drawn core keeps the three rings side by side in one orientation so that they share process and temperature gradients, and their ratio, not their absolute speed, carries the voltage. The monitor should not straddle a strong thermal gradient or a well boundary of the digital array. Headers, buffers and dividers are placed next to the core, and the divided clocks should be routed as short, shielded nets to railmeter_ctrl.
+
+## 6. Layout
+
+The drawn core rm_rings is shown below. It measures 56.5 by 58.0 um (3279 um²), passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/rings.toml`). layout/rm_rings.py places the kit's PCells, with dummy stages at both ends of each ring and dummy legs beside R1's resistor array, and substrate ties within 2 um of every N+ area. The layout description gives the floorplan and the matching in full.
+
+![rm_rings](rm_rings_layout.png)
+
+## 7. Typical curves
+
+The curves below come from the behavioural model on the extracted rings, drawn by doc/figures.py (`make figures`) from the nominal ring tables of the model bench at each corner (tests/cases/model_ring_table_*.csv) and from the population bench's test parts.
+
+Conversion error against VMON after one fine trim at 1.20 V and 27 C, in the fine window (solid), the fast window (dashed) and without quantisation (dotted):
+
+![error against VMON](figures/error_vs_vmon.png)
+
+Divided ring periods against VMON at 0, 27 and 85 C:
+
+![ring periods](figures/ring_periods.png)
+
+Fine-window error over the test population of process draws, after a fine trim at 0 C and at 85 C:
+
+![population error](figures/population_error.png)
