@@ -54,7 +54,7 @@ make convert
 make test
 ```
 
-`make test` builds the d_cosim model of the controller, draws the core and extracts its rings, runs the project's own pytest tests, prints the open items of signoff/pending, and then runs `signoff run` on signoff/rings.toml (the drawn core) and on signoff/railmeter.toml (the monitor). signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test` and repeats both verdicts, the monitor's last, after the run's wall and CPU time. A whole run takes about 28 minutes and 150 CPU-minutes on 8 cores, of which the controller's flow takes 25 CPU-minutes.
+`make test` builds the d_cosim model of the controller, draws the core and extracts its rings, runs the project's own pytest tests, prints the open items of signoff/pending, and then runs `signoff run` on signoff/rings.toml (the drawn core) and on signoff/railmeter.toml (the monitor). signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test` and repeats both verdicts, the monitor's last, after the run's wall and CPU time. The clean-clone run of commit 8d3fc8e took 1665 s of wall time and 8922 CPU seconds (about 149 CPU-minutes) on 8 cores, of which the controller's flow bench took 1516.
 
 Other targets are listed below. The longer ones are run outside CI and their results are recorded in doc/.
 

@@ -187,4 +187,4 @@ The directed steps are listed in the following table.
 
 Each step checks the code, the held counts, the gate width (N reference periods to 1 fs), that done and window_done rise together and hold for 20 cycles, and that all outputs are 0 within 1 ns of enable falling. Every gated_clk pulse is checked to come with enable and the synchronised enable high and done low, and each finished conversion must see exactly k - 2 pulses up to the done edge k. x_outputs counts unknown output bits at every clk edge after the first reset and at every fall of enable.
 
-yosys reads the kit's typical Liberty with `read_liberty -lib`, so that sg13g2_lgcp_1 is known, and the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 9361 cells, 753 of them flip-flops and one the clock-gate cell, with the committed tables from the extracted training sweep (yosys 0.69; the table ROM and the second divider account for most of the growth over the five-bin controller). The count depends on the table contents, and the schematic sweep's tables gave 8763. Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.
+yosys reads the kit's typical Liberty with `read_liberty -lib`, so that sg13g2_lgcp_1 is known, and the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 9361 cells, 753 of them flip-flops and one the clock-gate cell, with the tables from the extracted training sweep as they were before the search change of commit 82da785 (yosys 0.69; the table ROM and the second divider account for most of the growth over the five-bin controller). The count depends on the table contents, and the schematic sweep's tables gave 8763. Ties in the bin and process search are not reached by the directed steps and are covered in model/rm_arith.py only.

@@ -66,7 +66,7 @@ The rows of the specification are listed in the following table.
 | setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.356 and 0.207 ns | | OpenROAD flow, flow |
 | setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.595 and 0.055 ns | | OpenROAD flow, flow |
 
-The fine-window row is missed at the fast corner by three of its eight mismatch samples. The calibration tables leave about 25 mV at the fast corner without mismatch, and no choice of process code brings sample 1 within 30 mV (design note on the fine error under mismatch). The row stands open in signoff/pending. The quantisation-free run of the model reads within 1 mV of the fine figure at every corner (8.07, 29.54 and 31.23 mV), so the error is the tables' and not the counts'. Average power is dominated by the controller: 18.7 uW at tt is its estimate from the kit's typical Liberty (753 flip-flops clocked through about 810 gated cycles, and 1.34 uW of cell leakage), against 1.1 uW from the channels (97.9 uW for about 11.3 us) and 1.3 nW of channel standby.
+The fine-window row is missed at the fast corner by three of its eight mismatch samples. The calibration tables leave about 25 mV at the fast corner without mismatch, and no choice of process code brings sample 1 within 30 mV (design note on the fine error under mismatch). The row stands open in signoff/pending. The quantisation-free run of the model reads within 1 mV of the fine figure at every corner (8.07, 29.54 and 31.23 mV), so the error is the tables' and not the counts'. Average power is dominated by the controller: 18.7 uW at tt is its estimate from the kit's typical Liberty (753 flip-flops clocked through about 810 gated cycles, and 1.34 uW of cell leakage, both from a Yosys synthesis of the controller on the tables before the search change; the routed controller now has 12852 cells), against 1.1 uW from the channels (97.9 uW for about 11.3 us) and 1.3 nW of channel standby.
 
 The project's own rows are listed in the following table.
 
