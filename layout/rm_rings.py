@@ -31,19 +31,24 @@ N_ABOVE    = 1.00   # tie to nmos Activ: TGO.b 0.27 beyond the hv gate oxide
 P_BELOW    = 1.00   # pmos Activ to ntap: NW.c1 0.62 plus TGO.b 0.27
 TRACK      = 0.55   # channel track pitch: 0.30 pads at 0.25 space
 STAGE_GAP  = 0.62   # Activ space between stages, clear of M1 and pSD notches
-R1_GAP     = 1.99   # R1: stage pitch of two rppd legs less the 0.81 Activ
 HOLD_GAP   = 1.80   # lv hold clear of the hv ring's ThickGateOx
 HV_OVER    = 0.62   # NWell and ThickGateOx beyond hv Activ (NW.c1, TGO)
 PSD_OVER   = 0.40   # pSD beyond pmos Activ (pSD.i1)
 WIRE       = 0.20   # routing width on M1 to M3
 CUT        = 0.19   # via cut
 PAD        = (0.21, 0.31)  # via landing: 0.01 side and 0.06 end enclosure
+M2_MIN_LENGTH = 0.70  # a pad-wide Metal2 stub above the 0.144 um2 of M2.d
 CONT_W     = 0.16
 POLY_PAD   = 0.30   # contact plus 0.07 poly enclosure
 RES_PITCH  = 1.40   # rppd rows: SalBlock and EXTBlock space of 0.42
-RES_LEG    = 43.25  # half of R1's 86.5 um resistor
-LEG_TOP    = -1.20  # leg heads' EXTBlock 0.31 clear of the tie's pSD (EXTB.c)
-LEAF_GAP   = 3.00   # between leaves: separate wells on separate supplies
+R1_LEGS    = 6      # legs of one R1 resistor
+RES_LEG    = 12.50  # a sixth of R1's 75 um resistor
+GROUP_GAP  = 3.00   # leg pitch between resistor groups and to the dummies
+R1_END_GAP = 1.10   # R1 row: room for the last output's drop before the dummy
+TRACKS     = (-0.30, -1.40)  # R1 outputs b2 and b1 on Metal3 below the vss rail
+LEG_TOP    = -1.55  # heads under the output channel, bodies below its low track
+LEAF_GAP   = 1.80   # between leaves: separate wells on separate supplies
+BUS_Y      = -1.50  # stop bus below the REF and R2 rows
 STOP_X     = 0.35   # core's via stack on each leaf's stop pin
 
 
@@ -111,7 +116,7 @@ def gate_contact(cell, poly, y):
 # One ring row: hold, dummy, stages, dummy, between a vss and a vdd rail
 # ----------------------------------------------------------------------------
 
-def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP):
+def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, end_gap=None):
     n_name, p_name = ("nmosHV", "pmosHV") if hv else ("nmos", "pmos")
     probe = place(cell, n_name, nmos, 0, 0, insert=False)
     n_height = probe[ACTIV][-1].height()
@@ -122,7 +127,7 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP):
     y_p = y_d + TRACK                             # pmos dummy gates
     y_pmos = y_p + TRACK
 
-    x = 1.0
+    x = start
     hold = place(cell, "nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}, x, y_n)
     x = hold[ACTIV][-1].right + HOLD_GAP
     columns = []
@@ -130,8 +135,9 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP):
         n = place(cell, n_name, nmos, x, y_n)
         p = place(cell, p_name, pmos, x, y_pmos)
         columns.append((n, p))
-        x = max(n[ACTIV][-1].right, p[ACTIV][-1].right) + gap
-    x_end = x - gap + 1.0
+        step = gap if end_gap is None or 0 < index < stages else end_gap
+        x = max(n[ACTIV][-1].right, p[ACTIV][-1].right) + step
+    x_end = x - step + 1.0
     p_top = max(p[ACTIV][-1].top for _, p in columns)
     y_v = p_top + P_BELOW
 
@@ -204,8 +210,8 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP):
     pin(cell, M1, 0.2, 0, 1.0, PTAP_W, "vss")
     pin(cell, M1, 0.2, y_v, 1.0, y_v + NTAP_W, "vdd")
 
-    return {"stages": stage_list, "y_g": y_g, "y_r": y_r, "y_v": y_v, "y_tap": y_tap,
-            "width": x_end, "stop_x": STOP_X}
+    return {"stages": stage_list, "y_g": y_g, "y_r": y_r, "y_d": y_d, "y_p": y_p, "y_v": y_v,
+            "y_tap": y_tap, "width": x_end, "stop_x": STOP_X}
 
 
 def inverter_chain(cell, row):
@@ -242,57 +248,82 @@ def ring_r2(layout):
 
 
 def ring_r1(layout):
-    """Inverters above a group of straight rppd legs, outer two dummies.
+    """Inverters above three groups of short rppd legs, a dummy leg at each end.
 
-    Each 86.5 um resistor is drawn as two 43.25 um legs strapped at the far
-    end, which LVS merges in series, and every leg hangs straight below the
-    gate or drain that it serves, so that the slow gate nodes carry almost
-    no wire.
+    Each 75 um resistor is six legs in series, strapped alternately at the
+    far and near ends, so both of its ends lie beside the inverters. The
+    extraction leaves every leg body on a floating net, so a coupling between
+    bodies loads nothing in the benches; the array is therefore drawn so that
+    little such coupling exists. The six legs of one resistor sit side by
+    side and swing nearly in phase. The groups follow the ring in the order
+    b1..a2, tap..a1, b2..a3, so each group edge faces a node about 70 degrees
+    away rather than an inverter's own output, and the groups and dummies lie
+    a group gap apart. Each group ends below the gate that it drives, so the
+    slow gate nodes carry only a short drop; b2 and b1 reach their group on
+    two Metal3 tracks below the vss rail and tap from the tap line.
     """
     cell = layout.create_cell("rm_ring_r1")
+    pitch = (R1_LEGS - 1) * RES_PITCH + GROUP_GAP
+    first_gate = GROUP_GAP + (R1_LEGS - 1) * RES_PITCH + 0.8   # dummy leg 0.35 in
+    probe = place(cell, "nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}, 0, 0, insert=False)
+    gate_offset = probe[POLY][0].left - 0.06 - CONT_W / 2
+    column = probe[ACTIV][-1].width()
+    hold_to_gate = column + HOLD_GAP + column + R1_END_GAP + gate_offset   # hold as wide
     row = ring_row(cell, {"w": "0.3u", "l": "0.13u", "ng": "1"},
-                   {"w": "0.6u", "l": "0.13u", "ng": "1"}, 3, False, tie=False, gap=R1_GAP)
+                   {"w": "0.6u", "l": "0.13u", "ng": "1"}, 3, False,
+                   gap=pitch - column, start=first_gate - hold_to_gate, end_gap=R1_END_GAP)
     stages, y_g = row["stages"], row["y_g"]
     gates = [gate_contact(cell, n[POLY][0], y_g) for n, _ in stages]
-    drains = [x + RES_PITCH for x in gates]
-    for (n, _), x in zip(stages, drains):
-        hwire(cell, M1, n[M1][1].center().x, x, y_g)
 
-    # legs in x: dummy, a1, b1, a2, b2, a3, tap, dummy
-    nodes = [gates[0] - RES_PITCH] + [x for pair in zip(gates, drains) for x in pair]
-    nodes.append(drains[-1] + RES_PITCH)
-    heads = []
-    for x in nodes:
+    # columns hold stage 2, 1, 3; group k ends below column k's gate
+    groups = [[gate - (R1_LEGS - 1 - i) * RES_PITCH for i in range(R1_LEGS)] for gate in gates]
+    dummies = [groups[0][0] - GROUP_GAP, groups[-1][-1] + GROUP_GAP]
+    heads = {}
+    for x in [x for group in groups for x in group] + dummies:
         leg = place(cell, "rppd", {"w": "0.5u", "l": f"{RES_LEG}u", "b": "0"},
                     x + 0.25, LEG_TOP, 180)
-        heads.append(sorted(leg[M1], key=lambda b: -b.top))
-    width = max(row["width"], nodes[-1] + 2.0)
-    x_vss = nodes[-1] + 1.2
+        heads[x] = sorted(leg[M1], key=lambda b: -b.top)
+    width = max(row["width"], dummies[-1] + 0.8)
 
-    # rails above and below the legs, each with its own tie
-    y_low = heads[0][1].bottom - 1.2
-    for y in (0, y_low - PTAP_W):
-        box(cell, M1, 0, y, width, y + PTAP_W)
-        place(cell, "ptap1", {"w": f"{PTAP_W}u", "l": f"{width - 0.4:.2f}u"}, width - 0.2, y, 90)
-    box(cell, M1, x_vss - WIRE / 2, y_low - PTAP_W / 2, x_vss + WIRE / 2, PTAP_W / 2)
+    # dummy legs shorted to vss along their length
+    for x in dummies:
+        near, far = heads[x]
+        box(cell, M1, near.left, far.bottom, near.right, PTAP_W / 2)
 
-    # dummy legs shorted to vss
-    for near, far in (heads[0], heads[-1]):
-        box(cell, M1, near.left, near.bottom, near.right, PTAP_W / 2)
-        box(cell, M1, far.left, y_low - PTAP_W / 2, far.right, far.top)
+    # series straps: far ends of legs 1-2, 3-4, 5-6, near ends of 2-3, 4-5
+    for group in groups:
+        for index in range(R1_LEGS - 1):
+            end = 1 if index % 2 == 0 else 0
+            left, right = heads[group[index]][end], heads[group[index + 1]][end]
+            box(cell, M1, left.left, left.bottom, right.right, left.top)
 
-    # drops from the row; far ends strapped in pairs (b1, a2), (b2, a3), (tap, a1)
-    for x, (near, _) in zip(nodes[1:-1], heads[1:-1]):
-        vwire(cell, M2, x, near.center().y, y_g)
-        via(cell, 1, x, y_g)
-        via(cell, 1, x, near.center().y)
-    for first, second in ((2, 3), (4, 5)):
-        box(cell, M1, heads[first][1].left, heads[first][1].bottom,
-            heads[second][1].right, heads[second][1].top)
-    y_strap = heads[1][1].center().y
-    for leg in (1, 6):
-        via(cell, 1, nodes[leg], y_strap, True, False)
-    hwire(cell, M2, nodes[1], nodes[6], y_strap)
+    # gates drop straight to the last leg of their group
+    for group, gate in zip(groups, gates):
+        y_head = heads[group[-1]][0].center().y
+        via(cell, 1, gate, y_g)
+        vwire(cell, M2, gate, y_head, y_g)
+        via(cell, 1, gate, y_head)
+
+    # outputs b2 and b1 drop beside their gate and run below the rail, b2
+    # high and b1 low, apart; tap drops from the tap line above the row
+    for source, target, track in ((0, 2, TRACKS[0]), (1, 0, TRACKS[1]), (2, 1, None)):
+        x_leg = groups[target][0]
+        y_head = heads[x_leg][0].center().y
+        via(cell, 1, x_leg, y_head)
+        if track is None:
+            vwire(cell, M2, x_leg, y_head, row["y_tap"])
+            continue
+        drain = stages[source][0][M1][1]
+        x_drop = gates[source] + RES_PITCH
+        hwire(cell, M1, drain.left, x_drop + PAD[1] / 2, y_g)
+        via(cell, 1, x_drop, y_g, False, True)
+        vwire(cell, M2, x_drop, track, y_g)
+        via(cell, 2, x_drop, track, True, False)
+        hwire(cell, M3, min(x_drop, x_leg) - 0.155, max(x_drop, x_leg) + 0.155, track)
+        via(cell, 2, x_leg, track, True, False)
+        low, high = min(track, y_head) - PAD[1] / 2, max(track, y_head) + PAD[1] / 2
+        grow = max(0.0, M2_MIN_LENGTH - (high - low)) / 2   # pads merged, no notch
+        box(cell, M2, x_leg - PAD[0] / 2, low - grow, x_leg + PAD[0] / 2, high + grow)
 
     row["width"] = width
     return cell, row
@@ -307,10 +338,14 @@ def core(layout, leaves):
     x = 0.0
     names = {"rm_ring_ref": ("vref", "ref_tap"), "rm_ring_r2": ("vr2", "r2_tap"),
              "rm_ring_r1": ("vr1", "r1_tap")}
-    y_bus = max(row["y_v"] for _, row in leaves) + NTAP_W + 1.5
+    y_bus = BUS_Y
+    top = max(leaf.dbbox().top for leaf, _ in leaves if leaf.name != "rm_ring_r1")
     stops = []
+    rail = None
     for leaf, row in leaves:
-        cell.insert(pya.DCellInstArray(leaf.cell_index(), pya.DTrans(x, 0)))
+        y = top - leaf.dbbox().top if leaf.name == "rm_ring_r1" else 0.0
+        cell.insert(pya.DCellInstArray(leaf.cell_index(), pya.DTrans(x, y)))
+        row = {key: value + y if key.startswith("y_") else value for key, value in row.items()}
         supply, tap = names[leaf.name]
         pin(cell, M1, x + 0.2, row["y_v"], x + 1.0, row["y_v"] + NTAP_W, supply)
         last_drain = row["stages"][-1][0][M1][1].center().x
@@ -322,13 +357,47 @@ def core(layout, leaves):
         via(cell, 1, stop, row["y_g"], False, True)
         via(cell, 2, stop, row["y_g"], True, True)
         vwire(cell, M3, stop, row["y_g"], y_bus)
-        if x > 0:
-            box(cell, M1, x - LEAF_GAP, 0, x, PTAP_W)
+        if rail is not None:
+            box(cell, M1, x - LEAF_GAP, min(rail, y), x, max(rail, y) + PTAP_W)
+        rail = y
         x += row["width"] + LEAF_GAP
     hwire(cell, M3, stops[0] - WIRE / 2, stops[-1] + WIRE / 2, y_bus)
     pin(cell, M3, stops[0], y_bus - WIRE / 2, stops[0] + 0.4, y_bus + WIRE / 2, "stop")
     pin(cell, M1, 0.2, 0, 1.0, PTAP_W, "vss")
     return cell
+
+
+# ----------------------------------------------------------------------------
+# Area under devices
+# ----------------------------------------------------------------------------
+# "Under devices" is the union of the PCell extents of the transistors and
+# resistors, dummies included, ties and wiring not. The leaf fill is the
+# union of the three leaves' boxes.
+
+DEVICES = ("nmos", "pmos", "nmosHV", "pmosHV", "rppd")
+
+
+def device_region(cell, trans=None):
+    trans = trans or pya.ICplxTrans()
+    region = pya.Region()
+    for instance in cell.each_inst():
+        child = instance.cell
+        placed = trans * instance.cplx_trans
+        if child.basic_name() in DEVICES:
+            region.insert(child.bbox().transformed(placed))
+        else:
+            region += device_region(child, placed)
+    return region.merged()
+
+
+def area_figures(top):
+    layout = top.layout()
+    scale = layout.dbu ** 2
+    core = top.bbox().area() * scale
+    devices = device_region(top).area() * scale
+    leaves = pya.Region([instance.bbox() for instance in top.each_inst()]).merged().area() * scale
+    print(f"rm_rings area {core:.1f} um2, under devices {devices:.1f} um2 "
+          f"({100 * devices / core:.1f}%), leaf fill {100 * leaves / core:.1f}%")
 
 
 def main():
@@ -343,6 +412,7 @@ def main():
     for cell in [leaf for leaf, _ in leaves] + [top]:
         cell.write(os.path.join(OUT, cell.name + ".gds"), options)
         print(f"{cell.name:12s} {cell.dbbox().width():8.2f} x {cell.dbbox().height():6.2f} um")
+    area_figures(top)
 
 
 main()
