@@ -33,16 +33,20 @@ xh vmon 0 enable_pin range_pin cal_pin done_a
 
 .control
 set num_threads=1
-save v(done_a) v(c12) v(c13) v(c14)
+save v(done_a) v(c11) v(c12) v(c13) v(c14)
 * Largest step 1 ns: inside the window the ring edges hold the step near
 * 33 ps on average, and outside it nothing switches but the controller's
 * digital clock, which puts no time point into the analog solution.
 tran 1n 11u
 meas tran done find v(done_a) at=10.9u
+meas tran b11  find v(c11)    at=10.9u
 meas tran b12  find v(c12)    at=10.9u
 meas tran b13  find v(c13)    at=10.9u
 meas tran b14  find v(c14)    at=10.9u
-let process  = (b12 gt 0.6) + 2 * (b13 gt 0.6) + 4 * (b14 gt 0.6)
+* code[14:12] is the node (coordinate + 2) and code[11:10] the fraction in
+* quarters, so the nearest whole coordinate adds code[11], a half rounding up.
+let node     = (b12 gt 0.6) + 2 * (b13 gt 0.6) + 4 * (b14 gt 0.6)
+let process  = node + (b11 gt 0.6) - 2
 let proc_err = abs(process - expected)
 * A calibration that never ends prints no proc_err, so the run gives no value.
 if done gt 0.6

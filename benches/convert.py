@@ -25,8 +25,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # in a slot of its own. The rail moves with 100 ns edges while enable is low.
 
 # Slots follow the controller's cycle counts at 50 MHz: a fast calibration
-# ends 466 cycles and a fast conversion 338 cycles after enable, about 16
-# more at the slowest reference, and each slot keeps about 600 ns spare.
+# ends about 300 cycles and a fast conversion about 250 cycles after enable
+# (RTL bench, 12.5 ns reference), up to about 60 more for a part past the
+# last node or bin and 16 more at the slowest reference.
 
 STEPS = [
     # volts  cal  slot_ns
@@ -249,9 +250,10 @@ def main():
             sys.exit(f"conversion {slot} gave no done")
         code = wc.bits_to_code([found[f"c{slot}_{bit}"] for bit in range(wc.CODE_BITS)], supply)
         if cal:
-            process, offset = wc.split_calibration(code)
-            print(f"stored_process = {process}")
-            print(f"stored_offset = {offset}")
+            position, offset = wc.split_calibration(code)
+            print(f"stored_position = {position}")
+            print(f"stored_coordinate = {wc.coordinate(position):.2f}")
+            print(f"stored_offset_lsb = {wc.offset_lsb(offset)}")
             continue
         error = wc.error_mv(code, found[f"vavg{slot}"])
         errors.append(error)

@@ -36,6 +36,19 @@ EVAL_TEMPS = tuple(sorted(set(range(0, 86, 5)) | {27}))
 PHASE_SEED = 1
 
 # ----------------------------------------------------------------------------
+# Model-level Monte Carlo
+# ----------------------------------------------------------------------------
+# Drawn on the run without mismatch, from the spreads that `make ring-spread`
+# writes. The grid is coarser than the one above, to keep 1000 draws short.
+
+SPREAD       = ROOT / "model" / "ring_spread.csv"
+MC_DRAWS     = 1000
+MC_SEED      = 7
+MC_VDDS      = tuple(round(1.08 + 0.04 * step, 2) for step in range(7))
+MC_TEMPS     = tuple(10.625 * step for step in range(9))
+MC_CAL_TEMPS = (0.0, 21.25, 42.5, 63.75, 85.0)
+
+# ----------------------------------------------------------------------------
 # Controller energy (an estimate)
 # ----------------------------------------------------------------------------
 # Kit typical Liberty (1.20 V, 25 C), sg13g2_dfrbpq_1: internal energy of
@@ -119,10 +132,21 @@ def simulate(folder, corner_temp):
     return rows, ring_runs.standby_from_log(log), ring_runs.noise_from_log(log)
 
 
+def mismatch_run(header):
+    """True when the corner's header loads the kit's mismatch sections."""
+    path = Path(header)
+    if not path.is_file():
+        raise model.ModelError(f"header {path} not found")
+    return any(line.split()[:1] == [".lib"] and line.split()[-1].endswith("_mismatch")
+               for line in path.read_text().splitlines())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Behavioural model of the rail monitor.")
     parser.add_argument("--package", default=str(PACKAGE), help="generated tables")
     parser.add_argument("--sdc", default=str(SDC), help="controller constraints")
+    parser.add_argument("--spread", default=str(SPREAD), help="ring period spreads under mismatch")
+    parser.add_argument("--draws", type=int, default=MC_DRAWS, help="model-level mismatch draws")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model").resolve()
     corner_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
@@ -158,6 +182,22 @@ def main(argv=None):
                                       standby_w + CONTROLLER.leakage_w)
 
         shortest, where = table.shortest()
+
+        # model-level mismatch draws, on the run without mismatch alone
+        yield_lines = []
+        if not mismatch_run(os.environ["SIGNOFF_HEADER"]):
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if not corner:
+                raise model.ModelError("SIGNOFF_CORNER must name the corner of the spreads")
+            spread = model.read_spread(args.spread, corner)
+            worst = model.monte_carlo(tables, table, spread, args.draws, MC_SEED, MC_VDDS, MC_TEMPS,
+                                      MC_CAL_TEMPS, jitter)
+            yield_lines = [
+                f"mc_draws = {len(worst)}",
+                f"mc_fine_mean_mv = {sum(worst) / len(worst):.3f}",
+                f"mc_fine_max_mv = {max(worst):.3f}",
+                f"fine_err_3sigma_mv = {model.upper_quantile(worst):.3f}",
+            ]
     except (model.ModelError, arith.ArithError, MeasureError, ring_runs.RunError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 2
@@ -183,6 +223,7 @@ def main(argv=None):
         f"p_avg_uw = {p_avg * 1e6:.4f}",
         f"shortest divided period at {where[0]} V, {where[1]:g} C",
         f"t_div_min_ns = {shortest:.4f}",
+        *yield_lines,
     ]
     for line in lines:
         print(line)

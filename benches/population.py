@@ -134,6 +134,11 @@ def evaluate_part(convert, rows, cal_temps, phases):
     return result
 
 
+def coordinate(position):
+    """Process coordinate of a trim's position: ss 0, tt 2, ff 4."""
+    return position / (1 << arith.FRACTION_BITS) - arith.NODE_BIAS
+
+
 def worst_of(results, window, names=None):
     """Name and error of the part with the largest error magnitude."""
     chosen = [name for name in results if names is None or name in names]
@@ -190,15 +195,16 @@ def package_convert(path):
 def report(results, groups):
     lines = []
     for name, result in results.items():
-        codes = " ".join(str(code) for code in result["codes"])
-        fast_codes = " ".join(str(code) for code in result["fast_codes"])
-        lines.append(f"part {name} ({groups.get(name, 'sweep')}): codes {codes} (fast trim {fast_codes}), "
+        codes = " ".join(f"{coordinate(position):+.2f}" for position in result["codes"])
+        fast_codes = " ".join(f"{coordinate(position):+.2f}" for position in result["fast_codes"])
+        lines.append(f"part {name} ({groups.get(name, 'sweep')}): coordinates {codes} (fast trim {fast_codes}), "
                      f"fine {result['fine']:+.2f} mV, fast {result['fast']:+.2f} mV, "
                      f"fast trim {result['fast_trim']:+.2f} mV")
     for window in WINDOWS:
         name, error = worst_of(results, window)
         vdd, temp, cal_temp, proc = results[name]["worst"][window]
-        lines.append(f"worst {window}: {name} at {vdd:.2f} V, {temp:g} C after trim at {cal_temp:g} C, code {proc}")
+        lines.append(f"worst {window}: {name} at {vdd:.2f} V, {temp:g} C after trim at {cal_temp:g} C, "
+                     f"coordinate {coordinate(proc):+.2f}")
         lines.append(f"{window}_err_max_mv = {abs(error):.3f}")
         for group in sorted(set(groups.values())):
             members = [part for part, owner in groups.items() if owner == group and part in results]

@@ -40,7 +40,7 @@ UNIT_BENCH    = "tests/rtl/tb_rm_units.sv"
 UNIT_SEED     = 20
 PACKAGE       = ROOT / "rtl/rm_tables_pkg.sv"
 VECTORS       = ROOT / "tests/cases/model_vectors.csv"
-GATED_STEPS   = {"fast": "gate_fast", "fine": "gate_fine"}
+GATED_STEPS   = {"fast": "gate_fast", "fine": "gate_fine", "calibration_fast": "gate_calibration_fast"}
 
 FAST          = 128
 FINE          = 1024
@@ -53,6 +53,12 @@ GAP_LONG_PS   = 300_000
 GAP_SHORT_PS  = 7_000
 FS_PER_NS     = 1_000_000
 VOLT_REF      = arith.CODE_REF / (1 << arith.CODE_FRAC)
+STORE_START   = (2 + arith.NODE_BIAS) << (arith.FRACTION_BITS + arith.OFFSET_BITS)
+TRIM_ROUNDING = 1 << (arith.OFFSET_SHIFT - 1)
+# Ring clocks 1 to 5 times faster than the reference: the low end of the
+# code is reached only near a count ratio of 5 (M near 0.8).
+RATIO_LOW     = 1.0
+RATIO_HIGH    = 5.0
 
 PRE_NONE, PRE_ABORT, PRE_COMPLETE, PRE_ABORT_STOPPED = range(4)
 
@@ -74,9 +80,9 @@ class BenchError(RuntimeError):
 # is that number whatever the phase, so every expected code is known before
 # the run.
 
-def table_point(tables, process, temperature, volt):
-    """R1 and R2 that bin (process, temperature) predicts at a supply."""
-    index = arith.table_index(process, temperature)
+def table_point(tables, node, temperature, volt):
+    """R1 and R2 that bin (node, temperature) predicts at a supply."""
+    index = arith.table_index(node, temperature)
     r1 = (tables.r1_ref[index] / (1 << arith.RATIO_FRAC)
           + tables.r1_per_volt[index] / (1 << arith.R1_SLOPE_FRAC) * (volt - VOLT_REF))
     slope = tables.slope[index] / (1 << (arith.CODE_FRAC + arith.SLOPE_FRAC))
@@ -95,7 +101,7 @@ def target_counts(point, window):
 def ring_periods(c1, c2, window):
     """Reference, R1 and R2 periods in fs, even, giving exactly c1 and c2."""
     for count in (c1, c2):
-        if not 1.5 * window <= count <= 4.0 * window:
+        if not RATIO_LOW * window <= count <= RATIO_HIGH * window:
             return None
     step = 2
     for count in (c1, c2):
@@ -125,15 +131,15 @@ def near_counts(c1, c2, window, reach=6, score=None):
     return best[1]
 
 
-def bin_margin(tables, c1, c2, window, process):
+def bin_margin(tables, c1, c2, window, position):
     """Gap between the best and second R1 residual of the bin choice."""
     r1 = arith.ratio(c1, window)
     m = arith.m_value(c1, c2)
     residuals = []
     for temperature in range(arith.TEMP_BINS):
-        index = arith.table_index(process, temperature)
-        volt = arith.bin_voltage(tables, index, m, arith.m_square(m))
-        residuals.append(abs(r1 - arith.bin_r1(tables, index, volt)))
+        entry = arith.blended_entry(tables, position, temperature)
+        volt = arith.entry_voltage(entry, m, arith.m_square(m))
+        residuals.append(abs(r1 - arith.entry_r1(entry, volt)))
     residuals.sort()
     return residuals[1] - residuals[0]
 
@@ -175,7 +181,7 @@ class Step:
     group: str
     window: int = FAST
     cal: int = 0
-    proc: int = 2
+    proc: int = (2 + arith.NODE_BIAS) << arith.FRACTION_BITS
     offset: int = 0
     use_store: int = 0
     counts: tuple = (0, 0)
@@ -185,6 +191,7 @@ class Step:
     gap_ps: int = GAP_LONG_PS
     change: tuple = ()
     exact: int = -1
+    status: int = 0
     same_as_store: int = 0
     timeout: int = 0
     periods: tuple = field(default=(0, 0, 0))
@@ -201,29 +208,47 @@ def bin_of(temp):
     return min(range(arith.TEMP_BINS), key=lambda index: abs(centres[index] - temp))
 
 
-def edge_pair(tables, process, low_bin, window):
-    """Calibration counts between two bins of one code, closest to a bin-choice tie."""
-    low = table_point(tables, process, low_bin, VOLT_REF)
-    high = table_point(tables, process, low_bin + 1, VOLT_REF)
+def edge_pair(tables, node, low_bin, window):
+    """Calibration counts between two bins of one node, closest to a bin-choice tie.
+
+    The calibration must place the counts within half a node of the node.
+    """
+    low = table_point(tables, node, low_bin, VOLT_REF)
+    high = table_point(tables, node, low_bin + 1, VOLT_REF)
     middle = ((low[0] + high[0]) / 2.0, (low[1] + high[1]) / 2.0)
+
+    def off_node(position):
+        return arith.rounded_coordinate(position) + arith.NODE_BIAS != node
 
     def closeness(c1, c2):
         found, _ = arith.split_calibration(arith.convert(tables, c1, c2, window, 1, 0, 0))
-        return (found != process, bin_margin(tables, c1, c2, window, found))
+        return (off_node(found), bin_margin(tables, c1, c2, window, found))
 
     try:
         pair = near_counts(*target_counts(middle, window), window, reach=4, score=closeness)
     except BenchError:
         return None
     found, _ = arith.split_calibration(arith.convert(tables, *pair, window, 1, 0, 0))
-    return pair if found == process else None
+    return None if off_node(found) else pair
+
+
+def extreme_counts(tables, window, rank, cal=0, position=0):
+    """Count pair with exact ring periods that ranks first by rank(result), over the bench's count range."""
+    def ranked(c1, c2):
+        return rank(arith.evaluate(tables, c1, c2, window, cal, position, 0))
+
+    step = max(1, window // 16)
+    grid = range(int(RATIO_LOW * window) + 2, int(RATIO_HIGH * window) - 1, step)
+    best = min(((c1, c2) for c1 in grid for c2 in grid), key=lambda pair: ranked(*pair))
+    return near_counts(*best, window, reach=2, score=ranked)
 
 
 def plan_ctrl_steps(tables):
     """Directed steps of the controller bench, before expected values."""
     steps = []
-    tt, cold, warm, hot = 2, bin_of(0.0), bin_of(42.5), bin_of(85.0)
-    last = tables.codes - 1
+    tt, cold, warm, hot = 2 + arith.NODE_BIAS, bin_of(0.0), bin_of(42.5), bin_of(85.0)
+    last = arith.NODES - 1
+    tt_position = tt << arith.FRACTION_BITS
 
     def counts(process, temperature, volt, window=FAST):
         return near_counts(*target_counts(table_point(tables, process, temperature, volt), window), window)
@@ -236,24 +261,25 @@ def plan_ctrl_steps(tables):
         Step("dr1_dead_r2", "DR1", counts=counts(tt, warm, 1.20), dead="r2", timeout=1),
         Step("dr1_dead_ref", "DR1", counts=counts(tt, warm, 1.20), dead="ref", timeout=1),
         Step("dr1_dead_r1", "DR1", counts=counts(tt, warm, 1.20), dead="r1", timeout=1),
-        Step("dr1_after_timeout", "DR1", counts=counts(1, cold + 2, 1.26)),
+        Step("dr1_after_timeout", "DR1", counts=counts(tt - 1, cold + 2, 1.26)),
     ]
 
-    # For every code in use, calibration counts between two neighbouring
-    # temperature bins of that code, moved by a count or two to where the bin
-    # choice is closest to a tie, then a conversion of the same counts.
-    plan = [(process, FAST) for process in range(tables.codes)] + [(tt, FINE)]
-    for number, (process, window) in enumerate(plan):
+    # For every node, calibration counts between two neighbouring
+    # temperature bins of that node, moved by a count or two to where the bin
+    # choice is closest to a tie, then a conversion of the same counts, which
+    # reads 1.20 V to within the offset's rounding.
+    plan = [(node, FAST) for node in range(arith.NODES)] + [(tt, FINE)]
+    for number, (node, window) in enumerate(plan):
         start = cold + (3 * number) % (hot - cold)
         candidates = [start + step for step in range(hot - cold)]
         pair = None
         for low_bin in candidates:
             low_bin = cold + (low_bin - cold) % (hot - cold)
-            pair = edge_pair(tables, process, low_bin, window)
+            pair = edge_pair(tables, node, low_bin, window)
             if pair:
                 break
         if pair is None:
-            raise BenchError(f"no calibration counts of code {process} lie near a bin edge")
+            raise BenchError(f"no calibration counts of node {node} lie near a bin edge")
         steps += [
             Step(f"dr5_calibrate_{number}", "DR5", window=window, cal=1, counts=pair),
             Step(f"dr5_convert_{number}", "DR5", window=window, use_store=1, counts=pair,
@@ -263,57 +289,83 @@ def plan_ctrl_steps(tables):
                       counts=steps[-1].counts, same_as_store=1))
 
     steps += [
-        Step("dr9_fine_to_fast", "DR9", window=FINE, proc=tt, offset=-25,
-             counts=counts(tt, warm + 1, 1.20, FINE), change=(1, 1, 4, 300)),
-        Step("dr9_fast_to_fine", "DR9", window=FAST, proc=1, offset=40,
-             counts=counts(1, warm + 1, 1.24), change=(0, 0, 3, -300)),
+        Step("dr9_fine_to_fast", "DR9", window=FINE, proc=tt_position + 1, offset=-25,
+             counts=counts(tt, warm + 1, 1.20, FINE), change=(1, 1, 26, 300)),
+        Step("dr9_fast_to_fine", "DR9", window=FAST, proc=tt_position - 6, offset=40,
+             counts=counts(tt - 1, warm + 1, 1.24), change=(0, 0, 13, -300)),
     ]
-    for proc in range(last, 8):
-        steps.append(Step(f"dr9_proc_{proc}", "DR9", proc=proc, offset=-37, counts=counts(last, hot - 1, 1.30)))
-    for proc in range(tables.codes):
-        steps.append(Step(f"code_{proc}", "CODE", proc=proc, offset=3 * proc - 9,
-                          counts=counts(proc, warm, 1.14)))
+    for position in range(arith.POSITION_MAX - 1, 1 << arith.POSITION_BITS):
+        steps.append(Step(f"dr9_position_{position}", "DR9", proc=position, offset=-37,
+                          counts=counts(last, hot - 1, 1.30)))
+    for node in range(arith.NODES):
+        for fraction in ((0, 1, 2, 3) if node < last else (0,)):
+            position = (node << arith.FRACTION_BITS) + fraction
+            steps.append(Step(f"code_{position}", "CODE", proc=position, offset=3 * position - 50,
+                              counts=counts(node, warm, 1.14)))
+
+    # Ends of the offset, the coordinate and the code, each with its status
+    def raw_of(result):
+        return result.raw
+
+    steps += [
+        Step("sat_calibrate_offset_high", "SAT", cal=1,
+             counts=extreme_counts(tables, FAST, raw_of, cal=1)),
+        Step("sat_calibrate_offset_low", "SAT", cal=1,
+             counts=extreme_counts(tables, FAST, lambda result: -result.raw, cal=1)),
+        Step("sat_calibrate_below_node_0", "SAT", cal=1,
+             counts=extreme_counts(tables, FAST, lambda result: (result.position, abs(result.raw - 19661)), cal=1)),
+        Step("sat_calibrate_past_node_7", "SAT", cal=1,
+             counts=extreme_counts(tables, FAST, lambda result: (-result.position, abs(result.raw - 19661)), cal=1)),
+        Step("sat_code_low", "SAT", proc=arith.POSITION_MAX, offset=-512,
+             counts=extreme_counts(tables, FAST, raw_of, position=arith.POSITION_MAX)),
+        Step("sat_code_high", "SAT", proc=0, offset=511,
+             counts=extreme_counts(tables, FAST, lambda result: -result.raw, position=0)),
+    ]
 
     steps += [
         Step("pulse_after_done", "PULSE", counts=counts(tt, hot - 1, 1.28),
              pre=PRE_COMPLETE, pre_counts=counts(tt, cold + 1, 1.10), gap_ps=GAP_SHORT_PS),
-        Step("pulse_in_window", "PULSE", counts=counts(3, cold, 1.18),
-             pre=PRE_ABORT, pre_counts=counts(3, hot - 1, 1.30), gap_ps=GAP_SHORT_PS),
-        Step("reset_clock_stopped_window", "RESET", counts=counts(0, warm, 1.22),
-             pre=PRE_ABORT_STOPPED, pre_counts=counts(0, hot - 2, 1.12)),
-        Step("model_fine_ss_low", "MODEL", window=FINE, proc=0, offset=211,
-             counts=counts(0, cold, 1.08, FINE)),
-        Step("model_fine_ff_high", "MODEL", window=FINE, proc=4, offset=-2048,
-             counts=counts(4, hot, 1.32, FINE)),
-        Step("model_fast_offset_max", "MODEL", proc=3, offset=2047, counts=counts(3, hot - 2, 1.16)),
+        Step("pulse_in_window", "PULSE", counts=counts(tt + 1, cold, 1.18), proc=tt_position + 4,
+             pre=PRE_ABORT, pre_counts=counts(tt + 1, hot - 1, 1.30), gap_ps=GAP_SHORT_PS),
+        Step("reset_clock_stopped_window", "RESET", counts=counts(tt - 2, warm, 1.22), proc=tt_position - 8,
+             pre=PRE_ABORT_STOPPED, pre_counts=counts(tt - 2, hot - 2, 1.12)),
+        Step("model_fine_ss_low", "MODEL", window=FINE, proc=tt_position - 7, offset=13,
+             counts=counts(tt - 2, cold, 1.08, FINE)),
+        Step("model_fine_ff_high", "MODEL", window=FINE, proc=tt_position + 9, offset=-512,
+             counts=counts(tt + 2, hot, 1.32, FINE)),
+        Step("model_fast_offset_max", "MODEL", proc=tt_position + 5, offset=511,
+             counts=counts(tt + 1, hot - 2, 1.16)),
     ]
 
     # Gated clk edges are counted at a reference period close to 12.5 ns.
-    for name, window in ((GATED_STEPS["fast"], FAST), (GATED_STEPS["fine"], FINE)):
+    for name, window, cal in ((GATED_STEPS["fast"], FAST, 0), (GATED_STEPS["fine"], FINE, 0),
+                              (GATED_STEPS["calibration_fast"], FAST, 1)):
         def period_miss(c1, c2, window=window):
             return abs(ring_periods(c1, c2, window)[0] - REF_AIM_FS)
         target = target_counts(table_point(tables, tt, warm, 1.20), window)
-        steps.append(Step(name, "GATE", window=window, counts=near_counts(*target, window, score=period_miss)))
+        steps.append(Step(name, "GATE", window=window, cal=cal,
+                          counts=near_counts(*target, window, score=period_miss)))
     return steps
 
 
 def plan_cosim_steps(tables):
     warm = bin_of(42.5)
+    tt = 2 + arith.NODE_BIAS
 
     def counts(process, temperature, volt, window=FAST):
         return near_counts(*target_counts(table_point(tables, process, temperature, volt), window), window)
 
     return [
-        Step("cosim_calibrate", "STORE", cal=1, counts=counts(2, warm, 1.20)),
-        Step("cosim_convert_same", "STORE", use_store=1, counts=counts(2, warm, 1.20), exact=arith.CODE_REF),
-        Step("cosim_convert_low", "STORE", use_store=1, counts=counts(2, warm, 1.08)),
-        Step("cosim_calibrate_fine", "STORE", window=FINE, cal=1, counts=counts(4, warm - 2, 1.20, FINE)),
+        Step("cosim_calibrate", "STORE", cal=1, counts=counts(tt, warm, 1.20)),
+        Step("cosim_convert_same", "STORE", use_store=1, counts=counts(tt, warm, 1.20), exact=arith.CODE_REF),
+        Step("cosim_convert_low", "STORE", use_store=1, counts=counts(tt, warm, 1.08)),
+        Step("cosim_calibrate_fine", "STORE", window=FINE, cal=1, counts=counts(tt + 2, warm - 2, 1.20, FINE)),
     ]
 
 
 def resolve(steps, tables):
     """Ring periods, delays and expected codes, with the trim store followed."""
-    store = (2 << arith.OFFSET_BITS)
+    store = STORE_START
     for step in steps:
         step.periods = ring_periods(*step.counts, step.window)
         if step.periods is None:
@@ -334,9 +386,10 @@ def resolve(steps, tables):
         else:
             proc, offset = step.proc, step.offset
         if step.timeout:
-            step.code = arith.TIMEOUT_CODE
+            result = arith.timeout_result()
         else:
-            step.code = arith.convert(tables, *step.counts, step.window, step.cal, proc, offset)
+            result = arith.evaluate(tables, *step.counts, step.window, step.cal, proc, offset)
+        step.code, step.status = result.code, result.status
         if step.cal and not step.timeout:
             store = step.code
         step.store = store
@@ -353,6 +406,51 @@ def check_plan(steps):
             raise BenchError(f"step {step.name} cannot tell a fresh conversion from a stale one")
 
 
+# What each end step must reach, so that a change of the tables cannot leave
+# it short of its end unseen: status, then the calibration's position and
+# offset steps (None where any will do), whether the measured point lies
+# past an end node, and whether the offset was held.
+END_STEPS = {
+    "sat_calibrate_offset_high":  (arith.STATUS_CALIBRATION, None, (1 << (arith.OFFSET_BITS - 1)) - 1, None, True),
+    "sat_calibrate_offset_low":   (arith.STATUS_CALIBRATION, None, -(1 << (arith.OFFSET_BITS - 1)), None, True),
+    "sat_calibrate_below_node_0": (arith.STATUS_CALIBRATION, 0, None, True, False),
+    "sat_calibrate_past_node_7":  (arith.STATUS_CALIBRATION, arith.POSITION_MAX, None, True, False),
+    "sat_code_low":               (arith.STATUS_CODE, None, None, None, None),
+    "sat_code_high":              (arith.STATUS_CODE, None, None, None, None),
+}
+
+
+def end_problem(tables, name, counts, window, cal, status, code):
+    """Why a step or vector meant for an end of the offset, coordinate or code misses it, or None."""
+    want_status, want_position, want_steps, want_outside, want_held = END_STEPS[name]
+    if status != want_status:
+        return f"status {status}, {want_status} expected"
+    if not cal:
+        end = arith.CODE_MIN if name.endswith("low") else arith.CODE_MAX
+        return None if code == end else f"code {code}, {end} expected"
+    position, steps = arith.split_calibration(code)
+    _, outside = arith.calibration_position(tables, arith.ratio(counts[0], window), arith.ratio(counts[1], window))
+    raw = arith.evaluate(tables, *counts, window, cal, 0, 0).raw
+    _, held = arith.offset_steps(raw)
+    for what, found, wanted in (("position", position, want_position), ("offset steps", steps, want_steps),
+                                ("past an end node", outside, want_outside), ("offset held", held, want_held)):
+        if wanted is not None and found != wanted:
+            return f"{what} {found}, {wanted} expected"
+    return None
+
+
+def check_ends(steps, tables):
+    """Every end step reaches its end; a missing one fails."""
+    found = {step.name: step for step in steps if step.name in END_STEPS}
+    missing = sorted(set(END_STEPS) - set(found))
+    if missing:
+        raise BenchError(f"no end step {', '.join(missing)}")
+    for name, step in found.items():
+        problem = end_problem(tables, name, step.counts, step.window, step.cal, step.status, step.code)
+        if problem:
+            raise BenchError(f"step {name} misses its end: {problem}")
+
+
 # ----------------------------------------------------------------------------
 # Model vectors
 # ----------------------------------------------------------------------------
@@ -361,8 +459,9 @@ def check_plan(steps):
 # calibration row before it returned.
 
 VECTOR_COLUMNS = ("name", "corner", "window", "cal", "use_store", "proc", "offset",
-                  "vdd", "temp", "c1", "c2", "code")
-VECTOR_KINDS   = (str, str, int, int, int, int, int, float, float, int, int, int)
+                  "vdd", "temp", "c1", "c2", "dead", "code", "status")
+VECTOR_KINDS   = (str, str, int, int, int, int, int, float, float, int, int, str, int, int)
+DEAD_RINGS     = ("", "ref", "r1", "r2")
 
 
 @dataclass
@@ -378,7 +477,9 @@ class Vector:
     temp: float
     c1: int
     c2: int
+    dead: str
     code: int
+    status: int
 
 
 def vector_problem(vector, names, calibrated):
@@ -389,8 +490,12 @@ def vector_problem(vector, names, calibrated):
         return f"window {vector.window} is neither {FAST} nor {FINE}"
     if vector.cal not in (0, 1) or vector.use_store not in (0, 1):
         return "cal and use_store must be 0 or 1"
-    if not 0 <= vector.proc < arith.PROC_BINS or not offset_low <= vector.offset <= offset_high:
-        return f"process code {vector.proc} or offset {vector.offset} out of range"
+    if not 0 <= vector.proc < 1 << arith.POSITION_BITS or not offset_low <= vector.offset <= offset_high:
+        return f"process position {vector.proc} or offset {vector.offset} out of range"
+    if vector.dead not in DEAD_RINGS:
+        return f"dead ring {vector.dead!r} is none of ref, r1 and r2"
+    if not 0 <= vector.status < 8:
+        return f"status {vector.status} does not fit 3 bits"
     if not all(0 <= count < 1 << arith.COUNT_BITS for count in (vector.c1, vector.c2)):
         return f"counts {vector.c1}, {vector.c2} do not fit {arith.COUNT_BITS} bits"
     if not 0 <= vector.code <= arith.CODE_MAX:
@@ -435,13 +540,17 @@ def check_vectors(vectors, tables):
     store = None
     for vector in vectors:
         if vector.use_store and (vector.proc, vector.offset) != store:
-            problems.append((vector.name, f"stored process code {vector.proc} and offset {vector.offset} "
+            problems.append((vector.name, f"stored process position {vector.proc} and offset {vector.offset} "
                                           f"in the file, the calibration before gives {store}"))
-        code = arith.convert(tables, vector.c1, vector.c2, vector.window, vector.cal,
-                             vector.proc, vector.offset)
-        if code != vector.code:
-            problems.append((vector.name, f"code {vector.code} in the file, the arithmetic gives {code}"))
-        if vector.cal:
+        if vector.dead:
+            result = arith.timeout_result()
+        else:
+            result = arith.evaluate(tables, vector.c1, vector.c2, vector.window, vector.cal,
+                                    vector.proc, vector.offset)
+        if (result.code, result.status) != (vector.code, vector.status):
+            problems.append((vector.name, f"code {vector.code} status {vector.status} in the file, "
+                                          f"the arithmetic gives {result.code} status {result.status}"))
+        if vector.cal and not vector.dead:
             store = arith.split_calibration(vector.code)
     return problems
 
@@ -454,7 +563,8 @@ def vector_steps(vectors):
         raise BenchError(f"no exact ring periods for model vectors {', '.join(missing)}")
     return [Step(f"vector_{vector.name}", "VECTOR", window=vector.window, cal=vector.cal,
                  proc=vector.proc, offset=vector.offset, use_store=vector.use_store,
-                 counts=(vector.c1, vector.c2)) for vector in vectors]
+                 counts=(vector.c1, vector.c2), dead=vector.dead, timeout=int(bool(vector.dead)))
+            for vector in vectors]
 
 
 # ----------------------------------------------------------------------------
@@ -492,6 +602,7 @@ CTRL_COLUMNS = [
     ("step_exact",         "int",    lambda s: s.exact),
     ("step_same_as_store", "int",    lambda s: s.same_as_store),
     ("step_timeout",       "int",    lambda s: s.timeout),
+    ("step_status",        "int",    lambda s: s.status),
 ]
 
 COSIM_COLUMNS = [
@@ -627,7 +738,7 @@ def parse_summary(text, expected_steps):
 
 _LOG = re.compile(
     r"^conversion (\d+) start (-?[\d.]+) end (-?[\d.]+) cal ([01]) range ([01]) "
-    r"proc (\d) offset (-?\d+)"
+    r"proc (\d+) offset (-?\d+)"
     r" ref (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+)"
     r" r1 (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+)"
     r" r2 (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+)"
@@ -716,11 +827,12 @@ def main(argv=None):
         model_steps = vector_steps(vectors)
         ctrl_steps = resolve(plan_ctrl_steps(tables) + model_steps, tables)
         check_plan(ctrl_steps)
+        check_ends(ctrl_steps, tables)
 
         # The controller is held to the file's codes, and the file to the
         # arithmetic above, so a wrong file fails even where the RTL agrees.
         for step, vector in zip(model_steps, vectors):
-            step.code = vector.code
+            step.code, step.status = vector.code, vector.status
 
         cosim_steps = resolve(plan_cosim_steps(tables), tables)
         (workdir / "rtl_cases.svh").write_text(

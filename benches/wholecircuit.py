@@ -4,9 +4,12 @@
 
 import re
 
-CODE_BITS   = 15
-LSB_PER_V   = 1 << 14
-OFFSET_BITS = 12
+CODE_BITS     = 15
+LSB_PER_V     = 1 << 14
+OFFSET_BITS   = 10
+OFFSET_SHIFT  = 4             # one offset step is 16 code LSBs
+FRACTION_BITS = 2
+NODE_BIAS     = 2             # node index less the coordinate
 
 _MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
@@ -55,12 +58,22 @@ def bits_to_code(volts, supply):
 
 
 def split_calibration(code):
-    """Process code and two's-complement offset returned by a calibration."""
-    process = code >> OFFSET_BITS
+    """Process position (coordinate in quarters, offset-binary) and offset steps returned by a calibration."""
+    position = code >> OFFSET_BITS
     offset = code & ((1 << OFFSET_BITS) - 1)
     if offset >= 1 << (OFFSET_BITS - 1):
         offset -= 1 << OFFSET_BITS
-    return process, offset
+    return position, offset
+
+
+def coordinate(position):
+    """Process coordinate of a position: ss 0, tt 2, ff 4."""
+    return position / (1 << FRACTION_BITS) - NODE_BIAS
+
+
+def offset_lsb(offset):
+    """Offset steps in code LSBs."""
+    return offset << OFFSET_SHIFT
 
 
 # ----------------------------------------------------------------------------

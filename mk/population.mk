@@ -14,7 +14,9 @@ HELD_APART_PARTS := $(foreach seed,201 202 203 204 205 206 207 208,draw_$(seed))
 TRAINING_CSV     := $(foreach part,$(TRAINING_PARTS),$(POPULATION_DIR)/train/$(part).csv)
 HELD_APART_CSV   := $(foreach part,$(HELD_APART_PARTS),$(POPULATION_DIR)/held/$(part).csv)
 
-TABLE_FLAGS      ?= --free-code
+# Extra training members in the sweeps' columns, such as mismatch samples
+# of the corners from the model bench's ring tables
+TABLE_MEMBERS    ?=
 
 .PHONY: population held-apart tables
 
@@ -55,7 +57,7 @@ $(POPULATION_DIR)/train/%.csv: sizing/process_points.py $(SNAPSHOT)/railmeter_an
 # ----------------------------------------------------------------------------
 
 tables: $(TRAINING)
-	$(PYTHON) tables/rm_tables.py --out rtl/rm_tables_pkg.sv $(TABLE_FLAGS) $<
+	$(PYTHON) tables/rm_tables.py --out rtl/rm_tables_pkg.sv $< $(if $(TABLE_MEMBERS),--members $(TABLE_MEMBERS))
 
 # ----------------------------------------------------------------------------
 # Held-apart sweep

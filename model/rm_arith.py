@@ -18,12 +18,17 @@ CODE_REF        = 19661       # 1.20 V, the trim target
 CODE_MIN        = 1
 CODE_MAX        = (1 << CODE_BITS) - 1
 TIMEOUT_CODE    = 0
-OFFSET_BITS     = 12
-PROC_BITS       = 3
-PROC_BINS       = 1 << PROC_BITS
+NODE_BITS       = 3           # integer part of the process coordinate
+NODES           = 1 << NODE_BITS
+NODE_BIAS       = 2           # node index less the coordinate: ss 2, tt 4, ff 6
+FRACTION_BITS   = 2           # fraction of the coordinate, quarters of a node
+POSITION_BITS   = NODE_BITS + FRACTION_BITS
+POSITION_MAX    = (NODES - 1) << FRACTION_BITS
+OFFSET_BITS     = 10          # stored offset, two's complement
+OFFSET_SHIFT    = 4           # one offset step is 16 code LSBs
 TEMP_BITS       = 4
 TEMP_BINS       = 1 << TEMP_BITS
-INDEX_BITS      = PROC_BITS + TEMP_BITS
+INDEX_BITS      = NODE_BITS + TEMP_BITS
 COUNT_BITS      = 13
 WINDOWS         = {1024: 10, 128: 7}
 
@@ -34,6 +39,7 @@ VOLT_FRAC       = 8           # V in code LSBs, so 2^-22 V
 SLOPE_FRAC      = 4           # slope in code LSBs per unit M
 CURVE_FRAC      = 4           # curvature in code LSBs per unit M squared
 R1_SLOPE_FRAC   = 20          # R1 line slope per volt
+R2_SLOPE_FRAC   = 16          # slope of R2 against R1 along a node curve
 OPERAND_BITS    = 24          # signed multiplier operands
 
 SLOPE_BITS      = 24
@@ -41,8 +47,8 @@ CURVE_BITS      = 24
 INTERCEPT_BITS  = 28
 RATIO_REF_BITS  = 20          # unsigned, R below 16
 R1_SLOPE_BITS   = 24
-DISTANCE_BITS   = 28          # L1 distance of the calibration search
-TILT_FRAC       = 4           # slope of the code curves, R2 per R1
+R2_SLOPE_BITS   = 24
+GAP_BITS        = 32          # R2 less a node curve, signed
 SHARE_FRAC      = 12          # share of the upper bin in the interpolation
 SHARE_BITS      = SHARE_FRAC + 2
 
@@ -51,7 +57,12 @@ CURVE_SHIFT     = CURVE_FRAC + M_FRAC - VOLT_FRAC
 R1_SHIFT        = R1_SLOPE_FRAC + CODE_FRAC + VOLT_FRAC - RATIO_FRAC
 VOLT_REF        = CODE_REF << VOLT_FRAC
 
-FIELDS = ("slope", "curve", "intercept", "r1_ref", "r1_per_volt", "r2_ref")
+# Status bits, valid with done
+STATUS_CALIBRATION = 1        # offset or coordinate held at a limit
+STATUS_CODE        = 2        # conversion code held to 1 or 32767
+STATUS_TIMEOUT     = 4        # a ring never started or stopped
+
+FIELDS = ("slope", "curve", "intercept", "r1_ref", "r1_per_volt", "r2_ref", "r2_per_r1")
 FIELD_BITS = {
     "slope":       (SLOPE_BITS, True),
     "curve":       (CURVE_BITS, True),
@@ -59,7 +70,10 @@ FIELD_BITS = {
     "r1_ref":      (RATIO_REF_BITS, False),
     "r1_per_volt": (R1_SLOPE_BITS, True),
     "r2_ref":      (RATIO_REF_BITS, False),
+    "r2_per_r1":   (R2_SLOPE_BITS, True),
 }
+# Fields blended between two nodes in a conversion
+BLENDED = ("slope", "curve", "intercept", "r1_ref", "r1_per_volt")
 
 
 class ArithError(ValueError):
@@ -72,11 +86,11 @@ class ArithError(ValueError):
 
 @dataclass
 class Tables:
-    """Integer table fields, each a list indexed by 16 * process + temperature.
+    """Integer table fields, each a list indexed by 16 * node + temperature.
 
-    Codes 0 to codes - 1 are in use. The calibration's L1 distance has an
-    along-curve term |R1 - R1ref| << r1_weight and a cross-curve term
-    |Q - Qref| << cross_weight, with Q = R2 - (R1 * tilt >> TILT_FRAC).
+    Nodes 0 to 7 lie in order along the cross coordinate of the calibration;
+    node index less NODE_BIAS is the coordinate, with ss, tt and ff at 0, 2
+    and 4. r2_per_r1 is the slope of R2 against R1 from a bin to the next.
     """
     slope: list
     curve: list
@@ -84,25 +98,13 @@ class Tables:
     r1_ref: list
     r1_per_volt: list
     r2_ref: list
-    codes: int = PROC_BINS
-    r1_weight: int = 0
-    cross_weight: int = 0
-    tilt: int = 0
+    r2_per_r1: list
 
     def __post_init__(self):
-        if not isinstance(self.codes, int) or not 3 <= self.codes <= PROC_BINS:
-            raise ArithError(f"{self.codes} codes in use, 3 to {PROC_BINS} allowed")
-        for name in ("r1_weight", "cross_weight"):
-            weight = getattr(self, name)
-            if not isinstance(weight, int) or not 0 <= weight <= 3:
-                raise ArithError(f"{name} {weight} is not a shift of 0 to 3")
-        if not isinstance(self.tilt, int) or not 0 <= self.tilt < 1 << TILT_FRAC:
-            raise ArithError(f"tilt {self.tilt} does not fit {TILT_FRAC} bits")
         for name in FIELDS:
             values = getattr(self, name)
-            if len(values) != PROC_BINS * TEMP_BINS:
-                raise ArithError(f"table {name} has {len(values)} entries, "
-                                 f"{PROC_BINS * TEMP_BINS} expected")
+            if len(values) != NODES * TEMP_BINS:
+                raise ArithError(f"table {name} has {len(values)} entries, {NODES * TEMP_BINS} expected")
             bits, signed = FIELD_BITS[name]
             low, high = field_range(bits, signed)
             for index, value in enumerate(values):
@@ -116,14 +118,15 @@ def field_range(bits, signed):
     return 0, (1 << bits) - 1
 
 
-def table_index(process, temperature):
-    return process * TEMP_BINS + temperature
+def table_index(node, temperature):
+    return node * TEMP_BINS + temperature
 
 
 _ENTRY = re.compile(r"^\s*7'd(\d+)\s*:\s*rm_(\w+)\s*=\s*(-?)(\d+)'s?d(\d+)\s*;\s*$")
 _LOCAL = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;\s*$")
-PACKAGE_SETTINGS = {"PROC_USED": "codes", "R1_WEIGHT": "r1_weight", "CROSS_WEIGHT": "cross_weight",
-                    "TILT": "tilt"}
+PACKAGE_CONSTANTS = {"NODE_BITS": NODE_BITS, "NODE_BIAS": NODE_BIAS, "FRACTION_BITS": FRACTION_BITS,
+                     "OFFSET_BITS": OFFSET_BITS, "OFFSET_SHIFT": OFFSET_SHIFT,
+                     "R2_SLOPE_FRAC": R2_SLOPE_FRAC}
 
 
 def load_package(path):
@@ -133,8 +136,8 @@ def load_package(path):
     settings = {}
     for line in text.splitlines():
         local = _LOCAL.match(line)
-        if local and local.group(1) in PACKAGE_SETTINGS:
-            settings[PACKAGE_SETTINGS[local.group(1)]] = int(local.group(2))
+        if local and local.group(1) in PACKAGE_CONSTANTS:
+            settings[local.group(1)] = int(local.group(2))
             continue
         match = _ENTRY.match(line)
         if not match:
@@ -149,17 +152,19 @@ def load_package(path):
         if int(index) in found[name]:
             raise ArithError(f"rm_{name} entry {index} given twice in {path}")
         found[name][int(index)] = value
-    entries = PROC_BINS * TEMP_BINS
+    entries = NODES * TEMP_BINS
     fields = {}
     for name in FIELDS:
         missing = [index for index in range(entries) if index not in found[name]]
         if missing:
             raise ArithError(f"rm_{name} lacks entries {missing[:4]} in {path}")
         fields[name] = [found[name][index] for index in range(entries)]
-    missing = [name for name, key in PACKAGE_SETTINGS.items() if key not in settings]
-    if missing:
-        raise ArithError(f"{path} does not set {', '.join(missing)}")
-    return Tables(**fields, **settings)
+    for name, value in PACKAGE_CONSTANTS.items():
+        if name not in settings:
+            raise ArithError(f"{path} does not set {name}")
+        if settings[name] != value:
+            raise ArithError(f"{path} sets {name} = {settings[name]}, the arithmetic has {value}")
+    return Tables(**fields)
 
 
 # ----------------------------------------------------------------------------
@@ -201,79 +206,11 @@ def m_square(m):
     return clamp_operand((m * m) >> M_FRAC)
 
 
-def bin_voltage(tables, index, m, square):
-    """V of one bin: intercept, slope times M and curvature times M squared."""
-    return (tables.intercept[index] + ((tables.slope[index] * m) >> VOLT_SHIFT)
-            + ((tables.curve[index] * square) >> CURVE_SHIFT))
-
-
-def bin_r1(tables, index, volt):
-    delta = clamp_operand(volt - VOLT_REF)
-    return tables.r1_ref[index] + ((tables.r1_per_volt[index] * delta) >> R1_SHIFT)
-
-
 def divide(dividend, divisor, frac, bits):
     """Unsigned quotient of rm_divider: frac fraction bits, all ones when it would not fit."""
     if dividend >> (bits - frac) >= divisor:
         return (1 << bits) - 1
     return (dividend << frac) // divisor
-
-
-def temperature_bin(tables, process, r1, m):
-    """Lower bin and voltage, interpolated between the two bins whose R1 residual changes sign.
-
-    The residual R1 - R1 line falls with the bin. The first bin whose
-    residual is zero or negative and the bin before it are interpolated at
-    the residual's zero. Bin 0 is taken alone when its residual is already
-    zero or negative, and the last bin when no residual is.
-    """
-    square = m_square(m)
-    previous = None
-    for temperature in range(TEMP_BINS):
-        index = table_index(process, temperature)
-        volt = bin_voltage(tables, index, m, square)
-        error = r1 - bin_r1(tables, index, volt)
-        if error <= 0:
-            if previous is None:
-                return temperature, volt
-            low_volt, low_error = previous
-            share = divide(low_error, low_error - error, SHARE_FRAC, SHARE_BITS)
-            delta = clamp_operand(volt - low_volt)
-            return temperature - 1, low_volt + ((delta * share) >> SHARE_FRAC)
-        previous = (volt, error)
-    return TEMP_BINS - 1, volt
-
-
-def cross_value(r1, r2, tilt):
-    """R2 less the code curves' slope times R1; nearly constant along a curve."""
-    return r2 - ((r1 * tilt) >> TILT_FRAC)
-
-
-def search_distance(tables, index, r1, r2):
-    """Weighted L1 distance of (R1, R2) from a table point at 1.20 V, along and across the curves."""
-    along = abs(r1 - tables.r1_ref[index])
-    across = abs(cross_value(r1, r2, tables.tilt)
-                 - cross_value(tables.r1_ref[index], tables.r2_ref[index], tables.tilt))
-    return (along << tables.r1_weight) + (across << tables.cross_weight)
-
-
-def process_bin(tables, r1, r2):
-    """Code of the table point nearest (R1, R2) at 1.20 V over every code in use.
-
-    Codes are searched in order, temperature bins inner; the first wins a tie.
-    """
-    best = None
-    for process in range(tables.codes):
-        for temperature in range(TEMP_BINS):
-            distance = search_distance(tables, table_index(process, temperature), r1, r2)
-            if best is None or distance < best[0]:
-                best = (distance, process)
-    return best[1]
-
-
-def limit_code(tables, proc_code):
-    """The registered process code, held to the codes in use."""
-    return min(proc_code, tables.codes - 1)
 
 
 def round_code(volt):
@@ -289,28 +226,164 @@ def from_unsigned(value, bits):
 
 
 # ----------------------------------------------------------------------------
+# Process coordinate
+# ----------------------------------------------------------------------------
+# A position is the coordinate in quarters of a node, offset-binary:
+# position >> 2 is the lower node and position & 3 the fraction towards the
+# next. Positions past node 7 are held to node 7.
+
+def limit_position(position):
+    """The registered position, held to node 7 with no fraction."""
+    return min(position, POSITION_MAX)
+
+
+def nodes_of(position):
+    """Lower node, upper node and fraction in quarters."""
+    position = limit_position(position)
+    node = position >> FRACTION_BITS
+    return node, min(node + 1, NODES - 1), position & ((1 << FRACTION_BITS) - 1)
+
+
+def blend(low, high, fraction):
+    """low plus fraction quarters of the step to high, by shifts and adds."""
+    return low + (((high - low) * fraction) >> FRACTION_BITS)
+
+
+def blended_entry(tables, position, temperature):
+    """Conversion fields of one temperature bin, blended between the two nodes."""
+    low, high, fraction = nodes_of(position)
+    index_low = table_index(low, temperature)
+    index_high = table_index(high, temperature)
+    return {name: blend(getattr(tables, name)[index_low], getattr(tables, name)[index_high], fraction)
+            for name in BLENDED}
+
+
+def node_segment(tables, node, r1):
+    """Bin k of the node curve's segment k to k + 1 that holds R1, by a 4-step search.
+
+    The node's R1 rises with the bin. Below bin 0 the first segment is taken
+    and past bin 15 the last.
+    """
+    segment = 0
+    for step in (8, 4, 2, 1):
+        trial = segment + step
+        if trial <= TEMP_BINS - 2 and tables.r1_ref[table_index(node, trial)] <= r1:
+            segment = trial
+    return segment
+
+
+def node_gap(tables, node, r1, r2):
+    """R2 less the node curve's R2 at the same R1 (the cross distance), 16 fraction bits."""
+    index = table_index(node, node_segment(tables, node, r1))
+    along = r1 - tables.r1_ref[index]
+    return r2 - tables.r2_ref[index] - ((tables.r2_per_r1[index] * along) >> R2_SLOPE_FRAC)
+
+
+def quarters(upper, span):
+    """Quarters of a node from the lower node: round(4 * upper / span) for 0 < upper <= span.
+
+    Compares 8 * upper with 1, 3, 5 and 7 times span, shifts and adds only.
+    """
+    eight = upper << 3
+    return sum(1 for odd in (span, (span << 1) + span, (span << 2) + span, (span << 3) - span)
+               if eight >= odd)
+
+
+def calibration_position(tables, r1, r2):
+    """Position of the measured point along the nodes, and whether it lies past an end node.
+
+    The gap falls from node to node. The first node whose gap is zero or
+    negative and the node before it bracket the point, and the fraction is
+    the share of the gap, rounded to a quarter (a half rounds up).
+    """
+    previous = None
+    for node in range(NODES):
+        gap = node_gap(tables, node, r1, r2)
+        if gap <= 0:
+            if previous is None:
+                return 0, gap < 0
+            return ((node - 1) << FRACTION_BITS) + quarters(previous, previous - gap), False
+        previous = gap
+    return POSITION_MAX, True
+
+
+def rounded_coordinate(position):
+    """Nearest whole coordinate of a position, a half rounding up; ss, tt and ff are 0, 2 and 4."""
+    return ((position + (1 << (FRACTION_BITS - 1))) >> FRACTION_BITS) - NODE_BIAS
+
+
+# ----------------------------------------------------------------------------
+# Temperature bins
+# ----------------------------------------------------------------------------
+
+def entry_voltage(entry, m, square):
+    """V of one bin: intercept, slope times M and curvature times M squared."""
+    return (entry["intercept"] + ((entry["slope"] * m) >> VOLT_SHIFT)
+            + ((entry["curve"] * square) >> CURVE_SHIFT))
+
+
+def entry_r1(entry, volt):
+    delta = clamp_operand(volt - VOLT_REF)
+    return entry["r1_ref"] + ((entry["r1_per_volt"] * delta) >> R1_SHIFT)
+
+
+def temperature_bin(tables, position, r1, m):
+    """Lower bin and voltage, interpolated between the two bins whose R1 residual changes sign.
+
+    The residual R1 - R1 line falls with the bin. The first bin whose
+    residual is zero or negative and the bin before it are interpolated at
+    the residual's zero. Bin 0 is taken alone when its residual is already
+    zero or negative, and the last bin when no residual is.
+    """
+    square = m_square(m)
+    previous = None
+    for temperature in range(TEMP_BINS):
+        entry = blended_entry(tables, position, temperature)
+        volt = entry_voltage(entry, m, square)
+        error = r1 - entry_r1(entry, volt)
+        if error <= 0:
+            if previous is None:
+                return temperature, volt
+            low_volt, low_error = previous
+            share = divide(low_error, low_error - error, SHARE_FRAC, SHARE_BITS)
+            delta = clamp_operand(volt - low_volt)
+            return temperature - 1, low_volt + ((delta * share) >> SHARE_FRAC)
+        previous = (volt, error)
+    return TEMP_BINS - 1, volt
+
+
+# ----------------------------------------------------------------------------
 # Conversion
 # ----------------------------------------------------------------------------
 
 @dataclass
 class Result:
     code: int
+    status: int
     m: int
-    process: int
+    position: int
     temperature: int
     volt: int
     raw: int
 
 
+def offset_steps(raw):
+    """Offset of a calibration in steps of 16 LSBs, rounded, and whether it was held."""
+    low, high = field_range(OFFSET_BITS, True)
+    steps = (CODE_REF - raw + (1 << (OFFSET_SHIFT - 1))) >> OFFSET_SHIFT
+    return saturate(steps, low, high), not low <= steps <= high
+
+
 def evaluate(tables, c1, c2, window, cal, proc_code, offset):
     """Every intermediate of one conversion or calibration.
 
-    proc_code is the 3-bit input and offset the signed 12-bit input value.
+    proc_code is the 5-bit position input and offset the signed 10-bit input
+    value in steps of 16 LSBs.
     """
     if not 0 <= c1 < 1 << COUNT_BITS or not 0 <= c2 < 1 << COUNT_BITS:
         raise ArithError(f"counts {c1}, {c2} do not fit {COUNT_BITS} bits")
-    if not 0 <= proc_code < 1 << PROC_BITS:
-        raise ArithError(f"process code {proc_code} does not fit {PROC_BITS} bits")
+    if not 0 <= proc_code < 1 << POSITION_BITS:
+        raise ArithError(f"process position {proc_code} does not fit {POSITION_BITS} bits")
     offset_low, offset_high = field_range(OFFSET_BITS, True)
     if not offset_low <= offset <= offset_high:
         raise ArithError(f"offset {offset} does not fit {OFFSET_BITS} bits")
@@ -318,17 +391,20 @@ def evaluate(tables, c1, c2, window, cal, proc_code, offset):
     r2 = ratio(c2, window)
     m = m_value(c1, c2)
     if cal:
-        process = process_bin(tables, r1, r2)
+        position, outside = calibration_position(tables, r1, r2)
     else:
-        process = limit_code(tables, proc_code)
-    temperature, volt = temperature_bin(tables, process, r1, m)
+        position, outside = limit_position(proc_code), False
+    temperature, volt = temperature_bin(tables, position, r1, m)
     raw = round_code(volt)
     if cal:
-        trim = saturate(CODE_REF - raw, offset_low, offset_high)
-        code = (process << OFFSET_BITS) | to_unsigned(trim, OFFSET_BITS)
+        steps, held = offset_steps(raw)
+        code = (position << OFFSET_BITS) | to_unsigned(steps, OFFSET_BITS)
+        status = STATUS_CALIBRATION if held or outside else 0
     else:
-        code = saturate(raw + offset, CODE_MIN, CODE_MAX)
-    return Result(code, m, process, temperature, volt, raw)
+        shifted = raw + (offset << OFFSET_SHIFT)
+        code = saturate(shifted, CODE_MIN, CODE_MAX)
+        status = STATUS_CODE if code != shifted else 0
+    return Result(code, status, m, position, temperature, volt, raw)
 
 
 def convert(tables, c1, c2, window, cal, proc_code, offset):
@@ -336,6 +412,11 @@ def convert(tables, c1, c2, window, cal, proc_code, offset):
     return evaluate(tables, c1, c2, window, cal, proc_code, offset).code
 
 
+def timeout_result():
+    """Outputs after a conversion whose rings never started or stopped."""
+    return Result(TIMEOUT_CODE, STATUS_TIMEOUT, 0, 0, 0, 0, 0)
+
+
 def split_calibration(code):
-    """Process code and signed offset held in a calibration result."""
+    """Position and signed offset steps held in a calibration result, the inputs of later conversions."""
     return code >> OFFSET_BITS, from_unsigned(code & ((1 << OFFSET_BITS) - 1), OFFSET_BITS)

@@ -185,20 +185,27 @@ def ideal_tables(tables):
         "r1_ref":    real("r1_ref", arith.RATIO_FRAC),
         "r1_volt":   real("r1_per_volt", arith.R1_SLOPE_FRAC),
         "r2_ref":    real("r2_ref", arith.RATIO_FRAC),
-        "codes":     tables.codes,
-        "tilt":      tables.tilt / (1 << arith.TILT_FRAC),
-        "weights":   (1 << tables.r1_weight, 1 << tables.cross_weight),
     }
 
 
-def ideal_volts(ideal, process, r1, r2):
+def ideal_entry(ideal, position, temperature):
+    """Fields of one bin blended between two nodes by a position in nodes, not rounded."""
+    position = min(max(position, 0.0), arith.NODES - 1.0)
+    low = min(int(position), arith.NODES - 2)
+    share = position - low
+    return {name: (1.0 - share) * ideal[name][arith.table_index(low, temperature)]
+            + share * ideal[name][arith.table_index(low + 1, temperature)]
+            for name in ("slope", "curve", "intercept", "r1_ref", "r1_volt")}
+
+
+def ideal_volts(ideal, position, r1, r2):
     """Rail in volts from exact ratios, with the bin interpolation of the controller."""
     m = (r1 - r2) / r1
     previous = None
     for temperature in range(arith.TEMP_BINS):
-        index = arith.table_index(process, temperature)
-        volt = ideal["intercept"][index] + ideal["slope"][index] * m + ideal["curve"][index] * m * m
-        error = r1 - (ideal["r1_ref"][index] + ideal["r1_volt"][index] * (volt - VOLT_REF))
+        entry = ideal_entry(ideal, position, temperature)
+        volt = entry["intercept"] + entry["slope"] * m + entry["curve"] * m * m
+        error = r1 - (entry["r1_ref"] + entry["r1_volt"] * (volt - VOLT_REF))
         if error <= 0.0:
             if previous is None:
                 return volt
@@ -209,16 +216,20 @@ def ideal_volts(ideal, process, r1, r2):
 
 
 def ideal_process(ideal, r1, r2):
-    along_weight, cross_weight = ideal["weights"]
-    best = None
-    for process in range(ideal["codes"]):
-        for temperature in range(arith.TEMP_BINS):
-            index = arith.table_index(process, temperature)
-            cross = (r2 - r1 * ideal["tilt"]) - (ideal["r2_ref"][index] - ideal["r1_ref"][index] * ideal["tilt"])
-            distance = along_weight * abs(r1 - ideal["r1_ref"][index]) + cross_weight * abs(cross)
-            if best is None or distance < best[0]:
-                best = (distance, process)
-    return best[1]
+    """Position in nodes, not rounded: the share of R2's gap between the node curves that bracket it."""
+    gaps = []
+    for node in range(arith.NODES):
+        xs = [ideal["r1_ref"][arith.table_index(node, t)] for t in range(arith.TEMP_BINS)]
+        ys = [ideal["r2_ref"][arith.table_index(node, t)] for t in range(arith.TEMP_BINS)]
+        low = 0
+        while low < arith.TEMP_BINS - 2 and xs[low + 1] <= r1:
+            low += 1
+        gaps.append(r2 - ys[low] - (ys[low + 1] - ys[low]) / (xs[low + 1] - xs[low]) * (r1 - xs[low]))
+        if gaps[-1] <= 0.0:
+            if node == 0:
+                return 0.0
+            return node - 1 + gaps[-2] / (gaps[-2] - gaps[-1])
+    return arith.NODES - 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -278,6 +289,169 @@ def evaluate(tables, table, vdds, temps, cal_temps, seed, jitter=None):
                 volts = ideal_volts(ideal, ideal_process_code, r1, r2) + ideal_offset
                 result.ideal.take((volts - vdd) * 1000.0, where)
     return result
+
+
+# ----------------------------------------------------------------------------
+# Mismatch spread of the ring periods
+# ----------------------------------------------------------------------------
+# Each ring's relative period spread at each supply and temperature, from
+# seeded mismatch samples of the ring channels. A model-level draw moves
+# each ring by one normal variate scaled by its spread at every point, so a
+# ring keeps the sign of its shift over supply and temperature while the
+# size follows the simulated spread.
+
+SPREAD_COLUMNS = ("corner", "vdd", "temp", "samples") + tuple(f"s_{ring}" for ring in RINGS)
+YIELD_QUANTILE = 0.99865      # one-sided 3 sigma of a normal
+
+
+def spread_rows(corner, tables):
+    """Relative standard deviation of every ring's period at every point of sample ring tables."""
+    if len(tables) < 3:
+        raise ModelError(f"{len(tables)} mismatch samples at {corner}, at least 3 needed for a spread")
+    keys = sorted(tables[0].points)
+    for table in tables[1:]:
+        if sorted(table.points) != keys:
+            raise ModelError(f"mismatch samples at {corner} do not share their supply and temperature grid")
+    rows = []
+    for vdd, temp in keys:
+        row = {"corner": corner, "vdd": vdd, "temp": temp, "samples": len(tables)}
+        for ring, name in enumerate(RINGS):
+            values = [table.points[(vdd, temp)][ring] for table in tables]
+            mean = sum(values) / len(values)
+            variance = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+            row[f"s_{name}"] = math.sqrt(variance) / mean
+        rows.append(row)
+    return rows
+
+
+def write_spread(rows, path, comment):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as out:
+        for line in comment.splitlines():
+            out.write(f"# {line}\n")
+        writer = csv.DictWriter(out, fieldnames=SPREAD_COLUMNS)
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({"corner": row["corner"], "vdd": f"{row['vdd']:.4f}", "temp": f"{row['temp']:g}",
+                             "samples": row["samples"],
+                             **{f"s_{ring}": f"{row[f's_{ring}']:.6e}" for ring in RINGS}})
+
+
+class Spread:
+    """Relative period spreads of one corner, bilinear between grid points and held at the grid's edge."""
+
+    def __init__(self, rows):
+        self.points = {}
+        for row in rows:
+            key = (round(float(row["vdd"]), 6), round(float(row["temp"]), 6))
+            sigmas = tuple(float(row[f"s_{ring}"]) for ring in RINGS)
+            if not all(math.isfinite(value) and value >= 0.0 for value in sigmas):
+                raise ModelError(f"spread at {key[0]} V, {key[1]} C is not a finite non-negative share")
+            if key in self.points:
+                raise ModelError(f"spread repeats {key[0]} V, {key[1]} C")
+            self.points[key] = sigmas
+        self.vdds = sorted({key[0] for key in self.points})
+        self.temps = sorted({key[1] for key in self.points})
+        if len(self.vdds) < 2 or len(self.temps) < 2:
+            raise ModelError("spread needs at least two supplies and two temperatures")
+        missing = [(v, t) for v in self.vdds for t in self.temps if (v, t) not in self.points]
+        if missing:
+            raise ModelError(f"spread lacks {missing[0][0]} V, {missing[0][1]} C")
+
+    @staticmethod
+    def _bracket(grid, x):
+        x = min(max(x, grid[0]), grid[-1])
+        for low, high in zip(grid, grid[1:]):
+            if x <= high:
+                return low, high, (x - low) / (high - low)
+        return grid[-2], grid[-1], 1.0
+
+    def sigmas(self, vdd, temp):
+        v0, v1, fv = self._bracket(self.vdds, vdd)
+        t0, t1, ft = self._bracket(self.temps, temp)
+        result = []
+        for ring in range(len(RINGS)):
+            low = self.points[(v0, t0)][ring] * (1 - fv) + self.points[(v1, t0)][ring] * fv
+            high = self.points[(v0, t1)][ring] * (1 - fv) + self.points[(v1, t1)][ring] * fv
+            result.append(low * (1 - ft) + high * ft)
+        return tuple(result)
+
+
+def read_spread(path, corner):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"ring spread {path} not found")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or any(name not in reader.fieldnames for name in SPREAD_COLUMNS):
+        raise ModelError(f"{path} lacks columns {', '.join(SPREAD_COLUMNS)}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        if row["corner"] != corner:
+            continue
+        try:
+            rows.append({"vdd": float(row["vdd"]), "temp": float(row["temp"]),
+                         **{f"s_{ring}": float(row[f"s_{ring}"]) for ring in RINGS}})
+        except (TypeError, ValueError):
+            raise ModelError(f"{path} row {number} is not readable") from None
+    if not rows:
+        raise ModelError(f"{path} holds no spread of corner {corner}")
+    return Spread(rows)
+
+
+# ----------------------------------------------------------------------------
+# Model-level Monte Carlo
+# ----------------------------------------------------------------------------
+
+class GridTable:
+    """Ring periods given at fixed points, as RingTable.periods gives them."""
+
+    def __init__(self, points):
+        self.points = points
+
+    def periods(self, vdd, temp):
+        try:
+            return self.points[(round(vdd, 6), round(temp, 6))]
+        except KeyError:
+            raise ModelError(f"no drawn periods at {vdd} V, {temp} C") from None
+
+
+def monte_carlo(tables, table, spread, draws, seed, vdds, temps, cal_temps, jitter=None):
+    """Worst fine-window error magnitude of every draw, in mV.
+
+    The nominal periods and the spreads are evaluated once at every point of
+    the grid; a draw scales them and runs the model's own trims and
+    conversions with its own start phases.
+    """
+    if draws < 1:
+        raise ModelError(f"{draws} draws")
+    points = {(round(vdd, 6), round(temp, 6)) for vdd in vdds for temp in temps}
+    points |= {(round(TRIM_VDD, 6), round(temp, 6)) for temp in cal_temps}
+    nominal = {key: (table.periods(*key), spread.sigmas(*key)) for key in sorted(points)}
+    generator = random.Random(seed)
+    worst = []
+    for draw in range(draws):
+        shifts = [generator.gauss(0.0, 1.0) for _ in RINGS]
+        drawn = {key: tuple(period * (1.0 + sigma * shift)
+                            for period, sigma, shift in zip(periods, sigmas, shifts))
+                 for key, (periods, sigmas) in nominal.items()}
+        errors = evaluate(tables, GridTable(drawn), vdds, temps, cal_temps, seed * 100003 + draw, jitter)
+        worst.append(abs(errors.fine.error_mv))
+    return worst
+
+
+def upper_quantile(values, share=YIELD_QUANTILE):
+    """Value below which the given share of the values lies, linear between order statistics."""
+    if not values:
+        raise ModelError("no values for a quantile")
+    if not 0.0 < share < 1.0:
+        raise ModelError(f"share {share} lies outside (0, 1)")
+    ordered = sorted(values)
+    position = share * (len(ordered) - 1)
+    low = math.floor(position)
+    high = min(low + 1, len(ordered) - 1)
+    return ordered[low] + (ordered[high] - ordered[low]) * (position - low)
 
 
 # ----------------------------------------------------------------------------

@@ -58,11 +58,11 @@ def vdd_name(vdd):
     return f"{vdd:.2f}".replace(".", "v")
 
 
-def vector(name, corner, window, cal, use_store, store, vdd, temp, counts, code):
+def vector(name, corner, window, cal, use_store, store, vdd, temp, counts, result, dead=""):
     proc, offset = store
     return {"name": name, "corner": corner, "window": window, "cal": cal, "use_store": use_store,
             "proc": proc, "offset": offset, "vdd": f"{vdd:.2f}", "temp": f"{temp:g}",
-            "c1": counts[0], "c2": counts[1], "code": code}
+            "c1": counts[0], "c2": counts[1], "dead": dead, "code": result.code, "status": result.status}
 
 
 # ----------------------------------------------------------------------------
@@ -80,18 +80,18 @@ def trim_vectors(tables, table, corner, generator):
         for index, cal_temp in enumerate(CAL_TEMPS):
             trim = f"{corner}_cal{number}"
             counts = drawn_counts(table, model.TRIM_VDD, cal_temp, cal_window, generator)
-            code = arith.convert(tables, *counts, cal_window, 1, 0, 0)
+            result = arith.evaluate(tables, *counts, cal_window, 1, 0, 0)
             vectors.append(vector(f"{trim}_{window_name(cal_window)}_{vdd_name(model.TRIM_VDD)}_{cal_temp:g}c",
-                                  corner, cal_window, 1, 0, (0, 0), model.TRIM_VDD, cal_temp, counts, code))
-            store = arith.split_calibration(code)
+                                  corner, cal_window, 1, 0, (0, 0), model.TRIM_VDD, cal_temp, counts, result))
+            store = arith.split_calibration(result.code)
 
             for step, vdd in enumerate(VDDS):
                 temp = CAL_TEMPS[(index + step) % len(CAL_TEMPS)]
                 window = other if step == 1 else cal_window
                 counts = drawn_counts(table, vdd, temp, window, generator)
-                code = arith.convert(tables, *counts, window, 0, *store)
+                result = arith.evaluate(tables, *counts, window, 0, *store)
                 vectors.append(vector(f"{trim}_{window_name(window)}_{vdd_name(vdd)}_{temp:g}c",
-                                      corner, window, 0, 1, store, vdd, temp, counts, code))
+                                      corner, window, 0, 1, store, vdd, temp, counts, result))
             number += 1
     return vectors
 
@@ -151,9 +151,9 @@ def edge_vectors(tables, table, corner, window, store):
         vectors = []
         for counts_here in sorted((pair, other)):
             found = temperature_of(tables, counts_here, window, store)
-            code = arith.convert(tables, *counts_here, window, 0, *store)
+            result = arith.evaluate(tables, *counts_here, window, 0, *store)
             vectors.append(vector(f"{corner}_edge_{window_name(window)}_bin{found}", corner, window, 0, 1,
-                                  store, model.TRIM_VDD, temp, counts_here, code))
+                                  store, model.TRIM_VDD, temp, counts_here, result))
         return vectors
     raise VectorError(f"no bin edge of {corner} in a window of {window} has exact ring periods on both sides")
 
@@ -170,6 +170,56 @@ def corner_vectors(tables, table, corner, seed=SEED):
     store = (vectors[-1]["proc"], vectors[-1]["offset"])
     for window in WINDOWS:
         vectors += edge_vectors(tables, table, corner, window, store)
+    return vectors
+
+
+# ----------------------------------------------------------------------------
+# Ends
+# ----------------------------------------------------------------------------
+# Counts at the ends of the fast window's range, where the offset of a
+# calibration and the code of a conversion saturate, calibrations whose
+# point lies below node 0 or past node 7 with an offset in range, and a ring
+# that never runs. They follow the last corner's vectors and use no store.
+# Each must reach the end that the controller bench's step of the same end
+# reaches (benches/rtl.py, END_STEPS).
+
+def end_vectors(tables, table, corner):
+    window = bench.FAST
+
+    def raw(result):
+        return result.raw
+
+    def lowest(result):
+        return -result.raw
+
+    def lowest_position(result):
+        return result.position, abs(result.raw - arith.CODE_REF)
+
+    def highest_position(result):
+        return -result.position, abs(result.raw - arith.CODE_REF)
+
+    # name, end step, cal, position, offset, rank; the lowest reading needs
+    # the last node's tables
+    cases = (
+        ("offset_high", "sat_calibrate_offset_high", 1, 0, 0, raw),
+        ("offset_low", "sat_calibrate_offset_low", 1, 0, 0, lowest),
+        ("below_node_0", "sat_calibrate_below_node_0", 1, 0, 0, lowest_position),
+        ("past_node_7", "sat_calibrate_past_node_7", 1, 0, 0, highest_position),
+        ("code_low", "sat_code_low", 0, arith.POSITION_MAX, -512, raw),
+        ("code_high", "sat_code_high", 0, 0, 511, lowest),
+    )
+    vectors = []
+    for name, end, cal, position, offset, rank in cases:
+        counts = bench.extreme_counts(tables, window, rank, cal=cal, position=position)
+        store = (0, 0) if cal else (position, offset)
+        result = arith.evaluate(tables, *counts, window, cal, *store)
+        problem = bench.end_problem(tables, end, counts, window, cal, result.status, result.code)
+        if problem:
+            raise VectorError(f"no counts of the fast window reach the end {name.replace('_', ' ')}: {problem}")
+        vectors.append(vector(f"end_{name}", corner, window, cal, 0, store, 0.0, 0.0, counts, result))
+    counts = drawn_counts(table, model.TRIM_VDD, CAL_TEMPS[1], window, random.Random(SEED))
+    vectors.append(vector("end_timeout", corner, window, 0, 0, (0, 0), model.TRIM_VDD, CAL_TEMPS[1],
+                          counts, arith.timeout_result(), dead="r2"))
     return vectors
 
 
@@ -211,7 +261,9 @@ def main(argv=None):
         tables = arith.load_package(args.package)
         vectors = []
         for corner, path in zip(CORNERS, args.tables):
-            vectors += corner_vectors(tables, model.read_table(path), corner)
+            table = model.read_table(path)
+            vectors += corner_vectors(tables, table, corner)
+        vectors += end_vectors(tables, table, corner)
         text = file_text(vectors, command, list(args.tables) + [args.package])
     except (VectorError, model.ModelError, arith.ArithError, bench.BenchError) as error:
         print(f"rm_vectors: {error}", file=sys.stderr)

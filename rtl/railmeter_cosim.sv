@@ -37,13 +37,15 @@ module railmeter_cosim (
   // The store stands for the fuses of a system. It is loaded from the code
   // bus on the first clk edge that sees done after a calibration and is not
   // cleared by enable.
-  logic [2:0]  store_proc   = 3'd2;
-  logic [11:0] store_offset = 12'd0;
+  // A calibration that timed out leaves the store as it was.
+  logic [4:0]  store_proc   = 5'd16;
+  logic [9:0]  store_offset = 10'd0;
   logic        done_seen    = 1'b0;
+  logic [2:0]  status;
 
   always @(posedge clk) begin
     done_seen <= done;
-    if (done && !done_seen && cal)
+    if (done && !done_seen && cal && !status[2])
       {store_proc, store_offset} <= code;
   end
 
@@ -60,6 +62,7 @@ module railmeter_cosim (
     .offset      (store_offset),
     .window_done (window_done),
     .code        (code),
+    .status      (status),
     .done        (done)
   );
 
@@ -128,7 +131,7 @@ module railmeter_cosim (
       conversion = conversion + 1;
       $fwrite(fd, "conversion %0d start %0.3f end %0.3f cal %0d range %0d proc %0d offset %0d",
               conversion, start_time, $realtime, u_ctrl.cal_hold, u_ctrl.fast,
-              u_ctrl.proc_hold, u_ctrl.offset_hold);
+              u_ctrl.position_hold, u_ctrl.offset_hold);
       $fwrite(fd, " ref %0.3f %0.3f %0.3f %0.3f", ref_rise, ref_fall, ref_first, ref_last);
       $fwrite(fd, " r1 %0.3f %0.3f %0.3f %0.3f", r1_rise, r1_fall, r1_first, r1_last);
       $fwrite(fd, " r2 %0.3f %0.3f %0.3f %0.3f", r2_rise, r2_fall, r2_first, r2_last);

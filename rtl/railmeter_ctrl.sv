@@ -15,10 +15,11 @@ module railmeter_ctrl
   input  logic        r2_clk,
   input  logic        range,
   input  logic        cal,
-  input  logic [2:0]  proc_code,
-  input  logic [11:0] offset,
+  input  logic [4:0]  proc_code,
+  input  logic [9:0]  offset,
   output logic        window_done,
   output logic [14:0] code,
+  output logic [2:0]  status,
   output logic        done
 );
 
@@ -40,8 +41,9 @@ module railmeter_ctrl
   localparam logic signed [VOLT_W-1:0]      OPERAND_LOW  = -(VOLT_W'(1) <<< (OPERAND_W - 1));
   localparam logic signed [RAW_W+1:0]       CODE_HIGH    = 32767;
   localparam logic signed [RAW_W+1:0]       CODE_LOW     = 1;
-  localparam logic signed [RAW_W+1:0]       TRIM_HIGH    = 2047;
-  localparam logic signed [RAW_W+1:0]       TRIM_LOW     = -2048;
+  localparam logic signed [RAW_W+1:0]       TRIM_HIGH    = (1 <<< (OFFSET_BITS - 1)) - 1;
+  localparam logic signed [RAW_W+1:0]       TRIM_LOW     = -(1 <<< (OFFSET_BITS - 1));
+  localparam int                            WIDE_W       = GAP_W + 4;
 
   typedef enum logic [4:0] {
     IDLE,
@@ -53,6 +55,9 @@ module railmeter_ctrl
     SQUARE,
     SQUARE_WAIT,
     SEARCH,
+    GAP,
+    GAP_WAIT,
+    BIN_LOAD,
     BIN_VOLT,
     BIN_VOLT_WAIT,
     BIN_CURVE,
@@ -206,15 +211,22 @@ module railmeter_ctrl
   state_t                         state;
   logic [11:0]                    timer;
   logic                           cal_hold;
-  logic [2:0]                     proc_hold;
-  logic signed [11:0]             offset_hold;
+  logic [POSITION_W-1:0]          position_hold;
+  logic signed [OFFSET_BITS-1:0]  offset_hold;
   logic signed [OPERAND_W-1:0]    m;
   logic signed [OPERAND_W-1:0]    m_square;
-  logic [2:0]                     process_bin;
+  logic [POSITION_W-1:0]          position;
+  logic                           outside;
+  logic [NODE_BITS-1:0]           search_node;
+  logic [TEMP_W-1:0]              segment;
+  logic [TEMP_W-1:0]              probe;
+  logic signed [GAP_W-1:0]        previous_gap;
   logic [TEMP_W-1:0]              temperature_bin;
-  logic                           first;
-  logic [DISTANCE_W-1:0]          best_distance;
-  logic [2:0]                     best_process_bin;
+  logic signed [VOLT_W-1:0]       high_slope;
+  logic signed [VOLT_W-1:0]       high_curve;
+  logic signed [VOLT_W-1:0]       high_intercept;
+  logic signed [VOLT_W-1:0]       high_r1_ref;
+  logic signed [VOLT_W-1:0]       high_r1_per_volt;
   logic signed [VOLT_W-1:0]       volt;
   logic signed [VOLT_W-1:0]       best_volt;
   logic                           found;
@@ -256,9 +268,28 @@ module railmeter_ctrl
   // Datapath
   // --------------------------------------------------------------------------
   logic [INDEX_W-1:0]             index;
+  logic                           load_high;
+  logic [NODE_BITS-1:0]           node_low;
+  logic [NODE_BITS-1:0]           node_high;
+  logic [FRACTION_BITS-1:0]       fraction;
+  logic [NODE_BITS-1:0]           node;
+  logic [TEMP_W-1:0]              bin;
+  logic [TEMP_W-1:0]              trial;
+  logic signed [VOLT_W-1:0]       slope_blend;
+  logic signed [VOLT_W-1:0]       curve_blend;
+  logic signed [VOLT_W-1:0]       intercept_blend;
+  logic signed [VOLT_W-1:0]       r1_ref_blend;
+  logic signed [VOLT_W-1:0]       r1_per_volt_blend;
+  logic signed [RATIO_W-1:0]      along;
+  logic signed [GAP_W-1:0]        gap;
+  logic signed [WIDE_W-1:0]       eight_gaps;
+  logic signed [WIDE_W-1:0]       span;
+  logic [2:0]                     quarters;
+  logic [POSITION_W-1:0]          bracket;
+  logic signed [RAW_W+1:0]        trim_steps;
+  logic                           trim_held;
   logic signed [RATIO_W-1:0]      r1_measured;
   logic signed [RATIO_W-1:0]      r2_measured;
-  logic signed [RATIO_W-1:0]      r1_delta;
   logic signed [VOLT_W-1:0]       volt_next;
   logic signed [VOLT_W-1:0]       volt_curved;
   logic signed [PRODUCT_W-1:0]    square_full;
@@ -269,29 +300,62 @@ module railmeter_ctrl
   logic                           crossing;
   logic signed [VOLT_W-1:0]       blend_delta;
   logic signed [OPERAND_W-1:0]    blend_operand;
-  logic signed [31:0]             cross_measured;
-  logic signed [31:0]             cross_table;
-  logic signed [31:0]             cross_delta;
-  logic [RATIO_W-1:0]             r1_gap;
-  logic [RATIO_W-1:0]             cross_gap;
-  logic [DISTANCE_W-1:0]          distance_next;
-  logic                           search_better;
-  logic                           search_last;
   logic signed [RAW_W+1:0]        raw;
   logic signed [RAW_W+1:0]        shifted;
   logic signed [RAW_W+1:0]        trimmed;
   logic                           timed_out;
 
-  assign index = {process_bin, temperature_bin};
+  // --------------------------------------------------------------------------
+  // Table index and node blend
+  // --------------------------------------------------------------------------
+  // A conversion reads the upper node's fields in BIN_LOAD and the lower
+  // node's in the states after it, which use the blend of the two by the
+  // fraction in quarters. The calibration search reads one node at a time.
+  function automatic logic signed [VOLT_W-1:0] node_blend(input logic signed [VOLT_W-1:0] low,
+                                                          input logic signed [VOLT_W-1:0] high,
+                                                          input logic [FRACTION_BITS-1:0] share);
+    logic signed [VOLT_W+2:0] step;
+    logic signed [VOLT_W+2:0] scaled;
+    step   = (VOLT_W + 3)'(high) - (VOLT_W + 3)'(low);
+    scaled = (share[0] ? step : '0) + (share[1] ? step <<< 1 : '0);
+    return low + VOLT_W'(scaled >>> FRACTION_BITS);
+  endfunction
+
+  assign node_low  = position[POSITION_W-1:FRACTION_BITS];
+  assign fraction  = position[FRACTION_BITS-1:0];
+  assign node_high = node_low == NODE_BITS'(NODES - 1) ? node_low : node_low + 1'b1;
+  assign trial     = segment + probe;
+
+  always_comb begin
+    node = node_low;
+    bin  = temperature_bin;
+    if (state == SEARCH) begin
+      node = search_node;
+      bin  = trial;
+    end else if (state == GAP || state == GAP_WAIT) begin
+      node = search_node;
+      bin  = segment;
+    end else if (load_high) begin
+      node = node_high;
+    end
+  end
+
+  assign index = {node, bin};
+  assign load_high = state == BIN_LOAD;
+
+  assign slope_blend       = node_blend(VOLT_W'(rm_slope(index)), high_slope, fraction);
+  assign curve_blend       = node_blend(VOLT_W'(rm_curve(index)), high_curve, fraction);
+  assign intercept_blend   = node_blend(VOLT_W'(rm_intercept(index)), high_intercept, fraction);
+  assign r1_ref_blend      = node_blend(VOLT_W'(rm_r1_ref(index)), high_r1_ref, fraction);
+  assign r1_per_volt_blend = node_blend(VOLT_W'(rm_r1_per_volt(index)), high_r1_per_volt, fraction);
 
   // Ratios C/N with RATIO_FRAC fraction bits need only a shift.
   assign r1_measured = fast ? RATIO_W'(c1_hold) << (RATIO_FRAC - 7)
                             : RATIO_W'(c1_hold) << (RATIO_FRAC - 10);
   assign r2_measured = fast ? RATIO_W'(c2_hold) << (RATIO_FRAC - 7)
                             : RATIO_W'(c2_hold) << (RATIO_FRAC - 10);
-  assign r1_delta    = r1_measured - RATIO_W'(rm_r1_ref(index));
 
-  assign volt_next    = VOLT_W'(rm_intercept(index)) + VOLT_W'(product >>> VOLT_SHIFT);
+  assign volt_next    = intercept_blend + VOLT_W'(product >>> VOLT_SHIFT);
   assign volt_curved  = volt + VOLT_W'(product >>> CURVE_SHIFT);
   assign square_full  = product >>> M_FRAC;
   assign volt_delta   = volt - VOLT_REF;
@@ -299,7 +363,7 @@ module railmeter_ctrl
                         volt_delta < OPERAND_LOW  ? OPERAND_LOW[OPERAND_W-1:0]  :
                                                     volt_delta[OPERAND_W-1:0];
 
-  assign r1_line  = RESIDUAL_W'(rm_r1_ref(index)) + RESIDUAL_W'(product >>> R1_SHIFT);
+  assign r1_line  = RESIDUAL_W'(r1_ref_blend) + RESIDUAL_W'(product >>> R1_SHIFT);
   assign r1_error = RESIDUAL_W'(r1_measured) - r1_line;
   assign crossing = !found && r1_error <= 0;
 
@@ -308,25 +372,36 @@ module railmeter_ctrl
                          blend_delta < OPERAND_LOW  ? OPERAND_LOW[OPERAND_W-1:0]  :
                                                       blend_delta[OPERAND_W-1:0];
 
-  // L1 distance of the calibration search, along the code curves (R1) and
-  // across them (Q = R2 - TILT * R1). TILT is a 4-bit constant, so no
-  // multiplier is needed.
-  assign cross_measured = $signed(32'(r2_measured)) - (($signed(32'(r1_measured)) * TILT) >>> TILT_FRAC);
-  assign cross_table    = $signed(32'(rm_r2_ref(index))) - (($signed(32'(rm_r1_ref(index))) * TILT) >>> TILT_FRAC);
-  assign cross_delta    = cross_measured - cross_table;
-  assign r1_gap         = r1_delta < 0 ? RATIO_W'(-r1_delta) : RATIO_W'(r1_delta);
-  assign cross_gap      = cross_delta < 0 ? RATIO_W'(-cross_delta) : RATIO_W'(cross_delta);
-  assign distance_next  = (DISTANCE_W'(r1_gap) << R1_WEIGHT) + (DISTANCE_W'(cross_gap) << CROSS_WEIGHT);
-  assign search_better = first || distance_next < best_distance;
-  assign search_last   = process_bin == 3'(PROC_USED - 1) && temperature_bin == TEMP_W'(TEMP_BINS - 1);
+  // Calibration search: the bin k of a node's curve whose segment to k + 1
+  // holds R1, by four probes of 8, 4, 2 and 1 bins, then the gap of R2 from
+  // the curve at the same R1. A point between two nodes takes the share of
+  // the gap in quarters, rounded, from 8 gap against 1, 3, 5 and 7 spans.
+  assign along      = r1_measured - RATIO_W'(rm_r1_ref(index));
+  assign gap        = GAP_W'(r2_measured) - GAP_W'(rm_r2_ref(index)) - GAP_W'(product >>> R2_SLOPE_FRAC);
+  assign eight_gaps = WIDE_W'(previous_gap) <<< 3;
+  assign span       = WIDE_W'(previous_gap) - WIDE_W'(gap);
+  assign quarters   = 3'(eight_gaps >= span) + 3'(eight_gaps >= span + (span <<< 1))
+                    + 3'(eight_gaps >= span + (span <<< 2)) + 3'(eight_gaps >= (span <<< 3) - span);
+  assign bracket    = {search_node - 1'b1, {FRACTION_BITS{1'b0}}} + POSITION_W'(quarters);
 
-  assign raw     = (RAW_W + 2)'((best_volt + (VOLT_W'(1) <<< (VOLT_FRAC - 1))) >>> VOLT_FRAC);
-  assign shifted = raw + (RAW_W + 2)'(offset_hold);
-  assign trimmed = (RAW_W + 2)'(CODE_REF) - raw;
+  assign raw        = (RAW_W + 2)'((best_volt + (VOLT_W'(1) <<< (VOLT_FRAC - 1))) >>> VOLT_FRAC);
+  assign shifted    = raw + ((RAW_W + 2)'(offset_hold) <<< OFFSET_SHIFT);
+  assign trimmed    = (RAW_W + 2)'(CODE_REF) - raw;
+  assign trim_steps = (trimmed + (RAW_W + 2)'(1 <<< (OFFSET_SHIFT - 1))) >>> OFFSET_SHIFT;
+  assign trim_held  = trim_steps > TRIM_HIGH || trim_steps < TRIM_LOW;
 
   // Conditions raising done on the next edge
   assign timed_out = (state == WAIT_STARTED || state == WAIT_STOPPED) && timer == TIMEOUT;
   assign finishing = state == FINISH || timed_out;
+
+  // A blend lies between two table entries of OPERAND_W bits, so it fits them.
+  logic signed [OPERAND_W-1:0]    slope_operand;
+  logic signed [OPERAND_W-1:0]    curve_operand;
+  logic signed [OPERAND_W-1:0]    r1_per_volt_operand;
+
+  assign slope_operand       = slope_blend[OPERAND_W-1:0];
+  assign curve_operand       = curve_blend[OPERAND_W-1:0];
+  assign r1_per_volt_operand = r1_per_volt_blend[OPERAND_W-1:0];
 
   always_comb begin
     multiply_a = '0;
@@ -336,16 +411,20 @@ module railmeter_ctrl
         multiply_a = m;
         multiply_b = m;
       end
+      GAP: begin
+        multiply_a = rm_r2_per_r1(index);
+        multiply_b = along;
+      end
       BIN_VOLT: begin
-        multiply_a = rm_slope(index);
+        multiply_a = slope_operand;
         multiply_b = m;
       end
       BIN_CURVE: begin
-        multiply_a = rm_curve(index);
+        multiply_a = curve_operand;
         multiply_b = m_square;
       end
       BIN_R1: begin
-        multiply_a = rm_r1_per_volt(index);
+        multiply_a = r1_per_volt_operand;
         multiply_b = volt_operand;
       end
       BLEND: begin
@@ -356,8 +435,8 @@ module railmeter_ctrl
     endcase
   end
 
-  assign multiply_start = state == SQUARE || state == BIN_VOLT || state == BIN_CURVE || state == BIN_R1 ||
-                          state == BLEND;
+  assign multiply_start = state == SQUARE || state == GAP || state == BIN_VOLT || state == BIN_CURVE ||
+                          state == BIN_R1 || state == BLEND;
   assign divide_start   = state == CAPTURED;
   assign share_start    = state == SHARE && blend;
 
@@ -371,17 +450,24 @@ module railmeter_ctrl
       run           <= 1'b0;
       fast          <= 1'b0;
       cal_hold      <= 1'b0;
-      proc_hold     <= '0;
+      position_hold <= '0;
       offset_hold   <= '0;
       c1_hold       <= '0;
       c2_hold       <= '0;
       m             <= '0;
       m_square      <= '0;
-      process_bin       <= '0;
+      position      <= '0;
+      outside       <= 1'b0;
+      search_node   <= '0;
+      segment       <= '0;
+      probe         <= '0;
+      previous_gap  <= '0;
       temperature_bin   <= '0;
-      first         <= 1'b0;
-      best_distance <= '0;
-      best_process_bin  <= '0;
+      high_slope       <= '0;
+      high_curve       <= '0;
+      high_intercept   <= '0;
+      high_r1_ref      <= '0;
+      high_r1_per_volt <= '0;
       volt          <= '0;
       best_volt     <= '0;
       found         <= 1'b0;
@@ -395,6 +481,7 @@ module railmeter_ctrl
       share         <= '0;
       window_done   <= 1'b0;
       code          <= '0;
+      status        <= '0;
       done          <= 1'b0;
     end else begin
       if (state == START_DELAY || state == WAIT_STARTED || state == WAIT_STOPPED)
@@ -405,8 +492,8 @@ module railmeter_ctrl
           if (enable_sync) begin
             fast        <= range;
             cal_hold    <= cal;
-            proc_hold   <= proc_code > 3'(PROC_USED - 1) ? 3'(PROC_USED - 1) : proc_code;
-            offset_hold <= cal ? 12'sd0 : $signed(offset);
+            position_hold <= proc_code > POSITION_W'(POSITION_MAX) ? POSITION_W'(POSITION_MAX) : proc_code;
+            offset_hold   <= cal ? '0 : $signed(offset);
             state       <= START_DELAY;
           end
         end
@@ -444,11 +531,13 @@ module railmeter_ctrl
 
         DIVIDE: begin
           if (divide_done) begin
-            m           <= c2_hold > c1_hold ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
-            process_bin     <= cal_hold ? 3'd0 : proc_hold;
+            m               <= c2_hold > c1_hold ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
+            position        <= position_hold;
             temperature_bin <= '0;
-            first       <= 1'b1;
-            state       <= SQUARE;
+            search_node     <= '0;
+            segment         <= '0;
+            probe           <= TEMP_W'(TEMP_BINS / 2);
+            state           <= SQUARE;
           end
         end
 
@@ -463,27 +552,52 @@ module railmeter_ctrl
             if (cal_hold)
               state <= SEARCH;
             else
-              state <= BIN_VOLT;
+              state <= BIN_LOAD;
           end
         end
 
-        // One table point per cycle, codes outer and temperature bins inner
+        // One probe a cycle; the last bin has no segment of its own.
         SEARCH: begin
-          first <= 1'b0;
-          if (search_better) begin
-            best_distance    <= distance_next;
-            best_process_bin <= process_bin;
+          if (trial <= TEMP_W'(TEMP_BINS - 2) && RATIO_W'(rm_r1_ref(index)) <= r1_measured)
+            segment <= trial;
+          probe <= probe >> 1;
+          if (probe == TEMP_W'(1))
+            state <= GAP;
+        end
+
+        GAP:
+          state <= GAP_WAIT;
+
+        // The gap falls from node to node. The first node at or below zero
+        // and the node before it bracket the point; a point below node 0 or
+        // above node 7 is held there and reported.
+        GAP_WAIT: begin
+          if (multiply_done) begin
+            if (gap <= 0) begin
+              position <= search_node == '0 ? '0 : bracket;
+              outside  <= search_node == '0 && gap < 0;
+              state    <= BIN_LOAD;
+            end else if (search_node == NODE_BITS'(NODES - 1)) begin
+              position <= POSITION_W'(POSITION_MAX);
+              outside  <= 1'b1;
+              state    <= BIN_LOAD;
+            end else begin
+              previous_gap <= gap;
+              search_node  <= search_node + 1'b1;
+              segment      <= '0;
+              probe        <= TEMP_W'(TEMP_BINS / 2);
+              state        <= SEARCH;
+            end
           end
-          if (search_last) begin
-            process_bin     <= search_better ? process_bin : best_process_bin;
-            temperature_bin <= '0;
-            first           <= 1'b1;
-            state           <= BIN_VOLT;
-          end else begin
-            if (temperature_bin == TEMP_W'(TEMP_BINS - 1))
-              process_bin <= process_bin + 3'd1;
-            temperature_bin <= temperature_bin + 1'b1;
-          end
+        end
+
+        BIN_LOAD: begin
+          high_slope       <= VOLT_W'(rm_slope(index));
+          high_curve       <= VOLT_W'(rm_curve(index));
+          high_intercept   <= VOLT_W'(rm_intercept(index));
+          high_r1_ref      <= VOLT_W'(rm_r1_ref(index));
+          high_r1_per_volt <= VOLT_W'(rm_r1_per_volt(index));
+          state            <= BIN_VOLT;
         end
 
         BIN_VOLT:
@@ -530,11 +644,11 @@ module railmeter_ctrl
               previous_error <= r1_error;
               best_volt      <= volt;
             end
-            if (temperature_bin == TEMP_W'(TEMP_BINS - 1))
+            if (crossing || temperature_bin == TEMP_W'(TEMP_BINS - 1))
               state <= SHARE;
             else begin
               temperature_bin <= temperature_bin + 1'b1;
-              state       <= BIN_VOLT;
+              state           <= BIN_LOAD;
             end
           end
         end
@@ -564,12 +678,15 @@ module railmeter_ctrl
 
         FINISH: begin
           if (cal_hold) begin
-            code[14:12] <= process_bin;
-            code[11:0]  <= trimmed > TRIM_HIGH ? 12'd2047 :
-                           trimmed < TRIM_LOW  ? 12'h800 : trimmed[11:0];
+            code[14:OFFSET_BITS]  <= position;
+            code[OFFSET_BITS-1:0] <= trim_steps > TRIM_HIGH ? TRIM_HIGH[OFFSET_BITS-1:0] :
+                                     trim_steps < TRIM_LOW  ? TRIM_LOW[OFFSET_BITS-1:0]  :
+                                                              trim_steps[OFFSET_BITS-1:0];
+            status[0] <= trim_held || outside;
           end else begin
             code <= shifted > CODE_HIGH ? 15'd32767 :
                     shifted < CODE_LOW  ? 15'd1 : shifted[14:0];
+            status[1] <= shifted > CODE_HIGH || shifted < CODE_LOW;
           end
           done  <= 1'b1;
           state <= HOLD;
@@ -584,6 +701,7 @@ module railmeter_ctrl
       // A time-out leaves code at 0 and reports done with window_done.
       if (timed_out) begin
         window_done <= 1'b1;
+        status[2]   <= 1'b1;
         done        <= 1'b1;
       end
     end

@@ -16,10 +16,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import rm_arith as arith  # noqa: E402
 
 COLUMNS        = ("part", "vdd", "temp", "t_ref_ns", "t_r1_ns", "t_r2_ns")
-# Anchor parts and their codes; every other part is a draw, placed by the
-# calibration's own search.
-ANCHORS        = {"ss": 0, "mid_ss": 1, "tt": 2, "mid_ff": 3, "ff": 4, "tt_res_wcs": 5, "tt_res_bcs": 6}
-LOCKED         = {"ss": 0, "tt": 2, "ff": 4}
+# The kit's corners pinned at coordinates 0, 2 and 4; every other part is a
+# training member placed along the coordinate by the calibration.
+ANCHORS        = {"ss": 0, "tt": 2, "ff": 4}
 TEMP_LOW       = -30.0
 TEMP_HIGH      = 115.0
 TEMP_STEP      = (TEMP_HIGH - TEMP_LOW) / arith.TEMP_BINS
@@ -28,13 +27,16 @@ RANGE_HIGH     = 85.0
 VOLT_REF       = arith.CODE_REF / (1 << arith.CODE_FRAC)
 GRID_TOLERANCE = 1e-6
 PLACE_ROUNDS   = 4
+PLACE_STEP     = 5.0          # C between the temperatures that place a member
+GUARD_STEP     = 1.0          # C between the steps of the anchor and order checks
+GUARD_WINDOWS  = (128, 1024)
 
-# The search weighs the distances along and across the code curves alike.
-# Weighing the cross term eight times sent mismatch samples of the fast
-# corner, trimmed at 60 to 85 C, to code 3 and a fine error of 43 mV
-# (design note on the fine error under mismatch).
-R1_WEIGHT      = 0
-CROSS_WEIGHT   = 0
+# Weight of the second difference between neighbouring nodes against one
+# member's misfit. It carries the nodes that no member reaches (past ss and
+# ff) along the line of their neighbours. At 0.1 and 0.3 the two nodes past
+# ss, extrapolated from a node shaped by tt_res_bcs, crossed at high
+# temperature (extracted training sweep).
+SMOOTHING      = 1.0
 
 
 class TableError(ValueError):
@@ -56,10 +58,13 @@ class Part:
     synthetic: bool
 
 
-def read_sweeps(paths):
+def read_sweeps(paths, required=tuple(ANCHORS), folder_names=False):
     """Parts by name from CSV files; lines starting with # are comments.
 
-    The part column may also be called corner, as in the corner sweeps.
+    The part column may also be called corner, as in the corner sweeps. With
+    folder_names, a file without either column is one part named after its
+    folder, as the model bench writes a mismatch sample's ring table
+    (vdd,temp,t_ref_ns,t_r1_ns,t_r2_ns in .../tt_sample_3/ring_table.csv).
     """
     points = {}
     synthetic = {}
@@ -73,11 +78,13 @@ def read_sweeps(paths):
         reader = csv.DictReader(rows)
         names = list(reader.fieldnames or [])
         key_column = "part" if "part" in names else "corner"
-        if any(name not in names for name in (key_column,) + COLUMNS[1:]):
-            raise TableError(f"{path} lacks columns {', '.join(COLUMNS)}")
+        folder_part = folder_names and key_column not in names
+        if any(name not in names for name in ((() if folder_part else (key_column,)) + COLUMNS[1:])):
+            raise TableError(f"{path} lacks columns {', '.join(COLUMNS)}"
+                             + (" (or the ring table's, without part)" if folder_names else ""))
         for number, row in enumerate(reader, start=2):
             try:
-                part = row[key_column].strip()
+                part = path.resolve().parent.name if folder_part else row[key_column].strip()
                 vdd, temp, t_ref, t_r1, t_r2 = (float(row[name]) for name in COLUMNS[1:])
             except (TypeError, ValueError, AttributeError) as error:
                 raise TableError(f"{path} row {number} is not readable: {row}") from error
@@ -94,10 +101,49 @@ def read_sweeps(paths):
             part_points[key] = (t_ref / t_r1, t_ref / t_r2)
             synthetic[part] = synthetic.get(part, False) or any(
                 "synthetic" in line.lower() for line in comments)
-    missing = [name for name in ANCHORS if name not in points]
+    missing = [name for name in required if name not in points]
     if missing:
         raise TableError("no sweep for anchor part " + ", ".join(missing))
     return {name: grid_part(name, points[name], synthetic[name]) for name in sorted(points)}
+
+
+def read_population(paths, member_paths=()):
+    """Parts of the sweeps and of the extra member files; a name given twice fails."""
+    parts = read_sweeps(paths)
+    if member_paths:
+        extra = read_members(member_paths)
+        repeated = sorted(set(extra) & set(parts))
+        if repeated:
+            raise TableError(f"member {repeated[0]} is also in the sweeps")
+        parts.update(extra)
+    return parts
+
+
+SAMPLE_TABLES = "**/*_sample_*/ring_table.csv"
+
+
+def member_files(paths):
+    """Files of the extra members: a folder stands for every mismatch sample's ring table under it."""
+    files = []
+    for path in map(Path, paths):
+        if path.is_dir():
+            found = sorted(path.glob(SAMPLE_TABLES))
+            if not found:
+                raise TableError(f"no mismatch sample ring table ({SAMPLE_TABLES}) under {path}")
+            files += found
+        else:
+            files.append(path)
+    return files
+
+
+def read_members(paths):
+    """Extra training members, such as mismatch samples of the corners.
+
+    Each path is a file in the sweeps' columns, a model bench ring table
+    (the part named after its folder, such as tt_sample_3), or a folder whose
+    sample ring tables are all read. A name given twice fails.
+    """
+    return read_sweeps(member_files(paths), required=(), folder_names=True)
 
 
 def grid_part(name, points, synthetic):
@@ -172,88 +218,87 @@ def temperature_centres():
 
 
 # ----------------------------------------------------------------------------
-# Codes
+# Part columns
 # ----------------------------------------------------------------------------
-# A code's column at one temperature is the mean R1 and R2 of its member
-# parts against supply. Temperatures outside a part's grid continue its end
-# segments, so the bins past 0 and 85 C are a regression over the members.
-
-def part_column(part, vdds, temp):
-    r1 = [extend(part.temps, [part.r1[(vdd, t)] for t in part.temps], temp) for vdd in vdds]
-    r2 = [extend(part.temps, [part.r2[(vdd, t)] for t in part.temps], temp) for vdd in vdds]
-    return r1, r2
-
-
-def code_columns(parts, members, vdds):
-    """Mean R1 and R2 against supply at each temperature-bin centre."""
-    columns = []
-    for centre in temperature_centres():
-        sums_r1 = [0.0] * len(vdds)
-        sums_r2 = [0.0] * len(vdds)
-        for name in members:
-            r1, r2 = part_column(parts[name], vdds, centre)
-            sums_r1 = [a + b for a, b in zip(sums_r1, r1)]
-            sums_r2 = [a + b for a, b in zip(sums_r2, r2)]
-        columns.append(([value / len(members) for value in sums_r1],
-                        [value / len(members) for value in sums_r2]))
-    return columns
-
-
-def curve_tilt(fits, codes):
-    """Median slope of R2 against R1 along the code curves within 0 to 85 C, in TILT_FRAC steps."""
-    centres = temperature_centres()
-    inside = [t for t in range(arith.TEMP_BINS - 1) if RANGE_LOW <= centres[t] and centres[t + 1] <= RANGE_HIGH]
-    slopes = sorted((fits[(code, t + 1)].r2_ref - fits[(code, t)].r2_ref)
-                    / (fits[(code, t + 1)].r1_ref - fits[(code, t)].r1_ref)
-                    for code in codes for t in inside)
-    if not slopes:
-        raise TableError("no curve segment to take the tilt from")
-    tilt = round(slopes[len(slopes) // 2] * (1 << arith.TILT_FRAC))
-    return max(0, min((1 << arith.TILT_FRAC) - 1, tilt))
-
-
-def calibration_code(fits, codes, r1, r2, tilt):
-    """Code and distance that the calibration's L1 search picks for float ratios at 1.20 V."""
-    best = None
-    share = tilt / (1 << arith.TILT_FRAC)
-    for process in codes:
-        for temperature in range(arith.TEMP_BINS):
-            fit = fits[(process, temperature)]
-            across = (r2 - share * r1) - (fit.r2_ref - share * fit.r1_ref)
-            distance = (abs(r1 - fit.r1_ref) * (1 << R1_WEIGHT)
-                        + abs(across) * (1 << CROSS_WEIGHT))
-            if best is None or distance < best[0]:
-                best = (distance, process)
-    return best[1], best[0]
-
-
-def place_draws(parts, fits, codes, tilt):
-    """Code of each draw, the one of the given codes that its calibrations at 1.20 V
-    pick most often, and its summed search distance."""
-    placed = {}
-    distances = {}
-    for name, part in parts.items():
-        if name in ANCHORS:
-            continue
-        votes = {code: 0 for code in codes}
-        distances[name] = 0.0
-        for temp in part.temps:
-            r1 = interpolate(part.vdds, [part.r1[(vdd, temp)] for vdd in part.vdds], VOLT_REF)
-            r2 = interpolate(part.vdds, [part.r2[(vdd, temp)] for vdd in part.vdds], VOLT_REF)
-            code, distance = calibration_code(fits, codes, r1, r2, tilt)
-            votes[code] += 1
-            distances[name] += distance
-        placed[name] = max(codes, key=lambda code: (votes[code], -abs(code - ANCHORS["tt"])))
-    return placed, distances
-
+# A part's column is its R1 and R2 at each temperature-bin centre and at each
+# supply of the anchors' grid, as one flat list: bin outer, supply inner, R1
+# then R2. Temperatures outside a part's grid continue its end segments, and
+# a member on another supply grid is interpolated onto the anchors'.
 
 def common_vdds(parts):
-    vdds = parts[next(iter(ANCHORS))].vdds
-    for name, part in parts.items():
+    vdds = parts["tt"].vdds
+    for name in ANCHORS:
+        part = parts[name]
         if len(part.vdds) != len(vdds) or any(abs(a - b) > GRID_TOLERANCE for a, b in zip(part.vdds, vdds)):
-            raise TableError(f"part {name} supply grid differs from the anchors'")
+            raise TableError(f"anchor {name} supply grid differs from tt's")
     return vdds
 
+
+def supply_value(xs, ys, x):
+    """A grid value, or else the parabola through the three grid supplies nearest x.
+
+    A ratio bends with the supply, so a member on a coarser supply grid (the
+    model bench's 1.08, 1.20 and 1.32 V) is not taken straight between its
+    points. The extracted training sweep's tt, ss and ff, cut to that grid
+    and to 0, 28 and 85 C, read at most 1.52 mV off their own bin fits
+    taken straight and 1.18 mV along the parabola.
+    """
+    if x < xs[0] - GRID_TOLERANCE or x > xs[-1] + GRID_TOLERANCE:
+        raise TableError(f"{x} lies outside the grid {xs[0]} to {xs[-1]}")
+    for grid, value in zip(xs, ys):
+        if abs(grid - x) <= GRID_TOLERANCE:
+            return value
+    nearest = sorted(sorted(range(len(xs)), key=lambda index: abs(xs[index] - x))[:3])
+    total = 0.0
+    for i in nearest:
+        weight = 1.0
+        for j in nearest:
+            if j != i:
+                weight *= (x - xs[j]) / (xs[i] - xs[j])
+        total += weight * ys[i]
+    return total
+
+
+def part_column(part, vdds):
+    column = []
+    for centre in temperature_centres():
+        for vdd in vdds:
+            for values in (part.r1, part.r2):
+                at_temps = [supply_value(part.vdds, [values[(v, t)] for v in part.vdds], vdd) for t in part.temps]
+                column.append(extend(part.temps, at_temps, centre))
+    return column
+
+
+def combine(columns, weights):
+    """Sum of columns, each times its weight."""
+    total = [0.0] * len(next(iter(columns.values())))
+    for name, weight in weights.items():
+        if weight:
+            total = [a + weight * b for a, b in zip(total, columns[name])]
+    return total
+
+
+def bin_columns(column, vdds, temperature):
+    width = 2 * len(vdds)
+    chunk = column[temperature * width:(temperature + 1) * width]
+    return chunk[0::2], chunk[1::2]
+
+
+def point_at(part, temp):
+    """R1 and R2 of a part at 1.20 V and a temperature, interpolated in supply and temperature."""
+    return tuple(interpolate(part.temps, [interpolate(part.vdds, [values[(vdd, t)] for vdd in part.vdds],
+                                                      VOLT_REF) for t in part.temps], temp)
+                 for values in (part.r1, part.r2))
+
+
+def range_steps(step):
+    count = int(round((RANGE_HIGH - RANGE_LOW) / step))
+    return [RANGE_LOW + index * step for index in range(count + 1)]
+
+
+# ----------------------------------------------------------------------------
+# Bin fits
+# ----------------------------------------------------------------------------
 
 @dataclass
 class BinFit:
@@ -277,25 +322,31 @@ def fit_parabola(xs, ys):
     sums = [sum(u ** power for u in us) for power in range(5)]
     moments = [sum(y * u ** power for u, y in zip(us, ys)) for power in range(3)]
     matrix = [[sums[0], sums[1], sums[2]], [sums[1], sums[2], sums[3]], [sums[2], sums[3], sums[4]]]
-    a0, a1, a2 = solve3(matrix, moments)
+    a0, a1, a2 = solve(matrix, [[value] for value in moments])
+    a0, a1, a2 = a0[0], a1[0], a2[0]
     # Back from u = x - mean to x.
     return a2, a1 - 2.0 * a2 * mean, a0 - a1 * mean + a2 * mean * mean
 
 
-def solve3(matrix, vector):
-    """Solution of a 3 by 3 linear system by Cramer's rule."""
-    def det(m):
-        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
-                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
-                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
-    whole = det(matrix)
-    if abs(whole) < 1e-30:
-        raise TableError("a parabola fit needs three distinct abscissae")
-    answer = []
-    for column in range(3):
-        replaced = [[vector[row] if col == column else matrix[row][col] for col in range(3)] for row in range(3)]
-        answer.append(det(replaced) / whole)
-    return answer
+def solve(matrix, right):
+    """Solution X of matrix X = right, by Gaussian elimination with partial pivoting.
+
+    right is a list of rows, one for each row of the matrix, each holding
+    one value for each right-hand side.
+    """
+    size = len(matrix)
+    rows = [list(matrix[index]) + list(right[index]) for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        scale = max(abs(value) for row in rows for value in row[:size])
+        if abs(rows[pivot][column]) <= 1e-12 * scale:
+            raise TableError("a fit's normal equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column and rows[row][column]:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
+    return [[value / rows[index][index] for value in rows[index][size:]] for index in range(size)]
 
 
 def fit_bin(vdds, r1, r2):
@@ -317,42 +368,122 @@ def fit_bin(vdds, r1, r2):
         r1_residual=worst_residual(r1_residuals)[1])
 
 
-def fit_codes(parts, membership, vdds):
-    fits = {}
-    for code, members in membership.items():
-        for temperature, (r1, r2) in enumerate(code_columns(parts, members, vdds)):
-            fits[(code, temperature)] = fit_bin(vdds, r1, r2)
-    return fits
+def fit_nodes(node_columns, vdds):
+    return {(node, temperature): fit_bin(vdds, *bin_columns(column, vdds, temperature))
+            for node, column in enumerate(node_columns) for temperature in range(arith.TEMP_BINS)}
 
 
-def fit_all(parts, alone=(), free_code=False):
-    """Bin fits of every code in use and the code of every part.
+# ----------------------------------------------------------------------------
+# Coordinate of a member
+# ----------------------------------------------------------------------------
+# The calibration's cross distance in real numbers: R2 less a node curve's R2
+# at the same R1, the node curve straight between bin centres and continued
+# along its end segments. A member's coordinate is the mean over 0 to 85 C
+# of the position that the gaps to the nodes give, continued linearly past
+# the end nodes.
 
-    Anchors named in alone keep codes of their own that no draw joins. With
-    free_code, code 7 starts from the draw farthest from its code after the
-    first placement, and takes the draws nearer to it from then on.
+def node_curve(fits, node):
+    r1 = [fits[(node, t)].r1_ref for t in range(arith.TEMP_BINS)]
+    r2 = [fits[(node, t)].r2_ref for t in range(arith.TEMP_BINS)]
+    if any(b <= a for a, b in zip(r1, r1[1:])):
+        raise TableError(f"node {node}: R1 at 1.20 V does not rise from bin to bin")
+    return r1, r2
+
+
+def real_position(curves, r1, r2):
+    """Position in nodes (not quarters) of a point, continued past the end nodes."""
+    gaps = [r2 - extend(xs, ys, r1) for xs, ys in curves]
+    for node in range(1, len(gaps)):
+        if gaps[node] <= 0.0 or node == len(gaps) - 1:
+            low = 0 if gaps[0] <= 0.0 else node - 1
+            span = gaps[low] - gaps[low + 1]
+            if span <= 0.0:
+                raise TableError(f"node order changes: nodes {low} and {low + 1} are not in order "
+                                 f"along the coordinate")
+            return low + gaps[low] / span
+    raise TableError("no node to place a part by")
+
+
+def member_positions(parts, fits, members):
+    """Positions of each member, in nodes, when trimmed at 0 to 85 C in steps of PLACE_STEP."""
+    curves = [node_curve(fits, node) for node in range(arith.NODES)]
+    return {name: [real_position(curves, *point_at(parts[name], temp)) for temp in range_steps(PLACE_STEP)]
+            for name in members}
+
+
+# ----------------------------------------------------------------------------
+# Node fit
+# ----------------------------------------------------------------------------
+# Every node's column is a weighted sum of the parts' columns. The anchors
+# fix their nodes. The other nodes are the least-squares solution in which
+# each member, at its position between two nodes, is the blend of those
+# nodes by its hat weights, and the second difference of the columns from
+# node to node is kept small with the weight SMOOTHING.
+
+def pinned_nodes():
+    return {coordinate + arith.NODE_BIAS: name for name, coordinate in ANCHORS.items()}
+
+
+def hat(position, node):
+    return max(0.0, 1.0 - abs(position - node))
+
+
+def node_weights(positions):
+    """Weights of the parts in each node's column."""
+    pinned = pinned_nodes()
+    free = [node for node in range(arith.NODES) if node not in pinned]
+    names = sorted(set(pinned.values()) | set(positions))
+    rows = []
+    for name, found in sorted(positions.items()):
+        for position in found:
+            place = min(max(position, 0.0), arith.NODES - 1.0)
+            rows.append(({node: hat(place, node) for node in range(arith.NODES)}, {name: 1.0}, 1.0 / len(found)))
+    for node in range(1, arith.NODES - 1):
+        rows.append(({node - 1: 1.0, node: -2.0, node + 1: 1.0}, {}, SMOOTHING))
+    matrix = [[0.0] * len(free) for _ in free]
+    right = [[0.0] * len(names) for _ in free]
+    for factors, target, weight in rows:
+        known = dict(target)
+        for node, factor in factors.items():
+            if node in pinned:
+                known[pinned[node]] = known.get(pinned[node], 0.0) - factor
+        for row, node in enumerate(free):
+            factor_row = factors.get(node, 0.0)
+            if not factor_row:
+                continue
+            for column, other in enumerate(free):
+                matrix[row][column] += weight * factor_row * factors.get(other, 0.0)
+            for column, name in enumerate(names):
+                right[row][column] += weight * factor_row * known.get(name, 0.0)
+    solution = solve(matrix, right)
+    weights = [{} for _ in range(arith.NODES)]
+    for node, name in pinned.items():
+        weights[node] = {name: 1.0}
+    for row, node in enumerate(free):
+        weights[node] = {name: value for name, value in zip(names, solution[row]) if value}
+    return weights
+
+
+def fit_all(parts):
+    """Bin fits of every node and the positions of every member, in nodes, at its trim temperatures.
+
+    A member enters the fit once for each trim temperature, at the position
+    that a trim there gives, so a member whose position moves with
+    temperature shapes every node that its trims reach.
     """
     vdds = common_vdds(parts)
-    codes = [code for name, code in ANCHORS.items() if name not in alone]
-    membership = {code: [name] for name, code in ANCHORS.items()}
-    fits = fit_codes(parts, membership, vdds)
-    placed = {}
-    seed = None
+    columns = {name: part_column(part, vdds) for name, part in parts.items()}
+    members = [name for name in sorted(parts) if name not in ANCHORS]
+    positions = {}
+    fits = fit_nodes([combine(columns, weights) for weights in node_weights({})], vdds)
     for _ in range(PLACE_ROUNDS):
-        placed, distances = place_draws(parts, fits, codes, curve_tilt(fits, codes))
-        if free_code and seed is None and distances:
-            seed = max(sorted(distances), key=lambda name: distances[name])
-            codes.append(len(ANCHORS))
-        if seed is not None:
-            placed[seed] = len(ANCHORS)
-        membership = {code: [name] for name, code in ANCHORS.items()}
-        if seed is not None:
-            membership[len(ANCHORS)] = []
-        for name, code in sorted(placed.items()):
-            membership[code].append(name)
-        fits = fit_codes(parts, membership, vdds)
-    codes_of = dict(ANCHORS, **placed)
-    return fits, codes_of
+        if not members:
+            break
+        positions = member_positions(parts, fits, members)
+        fits = fit_nodes([combine(columns, weights) for weights in node_weights(positions)], vdds)
+    if members:
+        positions = member_positions(parts, fits, members)
+    return fits, positions
 
 
 # ----------------------------------------------------------------------------
@@ -366,6 +497,7 @@ SCALES = {
     "r1_ref":      (1 << arith.RATIO_FRAC),
     "r1_per_volt": (1 << arith.R1_SLOPE_FRAC),
     "r2_ref":      (1 << arith.RATIO_FRAC),
+    "r2_per_r1":   (1 << arith.R2_SLOPE_FRAC),
 }
 
 
@@ -381,43 +513,80 @@ def quantise(name, value):
     return scaled
 
 
-def quantise_all(fits, codes=len(ANCHORS)):
-    """Integer tables; codes past those in use repeat the last code in use."""
-    tilt = curve_tilt(fits, range(codes))
+def quantise_all(fits):
+    """Integer tables; the slope of R2 against R1 comes from the rounded R1 and R2 of neighbouring bins."""
     fields = {name: [] for name in arith.FIELDS}
-    for process in range(arith.PROC_BINS):
+    for node in range(arith.NODES):
         for temperature in range(arith.TEMP_BINS):
-            fit = fits[(min(process, codes - 1), temperature)]
+            fit = fits[(node, temperature)]
             for name in arith.FIELDS:
-                fields[name].append(quantise(name, getattr(fit, name)))
-    return arith.Tables(**fields, codes=codes, r1_weight=R1_WEIGHT, cross_weight=CROSS_WEIGHT, tilt=tilt)
+                if name != "r2_per_r1":
+                    fields[name].append(quantise(name, getattr(fit, name)))
+    for node in range(arith.NODES):
+        for temperature in range(arith.TEMP_BINS):
+            low = arith.table_index(node, min(temperature, arith.TEMP_BINS - 2))
+            step_r1 = fields["r1_ref"][low + 1] - fields["r1_ref"][low]
+            if step_r1 <= 0:
+                raise TableError(f"node {node}: R1 at 1.20 V does not rise from bin {temperature} to the next")
+            step_r2 = fields["r2_ref"][low + 1] - fields["r2_ref"][low]
+            fields["r2_per_r1"].append(quantise("r2_per_r1", step_r2 / step_r1))
+    return arith.Tables(**fields)
 
 
-GUARD_STEP = 1.0
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+# Both checks run at every 1 C step from 0 to 85 C.
+
+def table_point(tables, node, temp):
+    """R1 and R2 of a node at 1.20 V, straight between bin centres, in table units."""
+    centres = temperature_centres()
+    values = []
+    for name in ("r1_ref", "r2_ref"):
+        column = [getattr(tables, name)[arith.table_index(node, t)] for t in range(arith.TEMP_BINS)]
+        values.append(round(interpolate(centres, column, temp)))
+    return values
 
 
-def misplaced(parts, tables, names):
-    """(part, temperature, code) of every 1 C step from 0 to 85 C at which an
-    anchor's 1.20 V calibration, on ratios interpolated in temperature,
-    misses its code."""
+def order_problems(tables):
+    """Messages for every step at which a node's point does not lie below the next node's curve."""
+    problems = []
+    for node in range(arith.NODES - 1):
+        for temp in range_steps(GUARD_STEP):
+            r1, r2 = table_point(tables, node, temp)
+            if arith.node_gap(tables, node + 1, r1, r2) >= 0:
+                problems.append(f"node order changes: node {node} lies at or past node {node + 1} "
+                                f"at {temp:g} C")
+    return problems
+
+
+def anchor_positions(parts, tables, windows=GUARD_WINDOWS):
+    """(part, temperature, window, rounded coordinate) of every calibration of ss, tt and ff at 1.20 V.
+
+    Each count is taken both rounded down and rounded up, so a count that a
+    phase could move either way is judged both ways.
+    """
     found = []
-    for name in names:
-        part = parts[name]
-        for step in range(int((RANGE_HIGH - RANGE_LOW) / GUARD_STEP) + 1):
-            temp = RANGE_LOW + step * GUARD_STEP
-            r1, r2 = (interpolate(part.temps, [interpolate(part.vdds, [values[(vdd, t)] for vdd in part.vdds],
-                                                           VOLT_REF) for t in part.temps], temp)
-                      for values in (part.r1, part.r2))
-            code = arith.process_bin(tables, round(r1 * SCALES["r1_ref"]), round(r2 * SCALES["r2_ref"]))
-            if code != ANCHORS[name]:
-                found.append((name, temp, code))
+    for name in ANCHORS:
+        for temp in range_steps(GUARD_STEP):
+            r1, r2 = point_at(parts[name], temp)
+            for window in windows:
+                for c1 in {math.floor(r1 * window), math.ceil(r1 * window)}:
+                    for c2 in {math.floor(r2 * window), math.ceil(r2 * window)}:
+                        position, _ = arith.calibration_position(
+                            tables, arith.ratio(c1, window), arith.ratio(c2, window))
+                        found.append((name, temp, window, arith.rounded_coordinate(position)))
     return found
 
 
-def locked_codes(parts, tables):
-    """Messages for ss, tt or ff calibrating to a code other than its own at 0 or 85 C."""
-    return [f"{name} calibrates to code {code} at {temp:g} C, {ANCHORS[name]} expected"
-            for name, temp, code in misplaced(parts, tables, LOCKED) if temp in (RANGE_LOW, RANGE_HIGH)]
+def anchor_problems(parts, tables):
+    """Messages for ss, tt or ff calibrating off its node, one for each part and window."""
+    problems = {}
+    for name, temp, window, coordinate in anchor_positions(parts, tables):
+        if coordinate != ANCHORS[name] and (name, window) not in problems:
+            problems[(name, window)] = (f"{name} calibrates to coordinate {coordinate} at {temp:g} C "
+                                        f"in the window of {window}, {ANCHORS[name]} expected")
+    return list(problems.values())
 
 
 # ----------------------------------------------------------------------------
@@ -434,19 +603,22 @@ FUNCTIONS = (
     ("r1_ref",      "logic [RATIO_REF_W-1:0]",        "R1 line at 1.20 V"),
     ("r1_per_volt", "logic signed [R1_SLOPE_W-1:0]",  "R1 line slope per volt"),
     ("r2_ref",      "logic [RATIO_REF_W-1:0]",        "R2 at 1.20 V"),
+    ("r2_per_r1",   "logic signed [R2_SLOPE_W-1:0]",  "slope of R2 against R1 to the next bin"),
 )
 
 
-def parameters(tables):
+def parameters():
     return (
-        ("PROC_BINS",     arith.PROC_BINS),
+        ("NODE_BITS",     arith.NODE_BITS),
+        ("NODES",         arith.NODES),
+        ("NODE_BIAS",     arith.NODE_BIAS),
+        ("FRACTION_BITS", arith.FRACTION_BITS),
+        ("POSITION_W",    arith.POSITION_BITS),
+        ("POSITION_MAX",  arith.POSITION_MAX),
+        ("OFFSET_BITS",   arith.OFFSET_BITS),
+        ("OFFSET_SHIFT",  arith.OFFSET_SHIFT),
         ("TEMP_BINS",     arith.TEMP_BINS),
         ("INDEX_W",       arith.INDEX_BITS),
-        ("PROC_USED",     tables.codes),
-        ("R1_WEIGHT",     tables.r1_weight),
-        ("CROSS_WEIGHT",  tables.cross_weight),
-        ("TILT",          tables.tilt),
-        ("TILT_FRAC",     arith.TILT_FRAC),
         ("CODE_REF",      arith.CODE_REF),
         ("RATIO_FRAC",    arith.RATIO_FRAC),
         ("M_FRAC",        arith.M_FRAC),
@@ -455,16 +627,24 @@ def parameters(tables):
         ("VOLT_SHIFT",    arith.VOLT_SHIFT),
         ("CURVE_SHIFT",   arith.CURVE_SHIFT),
         ("R1_SHIFT",      arith.R1_SHIFT),
+        ("R2_SLOPE_FRAC", arith.R2_SLOPE_FRAC),
         ("OPERAND_W",     arith.OPERAND_BITS),
         ("SLOPE_W",       arith.SLOPE_BITS),
         ("CURVE_W",       arith.CURVE_BITS),
         ("INTERCEPT_W",   arith.INTERCEPT_BITS),
         ("RATIO_REF_W",   arith.RATIO_REF_BITS),
         ("R1_SLOPE_W",    arith.R1_SLOPE_BITS),
-        ("DISTANCE_W",    arith.DISTANCE_BITS),
+        ("R2_SLOPE_W",    arith.R2_SLOPE_BITS),
+        ("GAP_W",         arith.GAP_BITS),
         ("SHARE_FRAC",    arith.SHARE_FRAC),
         ("SHARE_W",       arith.SHARE_BITS),
     )
+
+
+def placement(found):
+    """Mean and range of a member's coordinate over its trim temperatures."""
+    low, high = min(found) - arith.NODE_BIAS, max(found) - arith.NODE_BIAS
+    return f"{sum(found) / len(found) - arith.NODE_BIAS:+.2f} ({low:+.2f} to {high:+.2f})"
 
 
 def literal(name, value):
@@ -478,7 +658,7 @@ def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
-def package_text(tables, command, inputs, synthetic, codes_of=None):
+def package_text(tables, command, inputs, synthetic, positions=None):
     lines = [
         RULE,
         "// rm_tables_pkg.sv    generated tables of the conversion controller",
@@ -489,22 +669,24 @@ def package_text(tables, command, inputs, synthetic, codes_of=None):
     ]
     for path in inputs:
         lines.append(f"// Input    {path}  sha256 {file_digest(path)}")
-    if codes_of:
-        for code in range(tables.codes):
-            members = [name for name, placed in sorted(codes_of.items()) if placed == code]
-            lines.append(f"// Code {code}   " + " ".join(members))
+    pinned = pinned_nodes()
+    for node in range(arith.NODES):
+        lines.append(f"// Node {node}   coordinate {node - arith.NODE_BIAS:+d}"
+                     + (f", {pinned[node]}" if node in pinned else ""))
+    for name, found in sorted((positions or {}).items(), key=lambda item: sum(item[1])):
+        lines.append(f"// Member {name} at coordinate {placement(found)}")
     if synthetic:
         lines.append("// The inputs are synthetic development data, not channel simulations.")
     lines += [RULE, "", "`timescale 1ns/1ps", "", "package rm_tables_pkg;", "", SECTION, "  // Formats and sizes", SECTION]
-    settings = parameters(tables)
+    settings = parameters()
     width = max(len(name) for name, _ in settings)
     for name, value in settings:
         lines.append(f"  localparam int {name.ljust(width)} = {value};")
-    entries = arith.PROC_BINS * arith.TEMP_BINS
+    entries = arith.NODES * arith.TEMP_BINS
     for name, kind, label in FUNCTIONS:
         values = getattr(tables, name)
         lines += ["", SECTION,
-                  f"  // {label[0].upper() + label[1:]}, index {arith.TEMP_BINS} * process + temperature",
+                  f"  // {label[0].upper() + label[1:]}, index {arith.TEMP_BINS} * node + temperature",
                   SECTION, f"  function automatic {kind} rm_{name}(input logic [INDEX_W-1:0] index);",
                   "    case (index)"]
         for index in range(entries):
@@ -519,62 +701,59 @@ def package_text(tables, command, inputs, synthetic, codes_of=None):
 # Command line
 # ----------------------------------------------------------------------------
 
-def summary(fits, tables, codes_of):
+def summary(fits, tables, positions, parts):
     volt_key, volt_worst = worst_residual({key: fit.volt_residual for key, fit in fits.items()})
     r1_key, r1_worst = worst_residual({key: fit.r1_residual for key, fit in fits.items()})
     slopes = [fit.slope for fit in fits.values()]
-    counts = [sum(1 for code in codes_of.values() if code == p) for p in range(tables.codes)]
-    return [
-        f"worst V(M) fit residual: {volt_worst * 1000.0:+.3f} mV at code {volt_key[0]}, "
+    lines = [
+        f"worst V(M) fit residual: {volt_worst * 1000.0:+.3f} mV at node {volt_key[0]}, "
         f"temperature bin {volt_key[1]}",
-        f"worst R1(V) fit residual: {r1_worst:+.5f} at code {r1_key[0]}, "
-        f"temperature bin {r1_key[1]}",
+        f"worst R1(V) fit residual: {r1_worst:+.5f} at node {r1_key[0]}, temperature bin {r1_key[1]}",
         f"slope range: {min(slopes):.4f} to {max(slopes):.4f} V per unit M",
-        "parts per code: " + " ".join(str(count) for count in counts),
-        "R2 at 1.20 V by code, temperature bin 5: "
-        + " ".join(f"{tables.r2_ref[arith.table_index(p, 5)] / SCALES['r2_ref']:.4f}"
-                   for p in range(tables.codes)),
+        "R2 at 1.20 V by node, temperature bin 5: "
+        + " ".join(f"{tables.r2_ref[arith.table_index(node, 5)] / SCALES['r2_ref']:.4f}"
+                   for node in range(arith.NODES)),
+        "member coordinates, trimmed at 0 to 85 C: "
+        + ", ".join(f"{name} {placement(found)}" for name, found in sorted(positions.items(),
+                                                                          key=lambda item: sum(item[1]))),
     ]
+    for name in ANCHORS:
+        shown = []
+        for temp in (0.0, 42.0, 85.0):
+            r1, r2 = point_at(parts[name], temp)
+            position, _ = arith.calibration_position(tables, round(r1 * SCALES["r1_ref"]),
+                                                     round(r2 * SCALES["r2_ref"]))
+            shown.append(f"{temp:g} C {position / 4 - arith.NODE_BIAS:+.2f}")
+        lines.append(f"{name} calibrates to coordinate " + ", ".join(shown))
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Generate rtl/rm_tables_pkg.sv")
     parser.add_argument("--out", required=True, help="package to write")
-    parser.add_argument("--alone", default="", help="anchors, comma-separated, whose codes take no draw")
-    parser.add_argument("--free-code", action="store_true", help="code 7 as a cluster of draws")
+    parser.add_argument("--members", nargs="*", default=[],
+                        help="extra training members: files in the sweeps' columns, model bench ring tables "
+                             "(part named after the folder), or folders of mismatch samples "
+                             f"({SAMPLE_TABLES})")
     parser.add_argument("sweeps", nargs="+", help="population sweep CSV files")
     args = parser.parse_args(argv)
-    alone = [name for name in args.alone.split(",") if name]
-    command = " ".join(["python3", "tables/rm_tables.py", "--out", args.out]
-                       + ([f"--alone {args.alone}"] if alone else [])
-                       + (["--free-code"] if args.free_code else []) + args.sweeps)
+    command = " ".join(["python3", "tables/rm_tables.py", "--out", args.out] + args.sweeps
+                       + (["--members"] + args.members if args.members else []))
     try:
-        parts = read_sweeps(args.sweeps)
-        unknown = [name for name in alone if name not in ANCHORS]
-        if unknown:
-            raise TableError(f"{unknown[0]} is not an anchor part")
-        # A free code 7 that takes ss, tt or ff off its locked code at 0 or
-        # 85 C is dropped, and the tables are fitted again with seven codes.
-        notes = []
-        for free_code in ([True, False] if args.free_code else [False]):
-            fits, codes_of = fit_all(parts, alone, free_code)
-            tables = quantise_all(fits, max(codes_of.values()) + 1)
-            problems = locked_codes(parts, tables)
-            if not problems:
-                break
-            notes.append(f"code 7 not used: {problems[0]}")
+        parts = read_population(args.sweeps, args.members)
+        fits, positions = fit_all(parts)
+        tables = quantise_all(fits)
+        problems = anchor_problems(parts, tables) + order_problems(tables)
         if problems:
-            raise TableError("; ".join(problems))
+            raise TableError("; ".join(problems[:6]) + (f"; {len(problems) - 6} more" if len(problems) > 6 else ""))
     except TableError as error:
         print(f"rm_tables: {error}", file=sys.stderr)
         return 1
     synthetic = any(part.synthetic for part in parts.values())
-    Path(args.out).write_text(package_text(tables, command, args.sweeps, synthetic, codes_of))
-    for line in notes + summary(fits, tables, codes_of):
+    inputs = args.sweeps + [str(path) for path in member_files(args.members)]
+    Path(args.out).write_text(package_text(tables, command, inputs, synthetic, positions))
+    for line in summary(fits, tables, positions, parts):
         print(line)
-    for name in ANCHORS:
-        steps = [temp for part, temp, _ in misplaced(parts, tables, [name]) if part == name]
-        print(f"{name}: {len(steps)} of 86 one-degree steps calibrate to another code")
     print(f"wrote {args.out}")
     return 0
 

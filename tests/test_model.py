@@ -174,8 +174,13 @@ def test_replay_feeds_the_stored_trim_forward():
     conversion = dict(cal, cal=0)
     periods = (10.8, 5.2, 4.3)
     codes = model.replay(tables, [cal, conversion], [periods, periods], 128)
-    assert codes[1][0] == arith.CODE_REF
     assert codes[1][3] == arith.split_calibration(codes[0][0])
+    # The same counts read 1.20 V less the trim's rounding to a 16-LSB step:
+    # the raw reading plus the stored steps, within half a step of CODE_REF.
+    position, steps = codes[1][3]
+    raw = arith.evaluate(tables, codes[1][1], codes[1][2], 128, 0, position, 0).raw
+    assert codes[1][0] == raw + (steps << arith.OFFSET_SHIFT)
+    assert abs(codes[1][0] - arith.CODE_REF) <= 1 << (arith.OFFSET_SHIFT - 1)
 
 
 # ----------------------------------------------------------------------------
@@ -186,10 +191,13 @@ def test_ideal_conversion_follows_the_bit_exact_one():
     tables = arith.load_package(PACKAGE)
     ideal = model.ideal_tables(tables)
     c1, c2 = 2131, 2560
-    exact = arith.evaluate(tables, c1, c2, 1024, 0, 2, 0)
-    volts = model.ideal_volts(ideal, 2, c1 / 1024, c2 / 1024)
-    assert volts * model.LSB_PER_V == pytest.approx(exact.raw, abs=2)
-    swapped = model.ideal_volts(ideal, 2, c2 / 1024, c1 / 1024)
+    # tt's node, and a quarter of the way from it to the next node
+    for quarters in (0, 1):
+        position = ((2 + arith.NODE_BIAS) << arith.FRACTION_BITS) + quarters
+        exact = arith.evaluate(tables, c1, c2, 1024, 0, position, 0)
+        volts = model.ideal_volts(ideal, position / (1 << arith.FRACTION_BITS), c1 / 1024, c2 / 1024)
+        assert volts * model.LSB_PER_V == pytest.approx(exact.raw, abs=2)
+    swapped = model.ideal_volts(ideal, 2 + arith.NODE_BIAS, c2 / 1024, c1 / 1024)
     assert abs(swapped - volts) > 0.05
 
 
@@ -202,13 +210,138 @@ def test_evaluate_on_a_table_of_the_typical_corner():
         (1.32, 85, 11.246750, 4.708200, 3.655275))]
     tables = arith.load_package(PACKAGE)
     errors = model.evaluate(tables, model.RingTable(rows), (1.08, 1.20, 1.32), (0, 27, 85), (27,), 1)
-    assert errors.trims[0][1] == 2
+    # the trim's position in quarters of a node, rounded to tt's coordinate
+    assert arith.rounded_coordinate(errors.trims[0][1]) == 2
+    assert errors.trims[0][3] == pytest.approx(errors.trims[0][1] / (1 << arith.FRACTION_BITS), abs=0.25)
     assert 0.5 < abs(errors.fine.error_mv) < 30
     assert abs(errors.fast.error_mv) < 50
     # a table with R1 and R2 swapped is no rail monitor
     swapped = [dict(row, t_r1_ns=row["t_r2_ns"], t_r2_ns=row["t_r1_ns"]) for row in rows]
     errors = model.evaluate(tables, model.RingTable(swapped), (1.08, 1.20, 1.32), (0, 27, 85), (27,), 1)
     assert abs(errors.fine.error_mv) > 50
+
+
+# ----------------------------------------------------------------------------
+# Mismatch spread and model-level Monte Carlo
+# ----------------------------------------------------------------------------
+
+TYPICAL_ROWS = [dict(zip(model.COLUMNS, values)) for values in (
+    (1.08, 0, 11.590000, 6.030025, 5.919625), (1.20, 0, 10.010200, 5.255500, 4.191675),
+    (1.32, 0, 8.880000, 4.729650, 3.212950), (1.08, 27, 12.465350, 5.952575, 6.005900),
+    (1.20, 27, 10.806650, 5.217250, 4.337200), (1.32, 27, 9.609250, 4.717825, 3.365400),
+    (1.08, 85, 14.367300, 5.796925, 6.108225), (1.20, 85, 12.571850, 5.149800, 4.591525),
+    (1.32, 85, 11.246750, 4.708200, 3.655275))]
+
+
+def scaled(rows, factors):
+    return model.RingTable([{**row, **{f"t_{ring}_ns": row[f"t_{ring}_ns"] * factor
+                                       for ring, factor in zip(model.RINGS, factors)}} for row in rows])
+
+
+def test_spread_of_known_samples():
+    # R1 at -2, 0 and +2 %, the reference fixed, R2 at -1, 0 and +1 %
+    tables = [scaled(TYPICAL_ROWS, (1.0, 1.0 + step * 0.02, 1.0 + step * 0.01)) for step in (-1, 0, 1)]
+    rows = model.spread_rows("tt", tables)
+    assert len(rows) == 9
+    for row in rows:
+        assert row["s_ref"] == pytest.approx(0.0, abs=1e-12)
+        assert row["s_r1"] == pytest.approx(0.02, rel=1e-9)
+        assert row["s_r2"] == pytest.approx(0.01, rel=1e-9)
+        assert row["samples"] == 3
+
+
+def test_spread_needs_three_samples_on_one_grid():
+    with pytest.raises(model.ModelError):
+        model.spread_rows("tt", [model.RingTable(TYPICAL_ROWS)] * 2)
+    shifted = [dict(row, temp=row["temp"] + 1) for row in TYPICAL_ROWS]
+    with pytest.raises(model.ModelError):
+        model.spread_rows("tt", [model.RingTable(TYPICAL_ROWS)] * 2 + [model.RingTable(shifted)])
+
+
+def test_spread_is_bilinear_and_held_at_the_grid_edge():
+    rows = [{"vdd": vdd, "temp": temp, "s_ref": 0.001, "s_r1": vdd / 100 + temp / 10000, "s_r2": 0.0}
+            for vdd in (1.08, 1.32) for temp in (0, 85)]
+    spread = model.Spread(rows)
+    assert spread.sigmas(1.20, 42.5)[1] == pytest.approx(0.012 + 0.00425)
+    assert spread.sigmas(1.40, 100)[1] == pytest.approx(0.0132 + 0.0085)
+    assert spread.sigmas(1.20, 42.5)[0] == pytest.approx(0.001)
+
+
+def test_spread_file_round_trip_and_bad_input(tmp_path):
+    tables = [scaled(TYPICAL_ROWS, (1.0 + step * 0.001, 1.0 + step * 0.02, 1.0)) for step in (-1, 0, 1)]
+    path = tmp_path / "spread.csv"
+    model.write_spread(model.spread_rows("ss_cold", tables), path, "two lines\nof comment")
+    spread = model.read_spread(path, "ss_cold")
+    assert spread.sigmas(1.20, 27)[1] == pytest.approx(0.02, rel=1e-5)
+    with pytest.raises(model.ModelError):
+        model.read_spread(path, "ff_hot")
+    with pytest.raises(model.ModelError):
+        model.read_spread(tmp_path / "missing.csv", "tt")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text(path.read_text().replace("ss_cold,1.2000,27", "ss_cold,1.2000,warm"))
+    with pytest.raises(model.ModelError):
+        model.read_spread(garbled, "ss_cold")
+    negative = tmp_path / "negative.csv"
+    lines = path.read_text().splitlines()
+    lines[-1] = ",".join(lines[-1].split(",")[:-1] + ["-1e-3"])
+    negative.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_spread(negative, "ss_cold")
+
+
+def test_upper_quantile_of_known_values_in_either_order():
+    values = list(range(1001))
+    assert model.upper_quantile(values) == pytest.approx(998.65)
+    assert model.upper_quantile(values[::-1]) == pytest.approx(998.65)
+    assert model.upper_quantile([4.0, 2.0], 0.5) == pytest.approx(3.0)
+    with pytest.raises(model.ModelError):
+        model.upper_quantile([])
+    with pytest.raises(model.ModelError):
+        model.upper_quantile([1.0], 1.0)
+
+
+def test_monte_carlo_grows_with_the_spread():
+    tables = arith.load_package(PACKAGE)
+    table = model.RingTable(TYPICAL_ROWS)
+    grid = ((1.08, 1.20, 1.32), (0, 27, 85), (27,))
+
+    def spread(share):
+        return model.Spread([{"vdd": vdd, "temp": temp, "s_ref": share, "s_r1": share, "s_r2": share}
+                             for vdd in (1.08, 1.32) for temp in (0, 85)])
+
+    quiet = model.monte_carlo(tables, table, spread(0.0), 20, 3, *grid)
+    loud = model.monte_carlo(tables, table, spread(0.03), 20, 3, *grid)
+    assert len(quiet) == len(loud) == 20
+    nominal = abs(model.evaluate(tables, table, *grid, 5).fine.error_mv)
+    # without spread only the start phases differ, a few counts of the fine window
+    assert max(quiet) < nominal + 5
+    assert model.upper_quantile(loud) > model.upper_quantile(quiet) + 5
+    with pytest.raises(model.ModelError):
+        model.monte_carlo(tables, table, spread(0.01), 0, 3, *grid)
+
+
+def test_mismatch_run_is_told_by_the_header(tmp_path):
+    nominal = tmp_path / "nominal.spice"
+    nominal.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n")
+    assert not bench.mismatch_run(nominal)
+    assert bench.mismatch_run(drawn)
+    with pytest.raises(model.ModelError):
+        bench.mismatch_run(tmp_path / "missing.spice")
+
+
+def test_spread_generator_refuses_a_short_count(tmp_path):
+    import rm_spread
+    for sample in (1, 2, 3):
+        folder = tmp_path / "runs" / "spec" / "model" / f"tt_sample_{sample}"
+        model.write_table([dict(row, t_r1_ns=row["t_r1_ns"] * (1 + 0.01 * sample)) for row in TYPICAL_ROWS],
+                          folder / "ring_table.csv", "sample")
+    out = tmp_path / "spread.csv"
+    assert rm_spread.main(["--out", str(out), "--samples", "4", f"tt={tmp_path / 'runs'}"]) == 2
+    assert not out.exists()
+    assert rm_spread.main(["--out", str(out), "--samples", "3", f"tt={tmp_path / 'runs'}"]) == 0
+    assert model.read_spread(out, "tt").sigmas(1.20, 27)[1] == pytest.approx(0.01 / 1.02, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------

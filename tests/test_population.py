@@ -30,8 +30,9 @@ def fake_convert(c1, c2, window, cal, proc, offset):
     temp = (c2 / window - 3.0) * 100.0
     raw = round(volt * LSB) + (100 if temp > 50.0 else 0)
     if cal:
-        return (2 << arith.OFFSET_BITS) | ((arith.CODE_REF - raw) & 0xFFF)
-    return raw + offset
+        steps = (arith.CODE_REF - raw + 8) >> arith.OFFSET_SHIFT
+        return (16 << arith.OFFSET_BITS) | (steps & ((1 << arith.OFFSET_BITS) - 1))
+    return raw + (offset << arith.OFFSET_SHIFT)
 
 
 def fake_rows(name="part", scale=1.0):
@@ -78,7 +79,7 @@ def test_phases_repeat_for_a_seed():
 
 def test_cold_trim_reads_the_hot_error():
     result = bench.evaluate_part(fake_convert, fake_rows(), [0], bench.phase_stream(1))
-    assert result["codes"] == [2]
+    assert result["codes"] == [16]
     assert result["fine"] == pytest.approx(6.1, abs=1.0)
     assert result["worst"]["fine"][1] == 85
 

@@ -30,7 +30,7 @@ def test_bench_passes_on_clean_rtl(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match)
     assert set(figures) == {"failures", "x_outputs", "model_vectors", "gated_clk_cycles_fast",
-                            "gated_clk_cycles_fine", "cpu_s"}
+                            "gated_clk_cycles_fine", "gated_clk_cycles_calibration_fast", "cpu_s"}
     assert figures["failures"] == "0"
     assert figures["x_outputs"] == "0"
     vectors = rtl.read_vectors(rtl.VECTORS)
@@ -41,11 +41,16 @@ def test_bench_passes_on_clean_rtl(tmp_path):
 
     # Both reference periods are 12.5 ns, so the fine window adds 896 of them
     # (560 clk cycles) to the gated clock of the fast conversion.
+    # The calibration adds its search over the nodes up to tt's.
     fast = int(figures["gated_clk_cycles_fast"])
     fine = int(figures["gated_clk_cycles_fine"])
-    assert 320 <= fast <= 350
+    calibration = int(figures["gated_clk_cycles_calibration_fast"])
+    assert 230 <= fast <= 270
     assert 540 <= fine - fast <= 580
-    for name in ("dr1_dead_r2", "dr5_convert_4", "dr5_convert_8", "dr9_proc_7", "code_7", "pulse_in_window",
+    assert 20 <= calibration - fast <= 90
+    for name in ("dr1_dead_r2", "dr5_convert_4", "dr5_convert_8", "dr9_position_31", "code_28", "code_17",
+                 "sat_calibrate_offset_high", "sat_calibrate_offset_low", "sat_calibrate_below_node_0",
+                 "sat_calibrate_past_node_7", "sat_code_low", "sat_code_high", "pulse_in_window",
                  "gate_fine", "cosim_convert_same"):
         assert re.search(rf"^step {name} \w+: pass$", result.stdout, re.MULTILINE)
 
@@ -65,6 +70,26 @@ def test_bench_catches_an_ungated_clock(tmp_path):
     assert result.returncode == 0, result.stderr
     assert re.search(r"^step dr1_first: FAIL gated clk edge after done$", result.stdout, re.MULTILINE)
     assert re.search(r"^step \w+: FAIL gated clk edge while enable is low$", result.stdout, re.MULTILINE)
+    assert not re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
+
+
+def test_bench_catches_a_status_that_never_rises(tmp_path):
+    for folder in ("benches", "model", "tables", "rtl", "tests/rtl"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "tests" / "cases").mkdir()
+    shutil.copy(rtl.VECTORS, tmp_path / "tests" / "cases")
+    source = tmp_path / "rtl" / "railmeter_ctrl.sv"
+    text = source.read_text()
+    line = "status[1] <= shifted > CODE_HIGH || shifted < CODE_LOW;"
+    assert line in text
+    source.write_text(text.replace(line, "status[1] <= 1'b0;"))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
+    result = subprocess.run([sys.executable, str(tmp_path / "benches" / "rtl.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    for name in ("sat_code_low", "sat_code_high", "vector_end_code_low", "vector_end_code_high"):
+        assert re.search(rf"^step {name}: FAIL status 0, expected 2$", result.stdout, re.MULTILINE)
+    assert not re.search(r"^step sat_calibrate_offset_high: FAIL", result.stdout, re.MULTILINE)
     assert not re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
 
 
@@ -115,28 +140,29 @@ def test_fail_line_under_a_clean_summary_fails():
 # ----------------------------------------------------------------------------
 
 GATED = """step gate_fast GATE: pass
-gated_clk dr1_first 336
-gated_clk gate_fine 895
-gated_clk gate_fast 336
+gated_clk dr1_first 248
+gated_clk gate_fine 808
+gated_clk gate_fast 248
+gated_clk gate_calibration_fast 296
 step gate_fine GATE: pass
 """
 
 
 def test_gated_counts_read():
     names = list(rtl.GATED_STEPS.values())
-    assert rtl.parse_gated(GATED, names) == {"gate_fast": 336, "gate_fine": 895}
+    assert rtl.parse_gated(GATED, names) == {"gate_fast": 248, "gate_fine": 808, "gate_calibration_fast": 296}
 
 
 def test_missing_gated_count_fails():
     with pytest.raises(rtl.BenchError):
-        rtl.parse_gated(GATED.replace("gated_clk gate_fine 895\n", ""), ["gate_fast", "gate_fine"])
+        rtl.parse_gated(GATED.replace("gated_clk gate_fine 808\n", ""), ["gate_fast", "gate_fine"])
 
 
 def test_garbled_or_repeated_gated_count_fails():
     with pytest.raises(rtl.BenchError):
-        rtl.parse_gated(GATED.replace("gate_fine 895", "gate_fine x"), ["gate_fast", "gate_fine"])
+        rtl.parse_gated(GATED.replace("gate_fine 808", "gate_fine x"), ["gate_fast", "gate_fine"])
     with pytest.raises(rtl.BenchError):
-        rtl.parse_gated(GATED + "gated_clk gate_fast 337\n", ["gate_fast", "gate_fine"])
+        rtl.parse_gated(GATED + "gated_clk gate_fast 249\n", ["gate_fast", "gate_fine"])
 
 
 # ----------------------------------------------------------------------------
@@ -169,7 +195,7 @@ def test_missing_kit_fails(monkeypatch):
 # Wrapper log parser
 # ----------------------------------------------------------------------------
 
-LOG_LINE = ("conversion 1 start 50.079 end 4980.059 cal 0 range 1 proc 2 offset -3 "
+LOG_LINE = ("conversion 1 start 50.079 end 4980.059 cal 0 range 1 proc 17 offset -3 "
             "ref 292.580 1828.580 304.580 1828.580 r1 298.580 1834.580 303.380 1834.580 "
             "r2 298.580 1834.580 302.590 1834.580 c1 320 c2 384 code 19769")
 
@@ -183,7 +209,7 @@ def log_step():
 
 def test_log_line_read():
     record, = rtl.parse_log(LOG_LINE + "\n")
-    assert record["offset"] == -3
+    assert (record["proc"], record["offset"]) == (17, -3)
     assert record["ref"][1] - record["ref"][0] == pytest.approx(1536.0)
     assert (record["c1"], record["c2"], record["code"]) == (320, 384, 19769)
     assert rtl.check_log([record], [log_step()]) == []
@@ -224,8 +250,9 @@ def test_bin_of_known_temperatures():
 
 
 def test_ring_periods_refuse_ratios_out_of_range():
-    assert rtl.ring_periods(150, 300, 128) is None
-    assert rtl.ring_periods(300, 520, 128) is None
+    assert rtl.ring_periods(127, 300, 128) is None
+    assert rtl.ring_periods(300, 641, 128) is None
+    assert rtl.ring_periods(128, 640, 128) is not None
 
 
 def test_edge_clearance_known_answer():
@@ -253,3 +280,26 @@ def test_plan_with_indistinguishable_steps_fails():
     pulse.code = pulse.pre_code = 19909
     with pytest.raises(rtl.BenchError):
         rtl.check_plan([first, second, pulse])
+
+
+def test_end_steps_reach_their_ends_and_a_short_one_fails():
+    import rm_arith as arith
+    tables = arith.load_package(rtl.PACKAGE)
+    steps = [step for step in rtl.resolve(rtl.plan_ctrl_steps(tables), tables) if step.name in rtl.END_STEPS]
+    rtl.check_ends(steps, tables)
+    ends = {step.name: step for step in steps}
+    assert ends["sat_calibrate_below_node_0"].code >> arith.OFFSET_BITS == 0
+    assert ends["sat_calibrate_past_node_7"].code >> arith.OFFSET_BITS == arith.POSITION_MAX
+    # counts of the typical node at 1.20 V reach no end
+    point = rtl.table_point(tables, 2 + arith.NODE_BIAS, 7, rtl.VOLT_REF)
+    counts = rtl.near_counts(*rtl.target_counts(point, rtl.FAST), rtl.FAST)
+    typical = rtl.resolve([rtl.Step("sat_calibrate_past_node_7", "SAT", cal=1, counts=counts)], tables)
+    with pytest.raises(rtl.BenchError, match="misses its end"):
+        rtl.check_ends([step for step in steps if step.name != "sat_calibrate_past_node_7"] + typical, tables)
+    # offset steps swapped between the two offset ends
+    swapped = [rtl.Step(step.name, step.group, cal=1, counts=ends["sat_calibrate_offset_low"].counts)
+               if step.name == "sat_calibrate_offset_high" else step for step in steps]
+    with pytest.raises(rtl.BenchError, match="sat_calibrate_offset_high"):
+        rtl.check_ends(rtl.resolve(swapped, tables), tables)
+    with pytest.raises(rtl.BenchError, match="no end step"):
+        rtl.check_ends(steps[1:], tables)

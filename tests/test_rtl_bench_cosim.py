@@ -37,8 +37,10 @@ def test_vector_bit_order():
     assert len(found) == 1, result.stdout
     code, done, window_done = (int(value) for value in found[0])
 
+    # The wrapper's store starts at tt's node with no offset.
+    tt_position = (2 + arith.NODE_BIAS) << arith.FRACTION_BITS
     expected = arith.convert(arith.load_package(ROOT / "rtl" / "rm_tables_pkg.sv"),
-                             320, 384, 128, 0, 2, 0)
+                             320, 384, 128, 0, tt_position, 0)
     assert reversed_code(expected) != expected
     assert (code, done, window_done) == (expected, 1, 1)
     assert LOG.read_text().rstrip().endswith(f"c1 320 c2 384 code {expected}")

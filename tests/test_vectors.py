@@ -73,9 +73,9 @@ def test_codes_and_store_follow_the_arithmetic():
             store = arith.split_calibration(row["code"])
         else:
             assert (row["proc"], row["offset"]) == store and row["use_store"] == 1
-        expected = arith.convert(TABLES, row["c1"], row["c2"], row["window"], row["cal"],
-                                 row["proc"], row["offset"])
-        assert row["code"] == expected
+        expected = arith.evaluate(TABLES, row["c1"], row["c2"], row["window"], row["cal"],
+                                  row["proc"], row["offset"])
+        assert (row["code"], row["status"]) == (expected.code, expected.status)
 
 
 def test_swapped_rings_give_other_codes():
@@ -113,7 +113,7 @@ def test_edge_pairs_straddle_neighbouring_bins():
 def test_flat_table_has_no_edge():
     rows = [dict(row, t_ref_ns=10.0, t_r1_ns=5.0, t_r2_ns=4.0) for row in small_rows()]
     with pytest.raises(vectors.VectorError):
-        vectors.edge_vectors(TABLES, model.RingTable(rows), "flat", 1024, (2, 0))
+        vectors.edge_vectors(TABLES, model.RingTable(rows), "flat", 1024, (16, 0))
 
 
 # ----------------------------------------------------------------------------
@@ -149,9 +149,10 @@ def test_garbled_ring_table_fails(tmp_path):
 # Bench reader
 # ----------------------------------------------------------------------------
 
-HEADER = "name,corner,window,cal,use_store,proc,offset,vdd,temp,c1,c2,code\n"
-CAL    = "a_cal,tt,128,1,0,0,0,1.20,27,265,319,{code}\n"
-CONV   = "a_conv,tt,128,0,1,{proc},{offset},1.08,27,268,265,{code}\n"
+HEADER = "name,corner,window,cal,use_store,proc,offset,vdd,temp,c1,c2,dead,code,status\n"
+CAL    = "a_cal,tt,128,1,0,0,0,1.20,27,265,319,,{code},{status}\n"
+CONV   = "a_conv,tt,128,0,1,{proc},{offset},1.08,27,268,265,,{code},{status}\n"
+DEAD   = "a_dead,tt,128,0,0,16,0,1.20,27,265,319,r2,0,4\n"
 
 
 def small_file(tmp_path, text):
@@ -161,35 +162,59 @@ def small_file(tmp_path, text):
 
 
 def good_text():
-    cal = arith.convert(TABLES, 265, 319, 128, 1, 0, 0)
-    proc, offset = arith.split_calibration(cal)
-    conv = arith.convert(TABLES, 268, 265, 128, 0, proc, offset)
-    return HEADER + CAL.format(code=cal) + CONV.format(proc=proc, offset=offset, code=conv)
+    cal = arith.evaluate(TABLES, 265, 319, 128, 1, 0, 0)
+    proc, offset = arith.split_calibration(cal.code)
+    conv = arith.evaluate(TABLES, 268, 265, 128, 0, proc, offset)
+    return (HEADER + CAL.format(code=cal.code, status=cal.status)
+            + CONV.format(proc=proc, offset=offset, code=conv.code, status=conv.status) + DEAD)
 
 
 def test_small_file_read_and_checked(tmp_path):
     rows = rtl.read_vectors(small_file(tmp_path, good_text()))
-    assert [row.name for row in rows] == ["a_cal", "a_conv"]
+    assert [row.name for row in rows] == ["a_cal", "a_conv", "a_dead"]
     assert (rows[1].window, rows[1].c1, rows[1].c2, rows[1].use_store) == (128, 268, 265, 1)
     assert rtl.check_vectors(rows, TABLES) == []
     steps = rtl.vector_steps(rows)
-    assert [step.name for step in steps] == ["vector_a_cal", "vector_a_conv"]
+    assert [step.name for step in steps] == ["vector_a_cal", "vector_a_conv", "vector_a_dead"]
     assert steps[1].counts == (268, 265) and steps[0].cal == 1
+    assert (steps[2].dead, steps[2].timeout) == ("r2", 1)
 
 
 def test_committed_file_agrees_with_the_arithmetic():
     rows = rtl.read_vectors(COMMITTED)
-    assert 40 <= len(rows) <= 90
+    assert 40 <= len(rows) <= 100
     assert rtl.check_vectors(rows, TABLES) == []
     assert {row.corner for row in rows} == set(vectors.CORNERS)
     assert {row.window for row in rows} == {128, 1024}
 
 
+def test_committed_file_holds_every_end_with_its_status():
+    ends = {row.name: row for row in rtl.read_vectors(COMMITTED) if row.name.startswith("end_")}
+    assert (ends["end_offset_high"].status, ends["end_offset_high"].code & 0x3FF) == (1, 511)
+    assert (ends["end_offset_low"].status, ends["end_offset_low"].code & 0x3FF) == (1, 512)
+    assert (ends["end_below_node_0"].status, ends["end_below_node_0"].code >> arith.OFFSET_BITS) == (1, 0)
+    assert (ends["end_past_node_7"].status,
+            ends["end_past_node_7"].code >> arith.OFFSET_BITS) == (1, arith.POSITION_MAX)
+    for name in ("end_below_node_0", "end_past_node_7"):
+        row = ends[name]
+        # the point itself lies past the end node, with an offset in range
+        raw = arith.evaluate(TABLES, row.c1, row.c2, row.window, 1, 0, 0).raw
+        assert arith.calibration_position(TABLES, arith.ratio(row.c1, row.window),
+                                          arith.ratio(row.c2, row.window))[1]
+        assert not arith.offset_steps(raw)[1]
+    assert (ends["end_code_low"].status, ends["end_code_low"].code) == (2, 1)
+    assert (ends["end_code_high"].status, ends["end_code_high"].code) == (2, arith.CODE_MAX)
+    assert (ends["end_timeout"].status, ends["end_timeout"].code, ends["end_timeout"].dead) == (4, 0, "r2")
+
+
 def test_wrong_code_or_store_is_reported(tmp_path):
     lines = good_text().splitlines(keepends=True)
     fields = lines[2].split(",")
-    wrong_code = lines[:2] + [",".join(fields[:-1] + [str(int(fields[-1]) + 1)]) + "\n"]
+    wrong_code = lines[:2] + [",".join(fields[:-2] + [str(int(fields[-2]) + 1), fields[-1]])]
     problems = rtl.check_vectors(rtl.read_vectors(small_file(tmp_path, "".join(wrong_code))), TABLES)
+    assert [name for name, _ in problems] == ["a_conv"]
+    wrong_status = lines[:2] + [",".join(fields[:-1] + ["2\n"])]
+    problems = rtl.check_vectors(rtl.read_vectors(small_file(tmp_path, "".join(wrong_status))), TABLES)
     assert [name for name, _ in problems] == ["a_conv"]
     wrong_store = lines[:2] + [",".join(fields[:6] + [str(int(fields[6]) + 1)] + fields[7:])]
     problems = rtl.check_vectors(rtl.read_vectors(small_file(tmp_path, "".join(wrong_store))), TABLES)
@@ -199,14 +224,18 @@ def test_wrong_code_or_store_is_reported(tmp_path):
 @pytest.mark.parametrize("text", [
     "",
     HEADER,
-    HEADER.replace("c1,c2", "c2,c1") + "a_cal,tt,128,1,0,0,0,1.20,27,265,319,4\n",
-    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,x,4\n",
-    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,319\n",
-    HEADER + "a_cal,tt,256,1,0,0,0,1.20,27,265,319,4\n",
-    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,9000,4\n",
-    HEADER + "a_conv,tt,128,0,1,2,0,1.20,27,265,319,4\n",
-    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,319,4\n" * 2,
-    HEADER + "a cal,tt,128,1,0,0,0,1.20,27,265,319,4\n",
+    HEADER.replace("c1,c2", "c2,c1") + "a_cal,tt,128,1,0,0,0,1.20,27,265,319,,4,0\n",
+    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,x,,4,0\n",
+    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,319,,4\n",
+    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,319,r3,4,0\n",
+    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,319,,4,8\n",
+    HEADER + "a_conv,tt,128,0,0,32,0,1.20,27,265,319,,4,0\n",
+    HEADER + "a_conv,tt,128,0,0,16,512,1.20,27,265,319,,4,0\n",
+    HEADER + "a_cal,tt,256,1,0,0,0,1.20,27,265,319,,4,0\n",
+    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,9000,,4,0\n",
+    HEADER + "a_conv,tt,128,0,1,2,0,1.20,27,265,319,,4,0\n",
+    HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,319,,4,0\n" * 2,
+    HEADER + "a cal,tt,128,1,0,0,0,1.20,27,265,319,,4,0\n",
 ])
 def test_garbled_vector_file_fails(tmp_path, text):
     with pytest.raises(rtl.BenchError):
@@ -214,7 +243,7 @@ def test_garbled_vector_file_fails(tmp_path, text):
 
 
 def test_counts_without_exact_periods_fail(tmp_path):
-    text = HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,150,319,4\n"
+    text = HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,100,319,,4,0\n"
     with pytest.raises(rtl.BenchError):
         rtl.vector_steps(rtl.read_vectors(small_file(tmp_path, text)))
 
@@ -222,5 +251,5 @@ def test_counts_without_exact_periods_fail(tmp_path):
 def test_bench_exits_non_zero_without_a_vector_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert rtl.main(["--vectors", str(tmp_path / "none.csv")]) != 0
-    garbled = small_file(tmp_path, HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,x,4\n")
+    garbled = small_file(tmp_path, HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,265,x,,4,0\n")
     assert rtl.main(["--vectors", str(garbled)]) != 0

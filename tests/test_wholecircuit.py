@@ -77,10 +77,19 @@ def test_short_bus_fails():
 
 
 def test_calibration_split_signs():
-    assert wc.split_calibration((2 << 12) | 1000) == (2, 1000)
-    assert wc.split_calibration((0 << 12) | (4096 - 1000)) == (0, -1000)
-    assert wc.split_calibration((4 << 12) | 2047) == (4, 2047)
-    assert wc.split_calibration((4 << 12) | 2048) == (4, -2048)
+    assert wc.split_calibration((16 << 10) | 300) == (16, 300)
+    assert wc.split_calibration((0 << 10) | (1024 - 300)) == (0, -300)
+    assert wc.split_calibration((31 << 10) | 511) == (31, 511)
+    assert wc.split_calibration((9 << 10) | 512) == (9, -512)
+
+
+def test_coordinate_and_offset_scale():
+    assert wc.coordinate(8) == 0.0
+    assert wc.coordinate(16) == 2.0
+    assert wc.coordinate(25) == pytest.approx(4.25)
+    assert wc.coordinate(3) == pytest.approx(-1.25)
+    assert wc.offset_lsb(-512) == -8192
+    assert wc.offset_lsb(3) == 48
 
 
 # ----------------------------------------------------------------------------

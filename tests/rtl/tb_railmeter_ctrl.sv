@@ -13,6 +13,8 @@ module tb_railmeter_ctrl;
   localparam int CLK_HALF_NS       = 10;
   localparam int DONE_LIMIT_CYCLES = 6000;
   localparam int HOLD_CYCLES       = 20;
+  // Half an offset step: a trim's own counts read 1.20 V to within it
+  localparam int TRIM_ROUNDING     = 8;
 
   // Step table written by benches/rtl.py
   `include "rtl_cases.svh"
@@ -29,10 +31,11 @@ module tb_railmeter_ctrl;
   logic        r2_clk;
   logic        range = 1'b0;
   logic        cal = 1'b0;
-  logic [2:0]  proc_code = 3'd2;
-  logic [11:0] offset = 12'd0;
+  logic [4:0]  proc_code = 5'd16;
+  logic [9:0]  offset = 10'd0;
   logic        window_done;
   logic [14:0] code;
+  logic [2:0]  status;
   logic        done;
 
   int ref_period_fs = 0;
@@ -67,6 +70,7 @@ module tb_railmeter_ctrl;
     .offset      (offset),
     .window_done (window_done),
     .code        (code),
+    .status      (status),
     .done        (done)
   );
 
@@ -78,7 +82,7 @@ module tb_railmeter_ctrl;
   int          steps_run     = 0;
   int          step_fails    = 0;
   logic        x_watch       = 1'b0;
-  logic [14:0] store_code    = {3'd2, 12'd0};
+  logic [14:0] store_code    = {5'd16, 10'd0};
   real         gate_rise     = -1.0;
   real         gate_width    = -1.0;
   string       step_now      = "reset_clock_stopped";
@@ -87,9 +91,9 @@ module tb_railmeter_ctrl;
   int          clk_at_done   = -1;
   int          gated_at_done = -1;
 
-  function automatic int unknown_bits(input logic [16:0] value);
+  function automatic int unknown_bits(input logic [19:0] value);
     int count = 0;
-    for (int bit_index = 0; bit_index < 17; bit_index++)
+    for (int bit_index = 0; bit_index < 20; bit_index++)
       if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1)
         count++;
     return count;
@@ -104,7 +108,7 @@ module tb_railmeter_ctrl;
   // Every output is checked for unknown bits on every clk edge after reset.
   always @(posedge clk)
     if (x_watch)
-      x_outputs += unknown_bits({window_done, done, code});
+      x_outputs += unknown_bits({window_done, done, status, code});
 
   // --------------------------------------------------------------------------
   // Gated clock
@@ -147,9 +151,9 @@ module tb_railmeter_ctrl;
 
   task automatic check_cleared(input string step, input string where);
     int unknown;
-    unknown = unknown_bits({window_done, done, code});
+    unknown = unknown_bits({window_done, done, status, code});
     x_outputs += unknown;
-    if (unknown == 0 && {window_done, done, code} !== 17'd0)
+    if (unknown == 0 && {window_done, done, status, code} !== 20'd0)
       fail(step, $sformatf("outputs not cleared %s", where));
   endtask
 
@@ -183,6 +187,7 @@ module tb_railmeter_ctrl;
     longint expected_fs;
     longint width_fs;
     logic [14:0] held;
+    logic [2:0]  held_status;
 
     name       = step_name[s];
     step_now   = name;
@@ -190,8 +195,8 @@ module tb_railmeter_ctrl;
     range      = step_fast[s];
     cal        = step_cal[s];
     if (step_use_store[s]) begin
-      proc_code = store_code[14:12];
-      offset    = store_code[11:0];
+      proc_code = store_code[14:10];
+      offset    = store_code[9:0];
     end else begin
       proc_code = step_proc[s];
       offset    = step_offset[s];
@@ -265,8 +270,11 @@ module tb_railmeter_ctrl;
     if (finished) begin
       if (code !== step_code[s])
         fail(name, $sformatf("code %0d, expected %0d", code, step_code[s]));
-      if (step_exact[s] >= 0 && code !== step_exact[s])
-        fail(name, $sformatf("code %0d, exactly %0d required", code, step_exact[s]));
+      if (status !== step_status[s])
+        fail(name, $sformatf("status %0d, expected %0d", status, step_status[s]));
+      if (step_exact[s] >= 0 && (int'(code) > step_exact[s] + TRIM_ROUNDING ||
+                                 int'(code) < step_exact[s] - TRIM_ROUNDING))
+        fail(name, $sformatf("code %0d, %0d to within %0d required", code, step_exact[s], TRIM_ROUNDING));
       if (step_same_as_store[s] && code !== store_code)
         fail(name, $sformatf("code %0d differs from the stored %0d", code, store_code));
       if (window_done !== 1'b1)
@@ -286,13 +294,14 @@ module tb_railmeter_ctrl;
         if (width_fs != expected_fs)
           fail(name, $sformatf("gate high for %0d fs, expected %0d", width_fs, expected_fs));
       end
-      held = code;
+      held        = code;
+      held_status = status;
       repeat (HOLD_CYCLES) begin
         @(posedge clk);
-        if (done !== 1'b1 || window_done !== 1'b1 || code !== held)
-          fail(name, "done, window_done or code not held");
+        if (done !== 1'b1 || window_done !== 1'b1 || code !== held || status !== held_status)
+          fail(name, "done, window_done, code or status not held");
       end
-      if (step_cal[s])
+      if (step_cal[s] && !step_timeout[s])
         store_code = code;
     end
 

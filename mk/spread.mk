@@ -1,0 +1,22 @@
+# ============================================================================
+# spread.mk    ring period spreads under mismatch for the model
+# ============================================================================
+
+SPREAD_CORNERS := tt ss_cold ff_hot
+SPREAD_SAMPLES ?= 16
+SPREAD_JOBS    ?= 4
+
+.PHONY: ring-spread
+
+# ----------------------------------------------------------------------------
+# Seeded mismatch samples of the model bench
+# ----------------------------------------------------------------------------
+# Each corner's samples are run by the model bench itself, so the spreads
+# come from the same ring runs as its rows. A run that fails leaves its
+# sample out, and the generator then refuses the count.
+
+ring-spread: build
+	$(foreach corner,$(SPREAD_CORNERS),signoff sim $(CONFIG) model --corner $(corner) \
+	    --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/spread/$(corner) > build/spread_$(corner).log 2>&1;)
+	$(PYTHON) model/rm_spread.py --out model/ring_spread.csv --samples $(SPREAD_SAMPLES) \
+	    $(foreach corner,$(SPREAD_CORNERS),$(corner)=build/spread/$(corner))
