@@ -23,9 +23,9 @@ xref vdd 0 stop ref_tap rm_ring_ref
 xr1  vdd 0 stop r1_tap  rm_ring_r1
 xr2  vdd 0 stop r2_tap  rm_ring_r2
 
-xbuf_ref vdd 0 ref_tap ref_buf rm_buffer
-xbuf_r1  vdd 0 r1_tap  r1_buf  rm_buffer
-xbuf_r2  vdd 0 r2_tap  r2_buf  rm_buffer
+xbuf_ref vdd 0 ref_tap 0 ref_buf rm_buffer
+xbuf_r1  vdd 0 r1_tap 0  r1_buf  rm_buffer
+xbuf_r2  vdd 0 r2_tap 0  r2_buf  rm_buffer
 
 * ----------------------------------------------------------------------------
 * Run

@@ -220,7 +220,7 @@ def deck(header, netlist, split_file):
         channel += [
             f"vsupply_{tag} vdd_{tag} 0 {{vdd}}",
             f"xring_{tag} vdd_{tag} 0 stop tap_{tag} {ring}",
-            f"xbuf_{tag}  vdd_{tag} 0 tap_{tag} buf_{tag} rm_buffer",
+            f"xbuf_{tag}  vdd_{tag} 0 tap_{tag} 0 buf_{tag} rm_buffer",
         ]
     measures = []
     for tag in ("used", "split"):

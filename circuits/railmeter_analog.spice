@@ -28,9 +28,7 @@ xstop   stop    ring_en            vmon vss sg13g2_inv_2
 
 xsettle  rails_any  vref vr1 vr2 vmon vss sg13g2_nand3_1
 xdelay_1 rails_d1   rails_any   vmon vss sg13g2_dlygate4sd3_1
-xdelay_2 rails_d2   rails_d1    vmon vss sg13g2_dlygate4sd3_1
-xdelay_3 rails_d3   rails_d2    vmon vss sg13g2_dlygate4sd3_1
-xdelay_4 rails_low  rails_d3    vmon vss sg13g2_dlygate4sd3_1
+xdelay_2 rails_low  rails_d1    vmon vss sg13g2_dlygate4sd3_1
 
 * off = stop OR rails_low cuts the dividers' outputs: it rises with the
 * window's end, before the rails fall, and falls only after rails_low, once
@@ -39,6 +37,7 @@ xdelay_4 rails_low  rails_d3    vmon vss sg13g2_dlygate4sd3_1
 * that turns it off.
 
 xoff     off  rails_low ring_en   vmon vss sg13g2_nand2b_1
+
 
 * ----------------------------------------------------------------------------
 * Headers
@@ -58,13 +57,13 @@ xrings vref vr1 vr2 vss rails_low ref_tap r1_tap r2_tap rm_rings
 * Buffers and dividers, each on its channel's headed supply
 * ----------------------------------------------------------------------------
 
-xbuf_ref vref vss ref_tap ref_buf rm_buffer
-xbuf_r1  vr1  vss r1_tap  r1_buf  rm_buffer
-xbuf_r2  vr2  vss r2_tap  r2_buf  rm_buffer
+xbuf_ref vref vss ref_tap rails_low ref_buf rm_buffer
+xbuf_r1  vr1  vss r1_tap  rails_low r1_buf  rm_buffer
+xbuf_r2  vr2  vss r2_tap  rails_low r2_buf  rm_buffer
 
-xdiv_ref vmon vref vss ref_buf ring_en off  rails_low ref_clk rm_div2
-xdiv_r1  vmon vr1  vss r1_buf  ring_en off  rails_low r1_clk  rm_div2
-xdiv_r2  vmon vr2  vss r2_buf  ring_en off  rails_low r2_clk  rm_div2
+xdiv_ref vref vss ref_buf off  rails_low ref_clk rm_div2
+xdiv_r1  vr1  vss r1_buf  off  rails_low r1_clk  rm_div2
+xdiv_r2  vr2  vss r2_buf  off  rails_low r2_clk  rm_div2
 
 * ----------------------------------------------------------------------------
 * Wire estimates

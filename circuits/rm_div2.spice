@@ -5,60 +5,42 @@
 * edge, and out follows q while the channel runs. q is a dynamic node, so a
 * weak keeper holds it at the level that qb implies.
 *
-* While the channel is off the headed rail vdd sits at vss, and q, n1 and n2
-* are clamped there too, so every start begins from one state: q = 0, out = 0,
-* and the first rising clock edge drives out high. n1 and n2 are released
-* with ring_en, before the rail rises, since both charge up with it; q is
-* released by rails_low once the rail is up and the rings have settled, with
-* the clock gate that keeps ring edges out until then, so nothing drives q
-* against its clamp. Both clamps close again only once the rail has fallen,
-* so they never pull against a node that the rail still drives. out is a
-* NOR of qb and off: off cuts its pull-up as it pulls it down, so the output
-* is never fought either. off stays high until rails_low falls, so out
-* can't rise with the rail while qb still lags it.
+* While the channel is off the headed rail vdd sits at vss and q is clamped
+* there by rails_low, so every start begins from one state: q = 0, out = 0,
+* and the first rising clock edge drives out high. The buffer holds clk low
+* until rails_low falls, so while the rail rises the input latch and the
+* precharged stage are transparent and charge n1 and n2 up with it, from q
+* alone; nothing else needs a clamp. q is released once the rail is up and
+* the rings have settled, and its clamp closes again only once the rail has
+* fallen, so it never pulls against a node that the rail still drives. out
+* is a NOR of qb and off: off cuts its pull-up as it pulls it down, so the
+* output is never fought either. off stays high until rails_low falls, so
+* out can't rise with the rail while qb still lags it.
 
-.subckt rm_div2 vmon vdd vss clk ring_en off rails_low out
-
-* ----------------------------------------------------------------------------
-* Clock gate, ck = clk AND NOT rails_low
-* ----------------------------------------------------------------------------
-* A ring whose tap hold can't win against its last stage runs during the
-* hold; the gate keeps its edges out of the flip-flop until rails_low falls.
-
-* inverter: the buffer's output stage sizes, driving the gate's 1.65 um
-xgp clkb clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xgn clkb clk vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* pull-up: two in series, each twice the buffer's 0.60 um output PMOS
-xgp1 g1 rails_low vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xgp2 ck clkb      g1  vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* pull-downs: the clock edge at 0.45 um; rails_low static while running
-xgn1 ck clkb      vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xgn2 ck rails_low vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.subckt rm_div2 vdd vss clk off rails_low out
 
 * ----------------------------------------------------------------------------
-* Input latch, transparent while ck is low
+* Input latch, transparent while clk is low
 * ----------------------------------------------------------------------------
 
 xp1 x1  q   vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xp2 n1  ck  x1  vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xp2 n1  clk  x1  vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xn1 n1  q   vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ----------------------------------------------------------------------------
 * Precharged stage
 * ----------------------------------------------------------------------------
 
-xp3 n2  ck  vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xp3 n2  clk  vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xn2 n2  n1  x2  vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn3 x2  ck  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xn3 x2  clk  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ----------------------------------------------------------------------------
-* Output latch, transparent while ck is high
+* Output latch, transparent while clk is high
 * ----------------------------------------------------------------------------
 
 xp4 q   n2  vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn4 q   ck  x3  vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xn4 q   clk  x3  vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xn5 x3  n2  vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * ----------------------------------------------------------------------------
@@ -90,28 +72,11 @@ xn7 out qb   vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.
 xn8 out off  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ----------------------------------------------------------------------------
-* State clamps
+* State clamp
 * ----------------------------------------------------------------------------
 
-* minimum width: each holds a few fF at vss against leakage alone
+* minimum width: holds a few fF at vss against leakage alone
 xcq q   rails_low vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xc1 n1  hold      vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xc2 n2  hold      vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* ----------------------------------------------------------------------------
-* Clamp timing, hold = NOR(ring_en, vdd) on vmon
-* ----------------------------------------------------------------------------
-* hold falls as soon as ring_en rises, but rises only once the rail is low:
-* the long pull-up stack loses to the rail's minimum NMOS until vdd is
-* below about 0.4 V.
-
-* pull-up: long and narrow, so hold rises only on a low rail
-xhp1 h1   ring_en vmon vmon sg13_lv_pmos w=0.15u l=0.50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhp2 hold vdd     h1   vmon sg13_lv_pmos w=0.15u l=0.50u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* pull-down: minimum width; hold drives two minimum gates
-xhn1 hold ring_en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhn2 hold vdd     vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ----------------------------------------------------------------------------
 * Wire estimates
@@ -125,8 +90,6 @@ cw_x3 x3 vss 0.3f
 cw_q  q  vss 0.5f
 cw_qb qb vss 0.3f
 cw_y  y  vss 0.3f
-cw_clkb clkb vss 0.3f
-cw_g1 g1 vss 0.3f
-cw_ck ck vss 0.5f
+cw_clk clk vss 0.5f
 
 .ends rm_div2

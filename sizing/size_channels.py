@@ -110,7 +110,7 @@ def candidate_ring(tag, kind, stages, wn, ln, wp, lp, kilohm):
         lines[1] = lines[1].replace(f" {tag}_g0 ", f" {tap} ")
     lines.append(f"cw_{tag}_tap {tap} 0 {'1.0f' if kilohm else '1.5f'}")
     lines.append(mos_line(f"xhold_{tag}", tap, "stop", "0", "0", "sg13_lv_nmos", 0.15, 0.13))
-    lines.append(f"xbuf_{tag} vdd 0 {tap} {tag}_buf rm_buffer")
+    lines.append(f"xbuf_{tag} vdd 0 {tap} 0 {tag}_buf rm_buffer")
     return lines
 
 
@@ -174,7 +174,7 @@ def device_table_deck():
 def capacitance_deck():
     """Switching input charge of the buffer and of one stage of each ring, from a 0 to 1.2 V ramp."""
     probes = {
-        "buffer": ["xdut_buffer vdd 0 in_buffer out_buffer rm_buffer"],
+        "buffer": ["xdut_buffer vdd 0 in_buffer 0 out_buffer rm_buffer"],
         "ref":    [mos_line("xn_ref", "o_ref", "in_ref", "0", "0", "sg13_lv_nmos", 0.5, 1.0),
                    mos_line("xp_ref", "o_ref", "in_ref", "vdd", "vdd", "sg13_lv_pmos", 1.0, 1.0)],
         "r1":     [mos_line("xn_r1", "o_r1", "in_r1", "0", "0", "sg13_lv_nmos", 0.3, 0.13),
