@@ -174,7 +174,8 @@ bit-exact arithmetic. The four findings are listed below.
        of codes 0 to 6 (code 7 a free cluster). The search measures the
        distance across the code curves, 16 temperature bins reach -30 to
        115 C with interpolation, and each bin carries a parabola of V
-       against M (calibration description, sections 2 to 6).
+       against M. Since RV8 and CR2 the code is a coordinate with fraction
+       bits (section 6; calibration description, sections 2 to 6).
      - Own rows ``population_fine_error``, ``population_fast_error`` and
        ``population_fast_trim_error`` (benches/population.py) over stored
        test draws, both passive crossings and both midway points;
@@ -231,8 +232,9 @@ was built. The five findings are listed below.
      - The calibration searches every code in use, and a conversion limits
        the registered code to the codes in use, in the RTL and the
        bit-exact model together.
-     - RTL bench steps ``code_0`` to ``code_7`` (calibration and
-       conversion at every code) and ``dr9_proc_4`` to ``dr9_proc_7``.
+     - RTL bench steps ``code_0`` to ``code_28`` (a conversion at every
+       node and every fraction of the process coordinate, section 6) and
+       ``dr9_position_27`` to ``dr9_position_31``.
    * - CP2
      - Eight bins widened to -35 to 131 C are 20.8 C wide, so the bin term
        grows to about 11 mV and the fine sum to 33 mV.
@@ -349,8 +351,10 @@ circuit. Its ten findings and their outcome are listed below.
        interpolation is exact.
      - margin
      - Trims at every 3 C were evaluated with periods interpolated between
-       grid points (recorded in the calibration description). The CI rows
-       keep 0 and 85 C to stay near their CPU budget.
+       grid points, on the tables of process codes that preceded the
+       coordinate of section 6; that evaluation was not repeated on the
+       present tables. The CI rows keep 0 and 85 C to stay near their CPU
+       budget, and the own row ``process_code_42c`` calibrates at 42 C.
      - ``make held-apart`` at 0, 42.5 and 85 C.
    * - SC8
      - Equal search distances always go to the lower code, and the
@@ -364,10 +368,12 @@ circuit. Its ten findings and their outcome are listed below.
      - A stored code 7, as from an erased store, was converted as code 6
        with no offset computed for it.
      - minor
-     - Code 7 is a code in use with its own tables. An erased store is for
-       the system to flag, since the IP cannot know that a code was never
-       written.
-     - RTL bench step ``code_7``.
+     - Code 7 was a code in use with its own tables; since the process
+       coordinate (section 6) a stored position past node 7, as 31 from an
+       erased store, is held to node 7. An erased store is for the system
+       to flag, since the IP cannot know that a code was never written.
+     - RTL bench steps ``code_28`` and ``dr9_position_29`` to
+       ``dr9_position_31``.
    * - SC10
      - The cycle counts left out the division, and the arithmetic may
        outlast the fast window.
@@ -376,3 +382,172 @@ circuit. Its ten findings and their outcome are listed below.
        down at window_done, before the arithmetic.
      - RTL bench wrapper log: 338 cycles for a fast conversion and 466 for
        a fast calibration from enable to done.
+
+6. Review of the drawn core, the model and the flow
+===================================================
+
+The landing of the drawn core, the model, the flow and the datasheet was
+read and run once through CI on a clean clone; its extracted netlists,
+waveforms at the corners, a synthesis of the controller with its hierarchy
+kept, and ring channels at process points that no bench simulated were
+examined. Each finding is listed below with its cover. Findings whose
+cover is not built yet say so; they stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV5
+     - The capacitance-only extraction of rm_ring_r1 puts each rppd body on
+       a net of its own, tied off by 1e15 ohm, so the couplings between
+       neighbouring leg bodies load nothing. In the former leg order each
+       inverter's input leg lay beside its own output leg; with the body
+       couplings restored R1's divided period moved by +13.9% at tt.
+     - blocks
+     - R1 is six legs of 12.5 um a resistor, the legs of one resistor side
+       by side, groups of other phase and the dummy legs 3.0 um apart, and
+       no grounded metal beside a leg (design note on R1's leg order).
+       The extraction's behaviour stays open in signoff/pending as a row
+       whose reason starts with 'tool:'.
+     - Own row ``r1_split_leg_shift`` (benches/split_leg.py, at most 1%)
+       at every corner: @@SPLIT@@. Planted fault
+       ``r1_leg_order``. Ring-ratio rows at 1.20 and 1.08 V with mismatch.
+   * - RV6
+     - With the headers off the headed rails floated at 0.11 to 0.32 V,
+       the reference divider's q sat at 0.034 V, some standby samples
+       solved only from uic, the divided clocks showed a partial pulse of
+       254 to 344 mV at enable, and the divider clamp fought its output
+       PMOS for about 0.5 ns at window end.
+     - margin
+     - An NMOS on each header's gate pulls its rail to vss while off;
+       rails_low holds the ring taps and the dividers' q until the rails
+       are up; the divider's output stage is a NOR that cuts its pull-up
+       as its clamp pulls down; the buffer gates the ring edge (design
+       note on the power-down state).
+     - Own rows ``startup_offtime`` (5%) and ``startup_rail_off``
+       (50 mV) on the startup bench, and ``standby_current_mismatch``
+       (8 samples at ff_hot, operating point without uic): first divided edge within 1.30% of a divided period (ss_cold, 1.32 V), headed rails at most 0.021 mV before a restart (ff_hot), standby 103.9 to 110.8 nA over the 8 samples, each solved without uic (``signoff sim signoff/railmeter.toml startup`` and ``standby``, schematic peripherals and extracted rings).
+       Planted fault ``no_rail_pulldown``, caught by
+       ``startup_rail_off``; the off-time row alone is blind to it (0.35%
+       on a patched copy), since rails_low holds every ring and divider
+       until the rails are up.
+   * - RV7
+     - The controller's energy was counted from a hand count of
+       flip-flops, four times below the routed design's power report.
+     - margin
+     - Not built yet.
+     - Not built yet; listed in signoff/pending.
+   * - RV8
+     - Fine error 30.95 mV at ff_hot (three of eight samples above 30 mV)
+       and 29.68 mV at ss_cold, judged on eight samples.
+     - blocks
+     - The process code became a coordinate with two fraction bits along
+       the cross distance that a 1.20 V calibration observes, with eight
+       nodes in coordinate order, ss, tt and ff pinned at coordinates 0, 2
+       and 4, and interpolation between the two neighbouring nodes; the
+       tables were refitted from the extracted rings over the training
+       sweep with 16 mismatch samples of each corner as members (design
+       note on the fine error under mismatch, attempt 3).
+     - Row ``fine_error`` (model bench, 8 samples a corner): @@FINE@@.
+       Own row ``model_fine_error_3sigma`` (1000 model-level draws a
+       corner with the spreads of model/ring_spread.csv): @@SIGMA@@.
+   * - RV9
+     - The controller is about fifty times the analog core in area.
+     - margin
+     - Not built yet.
+     - Not built yet; listed in signoff/pending.
+   * - RV10
+     - Two rings run near a 2:1 frequency ratio and no bench can show
+       injection pulling.
+     - margin
+     - Not built yet.
+     - Not built yet; listed in signoff/pending.
+   * - RV11
+     - A held-out process extreme needed an offset of -212 to -249 mV and
+       was saturated silently at -125 mV, reading up to 125 mV off with
+       done high.
+     - blocks
+     - A 10-bit offset in steps of 16 LSB (-500.000 to +499.023 mV) and a
+       3-bit status output: bit 0 an offset or coordinate held at
+       calibration, bit 1 a code held at 1 or 32767, bit 2 a time-out.
+     - RTL bench steps ``sat_calibrate_offset_high``,
+       ``sat_calibrate_offset_low``, ``sat_calibrate_below_node_0``,
+       ``sat_calibrate_past_node_7``, ``sat_code_low`` and
+       ``sat_code_high``; model vectors with their status column
+       (tests/cases/model_vectors.csv, test
+       ``test_committed_file_holds_every_end_with_its_status``).
+   * - RV12
+     - The kit's ss deck calibrated at 42 C took code 7 in place of 0 and
+       read 24.3 mV fine; the generator looked only at 0 and 85 C.
+     - margin
+     - The generator refuses tables in which ss, tt or ff calibrate off
+       their node, rounded, at any one-degree step from 0 to 85 C in both
+       windows with counts rounded either way, and tables whose node order
+       changes with temperature.
+     - Tests ``test_anchor_off_its_node_is_refused``,
+       ``test_anchor_check_reads_both_windows_and_both_roundings`` and
+       ``test_order_check_finds_a_swap_at_one_temperature_only``; own row
+       ``process_code_42c`` (calibrate deck at 42 C): rounded coordinate 0, 2 and 4 at ss_cold, tt and ff_hot (``signoff sim signoff/railmeter.toml calibrate --at temp=42``, extracted rings).
+
+7. Review of the changed plan
+=============================
+
+The changes that RV5 to RV12 made to the plan were read by hand once more
+before they were built. The findings that the present design answers are
+listed below; CR1, CR3 and CR4 concern the controller and are not built
+yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - Tracking mode could not make a second conversion.
+     - blocks
+     - Not built yet.
+     - Not built yet; listed in signoff/pending.
+   * - CR2
+     - The process code numbers were not in coordinate order (code 7, a
+       free cluster, bordered code 0), so a fraction towards the next code
+       would blend tables that are not neighbours, and parts slower than
+       ss clamped at 0.
+     - blocks
+     - Nodes ordered along the observed cross distance, ss, tt and ff
+       pinned at coordinates 0, 2 and 4, two nodes below ss and one past
+       ff, the integer part offset-binary; the crossings, midway points,
+       draws and mismatch samples are members, not codes.
+     - Test ``test_order_check_finds_a_swap_at_one_temperature_only``;
+       test ``test_anchors_pin_their_nodes_and_members_lie_between``; own
+       row ``process_code_42c``; model vectors at both ends of the
+       coordinate.
+   * - CR3
+     - Per-unit clock gates would stop the time-out.
+     - blocks
+     - Not built yet.
+     - Not built yet; listed in signoff/pending.
+   * - CR4
+     - The average-power budget did not close, and the idle clock was
+       unseen.
+     - margin
+     - Not built yet.
+     - Not built yet; listed in signoff/pending.
+   * - CR5
+     - A grounded shield between R1's legs couples to the same floating
+       body net as a neighbouring leg, so its load is dropped as well.
+     - blocks
+     - No shields: legs of one resistor side by side, groups of other
+       phase and the dummy legs spaced apart; the dummies are rppd legs,
+       whose bodies the split-leg bench ties to ground.
+     - Own row ``r1_split_leg_shift`` at every corner, and the ring-ratio
+       rows with mismatch at 1.20 and 1.08 V (``ring_ratio_mismatch`` and
+       ``ring_ratio_mismatch_low``): at least 1.701 at 1.20 V and 1.554 at 1.08 V, both at ss_cold (``signoff sim signoff/railmeter.toml rings --samples 8`` at each corner, extracted rings with the extraction's couplings as used; R2, which sets both minima, has no rppd).

@@ -14,9 +14,13 @@ HELD_APART_PARTS := $(foreach seed,201 202 203 204 205 206 207 208,draw_$(seed))
 TRAINING_CSV     := $(foreach part,$(TRAINING_PARTS),$(POPULATION_DIR)/train/$(part).csv)
 HELD_APART_CSV   := $(foreach part,$(HELD_APART_PARTS),$(POPULATION_DIR)/held/$(part).csv)
 
-# Extra training members in the sweeps' columns, such as mismatch samples
-# of the corners from the model bench's ring tables
-TABLE_MEMBERS    ?=
+# Extra training members: mismatch samples 9 to 24 of the corners, the model
+# bench's ring tables that `make ring-spread` leaves (mk/spread.mk). Samples
+# 1 to 8 are the ones that the sign-off rows with mismatch judge, so they
+# stay out of the fit. TABLE_MEMBERS= fits the sweeps alone.
+MEMBER_SAMPLES   := 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+TABLE_MEMBERS    ?= $(foreach corner,tt ss_cold ff_hot,$(foreach sample,$(MEMBER_SAMPLES),\
+                        build/spread/$(corner)/spec/model/$(corner)_sample_$(sample)/ring_table.csv))
 
 .PHONY: population held-apart tables
 

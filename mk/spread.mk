@@ -3,7 +3,9 @@
 # ============================================================================
 
 SPREAD_CORNERS := tt ss_cold ff_hot
-SPREAD_SAMPLES ?= 16
+# Samples 1 to 8 are those that the model rows judge; 9 to 24 are also the
+# tables' training members (mk/population.mk).
+SPREAD_SAMPLES ?= 24
 SPREAD_JOBS    ?= 4
 
 .PHONY: ring-spread

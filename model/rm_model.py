@@ -41,6 +41,18 @@ def lagrange(xs, ys, x):
     return total
 
 
+def full_grid(points, what):
+    """Supplies and temperatures of points keyed (vdd, temp), which must fill a grid of 2 by 2 or more."""
+    vdds = sorted({key[0] for key in points})
+    temps = sorted({key[1] for key in points})
+    if len(vdds) < 2 or len(temps) < 2:
+        raise ModelError(f"{what} needs at least two supplies and two temperatures")
+    missing = [(v, t) for v in vdds for t in temps if (v, t) not in points]
+    if missing:
+        raise ModelError(f"{what} lacks {missing[0][0]} V, {missing[0][1]} C")
+    return vdds, temps
+
+
 class RingTable:
     def __init__(self, rows):
         self.points = {}
@@ -52,13 +64,7 @@ class RingTable:
             if not all(math.isfinite(value) and value > 0.0 for value in periods):
                 raise ModelError(f"ring table has a period that is not positive at {key[0]} V, {key[1]} C")
             self.points[key] = periods
-        self.vdds = sorted({key[0] for key in self.points})
-        self.temps = sorted({key[1] for key in self.points})
-        if len(self.vdds) < 2 or len(self.temps) < 2:
-            raise ModelError("ring table needs at least two supplies and two temperatures")
-        missing = [(v, t) for v in self.vdds for t in self.temps if (v, t) not in self.points]
-        if missing:
-            raise ModelError(f"ring table lacks {missing[0][0]} V, {missing[0][1]} C")
+        self.vdds, self.temps = full_grid(self.points, "ring table")
 
     def periods(self, vdd, temp):
         """Divided periods (reference, R1, R2) in ns."""
@@ -351,13 +357,7 @@ class Spread:
             if key in self.points:
                 raise ModelError(f"spread repeats {key[0]} V, {key[1]} C")
             self.points[key] = sigmas
-        self.vdds = sorted({key[0] for key in self.points})
-        self.temps = sorted({key[1] for key in self.points})
-        if len(self.vdds) < 2 or len(self.temps) < 2:
-            raise ModelError("spread needs at least two supplies and two temperatures")
-        missing = [(v, t) for v in self.vdds for t in self.temps if (v, t) not in self.points]
-        if missing:
-            raise ModelError(f"spread lacks {missing[0][0]} V, {missing[0][1]} C")
+        self.vdds, self.temps = full_grid(self.points, "spread")
 
     @staticmethod
     def _bracket(grid, x):

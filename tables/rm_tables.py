@@ -17,7 +17,8 @@ import rm_arith as arith  # noqa: E402
 
 COLUMNS        = ("part", "vdd", "temp", "t_ref_ns", "t_r1_ns", "t_r2_ns")
 # The kit's corners pinned at coordinates 0, 2 and 4; every other part is a
-# training member placed along the coordinate by the calibration.
+# training member, placed along the coordinate by the calibration's search
+# taken in real numbers on the unquantised fits (real_position).
 ANCHORS        = {"ss": 0, "tt": 2, "ff": 4}
 TEMP_LOW       = -30.0
 TEMP_HIGH      = 115.0
@@ -32,8 +33,8 @@ GUARD_STEP     = 1.0          # C between the steps of the anchor and order chec
 GUARD_WINDOWS  = (128, 1024)
 
 # Weight of the second difference between neighbouring nodes against one
-# member's misfit. It carries the nodes that no member reaches (past ss and
-# ff) along the line of their neighbours. At 0.1 and 0.3 the two nodes past
+# member's misfit. It carries the nodes past ss and ff, which few or no
+# members reach, along the line of their neighbours. At 0.1 and 0.3 the two nodes past
 # ss, extrapolated from a node shaped by tt_res_bcs, crossed at high
 # temperature (extracted training sweep).
 SMOOTHING      = 1.0
@@ -663,8 +664,9 @@ def package_text(tables, command, inputs, synthetic, positions=None):
         RULE,
         "// rm_tables_pkg.sv    generated tables of the conversion controller",
         "//",
-        "// Generated file, do not edit. Rebuild with `make -j3 population` and `make tables`,",
-        "// both with RING_NETLISTS=build/extracted when the tables are to follow the drawn rings.",
+        "// Generated file, do not edit. Rebuild with `make -j3 population`, `make ring-spread`",
+        "// (the mismatch members) and `make tables`, population and tables with",
+        "// RING_NETLISTS=build/extracted when the tables are to follow the drawn rings.",
         f"// Command  {command}",
     ]
     for path in inputs:

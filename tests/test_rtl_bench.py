@@ -55,38 +55,42 @@ def test_bench_passes_on_clean_rtl(tmp_path):
         assert re.search(rf"^step {name} \w+: pass$", result.stdout, re.MULTILINE)
 
 
-def test_bench_catches_an_ungated_clock(tmp_path):
+def copy_for_bench(tmp_path):
+    """A copy of what the rtl bench reads; returns the copy's controller source."""
     for folder in ("benches", "model", "tables", "rtl", "tests/rtl"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     (tmp_path / "tests" / "cases").mkdir()
     shutil.copy(rtl.VECTORS, tmp_path / "tests" / "cases")
-    source = tmp_path / "rtl" / "railmeter_ctrl.sv"
-    text = source.read_text()
-    assert ".GATE (clock_enable)" in text
-    source.write_text(text.replace(".GATE (clock_enable)", ".GATE (1'b1)"))
+    return tmp_path / "rtl" / "railmeter_ctrl.sv"
+
+
+def run_copy(tmp_path):
+    """The rtl bench of the copy, which must run to its end."""
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
     result = subprocess.run([sys.executable, str(tmp_path / "benches" / "rtl.py")], cwd=tmp_path,
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
+    return result
+
+
+def test_bench_catches_an_ungated_clock(tmp_path):
+    source = copy_for_bench(tmp_path)
+    text = source.read_text()
+    assert ".GATE (clock_enable)" in text
+    source.write_text(text.replace(".GATE (clock_enable)", ".GATE (1'b1)"))
+    result = run_copy(tmp_path)
     assert re.search(r"^step dr1_first: FAIL gated clk edge after done$", result.stdout, re.MULTILINE)
     assert re.search(r"^step \w+: FAIL gated clk edge while enable is low$", result.stdout, re.MULTILINE)
     assert not re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
 
 
 def test_bench_catches_a_status_that_never_rises(tmp_path):
-    for folder in ("benches", "model", "tables", "rtl", "tests/rtl"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    (tmp_path / "tests" / "cases").mkdir()
-    shutil.copy(rtl.VECTORS, tmp_path / "tests" / "cases")
-    source = tmp_path / "rtl" / "railmeter_ctrl.sv"
+    source = copy_for_bench(tmp_path)
     text = source.read_text()
     line = "status[1] <= shifted > CODE_HIGH || shifted < CODE_LOW;"
     assert line in text
     source.write_text(text.replace(line, "status[1] <= 1'b0;"))
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
-    result = subprocess.run([sys.executable, str(tmp_path / "benches" / "rtl.py")], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
+    result = run_copy(tmp_path)
     for name in ("sat_code_low", "sat_code_high", "vector_end_code_low", "vector_end_code_high"):
         assert re.search(rf"^step {name}: FAIL status 0, expected 2$", result.stdout, re.MULTILINE)
     assert not re.search(r"^step sat_calibrate_offset_high: FAIL", result.stdout, re.MULTILINE)

@@ -2,92 +2,251 @@
 
 ## 1. Scheme
 
-A part is identified by one calibration conversion at 1.20 V at an unknown temperature, which measures two ratios, R1 and R2. The temperature takes one degree of freedom, so the calibration observes one process coordinate, the distance of the measured point from the code curves, where each curve is the (R1, R2) track of one process code at 1.20 V over temperature. The kit's lv MOS, hv MOS and rppd vary independently, so the codes are clusters of a training population along that coordinate rather than points on the ss-tt-ff line. Each code carries its own tables, fitted over its member parts. The calibration picks the code whose curve passes nearest the measured point, and conversions then use that code, a temperature estimate interpolated between two bins, and a parabola of V against M = (C1 - C2)/C1 per bin. The controller description (section 3.3) gives the integer arithmetic.
+A part is identified by one calibration conversion with the rail at 1.20 V, at any temperature from 0 to 85 C. The conversion measures two ratios, R1 = C1/N and R2 = C2/N, the counts of rings R1 and R2 over a window of N reference periods. The temperature is unknown and takes one degree of freedom of the pair, so the calibration observes one process coordinate: where the measured point lies across a family of node curves. A node curve is the (R1, R2) track at 1.20 V over temperature of one tabulated process point.
 
-## 2. Training population
+Eight nodes are tabulated in order along that coordinate. The kit's ss, tt and ff decks fix three of them, and the other five are fitted over a training population of process points (section 6). The calibration returns the coordinate in quarters of a node and an offset. Every later conversion blends the tables of the two nodes on either side of the stored coordinate by its fraction, so a small shift of the measured point makes a small change of the reading, not a jump to another table.
 
-The tables are generated from ring-channel simulations of the parts listed in the following table. Each part is simulated in one ngspice session at 1.08, 1.14, 1.20, 1.26 and 1.32 V and at 0, 28, 57 and 85 C (railmeter_analog with its kit-cell loads, 20 ps step cap, edges from 20 ns on, 4 reference and 6 ring periods of the divided clocks). Every part reads the netlists from one snapshot taken at the start of the sweep, with the extracted rings in place of the schematic ones when RING_NETLISTS=build/extracted is given.
+The integer arithmetic is given in the controller description, section 3.3. model/rm_arith.py repeats it bit for bit, and tables/rm_tables.py generates the tables into rtl/rm_tables_pkg.sv.
 
-| Part | Kit sections | Code |
+## 2. Process coordinate
+
+### 2.1 Node curves and the cross distance
+
+For each of its 16 temperature bins t (section 6.2), node n carries R1ref[n][t] and R2ref[n][t], its R1 and R2 at 1.20 V at the bin centre, and R2slope[n][t], the slope of R2 against R1 from bin t to bin t + 1. The node curve runs straight between these 16 points and continues along its first and last segments beyond them. R1ref rises from bin to bin at every node; the generator refuses tables in which it does not.
+
+The cross distance of a measured point (R1, R2) from node n is the gap
+
+g_n = R2 - R2ref[n][k] - R2slope[n][k] * (R1 - R1ref[n][k])
+
+where k is the segment of the node curve that holds R1, the last bin from 0 to 14 with R1ref[n][k] <= R1, or bin 0 when R1 lies below the curve's first point. The gap is R2 less the node curve's R2 at the same R1, so a point on a node's curve has a gap of zero to it at any temperature, to within the rounding of the product. The nodes are ordered so that the gap falls from node to node: a point lies above the curves of the nodes below it and below the curves of the nodes above it.
+
+### 2.2 Nodes
+
+The coordinate of a node is its index less 2. The nodes are listed in the following table.
+
+| Node | Coordinate | Position | Tabulated part |
+|---|---|---|---|
+| 0 | -2 | 0 | fitted, below ss |
+| 1 | -1 | 4 | fitted, below ss |
+| 2 | 0 | 8 | ss: mos_ss (lv, hv), res_wcs |
+| 3 | +1 | 12 | fitted |
+| 4 | +2 | 16 | tt: mos_tt (lv, hv), res_typ |
+| 5 | +3 | 20 | fitted |
+| 6 | +4 | 24 | ff: mos_ff (lv, hv), res_bcs |
+| 7 | +5 | 28 | fitted, past ff |
+
+Two nodes lie below ss and one past ff, so a part slower than ss or faster than ff still lies between two nodes.
+
+### 2.3 Position format
+
+The position is a 5-bit word {node[2:0], fraction[1:0]}. The integer part is the node index, which is the coordinate in offset binary with a bias of 2. The fraction counts quarters of a node from the lower node towards the next. The position is therefore 4 * node + fraction, from 0 to 28, and the coordinate is position / 4 - 2, from -2.00 to +5.00 in steps of 0.25. ss, tt and ff sit at positions 8, 16 and 24.
+
+The largest position is 28 (node 7 with no fraction). A proc_code of 29 to 31 is registered as 28.
+
+The rounded coordinate of a position is ((position + 2) >> 2) - 2, a half rounding up. In the calibration word this is node + code[11] - 2. The generator's anchor check (section 6.5) and the calibrate bench compare this figure with 0, 2 and 4.
+
+## 3. Calibration
+
+### 3.1 Search
+
+A calibration (cal = 1) ignores proc_code and offset. Its counts enter as ratios with 16 fraction bits: the fast window's as C << 9 and the fine window's as C << 6, so one fast count weighs as eight fine counts.
+
+The nodes are taken in order from node 0. For each node the segment k that holds R1 is found by four probes of 8, 4, 2 and 1 bins, and g_n is formed with one multiplication. The search stops at the first node whose gap is zero or negative.
+
+- If that node is node 0, the position is 0. The point lies below node 0 when g_0 is negative, and status bit 0 is then set.
+- Otherwise node n - 1 and node n bracket the point, and the position is 4 (n - 1) + q, with q = round(4 g_(n-1) / (g_(n-1) - g_n)) quarters, a half rounding up. q is found by comparing 8 g_(n-1) with 1, 3, 5 and 7 times the span g_(n-1) - g_n, so the search needs only shifts and adds beyond the one multiplication of each gap. A q of 4 puts the point on node n.
+- If no gap is zero or negative, the point lies past node 7. The position is 28 and status bit 0 is set.
+
+### 3.2 Offset
+
+With the position found, the calibration runs the conversion's own node blend, bin choice and interpolation (section 4) on its own counts and rounds the result to a raw code. The offset is the distance from 19661 (1.20 V) to that raw code in steps of 16 code LSBs, rounded to the nearest step with a half rounding up:
+
+offset = (19661 - raw + 8) >> 4
+
+It is held to -512 to +511 steps, and status bit 0 is set when it was held. A later conversion of the same counts with the stored word returns raw + 16 * offset, which lies within 8 LSBs (half a step) of 19661 unless the offset was held.
+
+### 3.3 Calibration word
+
+A calibration returns one 15-bit word on the code bus. The system stores it as it comes and feeds its upper 5 bits back as proc_code and its lower 10 bits as offset. Its fields are listed in the following table.
+
+| Bits | Field | Format | Range |
+|---|---|---|---|
+| 14:12 | node, the integer part of the coordinate | 3 bits, offset binary (coordinate + 2) | 0 to 7 (coordinate -2 to +5) |
+| 11:10 | fraction | 2 bits, quarters of a node | 0 to 3 (node 7: 0 only) |
+| 9:0 | offset | 10 bits, two's complement, steps of 16 code LSBs | -512 to +511 steps |
+
+One offset step is 16 LSBs of 2^-14 V, 0.977 mV, and the rounding of the trim is at most half a step, 8 LSBs or 0.488 mV. The offset reaches -8192 to +8176 LSBs, -500.000 to +499.023 mV. The architecture (section 2) asks for at least plus or minus 250 mV.
+
+## 4. Conversion
+
+A conversion (cal = 0) registers proc_code, held to 28, and offset. The position gives the lower node (position >> 2), the upper node (one more; node 7 alone when the lower node is 7) and the fraction f in quarters.
+
+For each temperature bin t, the five conversion fields of the two nodes (slope, curve, intercept, R1ref and R1slope) are blended as
+
+F = F_low + (((F_high - F_low) * f) >> 2)
+
+by shifts and adds. The coefficients are blended, not the voltages. R2ref and R2slope serve the calibration search only.
+
+With the blended fields the bin gives V_t = intercept + slope * M + curve * M^2, with M = (C1 - C2)/C1, and the R1 residual e_t = R1 - (R1ref + R1slope * (V_t - 1.20 V)). The residual falls with the bin, so the part lies between the last bin with a positive residual and the first with a zero or negative one. V is interpolated linearly between those two bins at the residual's zero. V_0 is taken alone when e_0 is already zero or negative, and V_15 when no residual is.
+
+The raw code is V rounded to one code LSB. The conversion returns raw + 16 * offset, held to 1 to 32767, with status bit 1 when it was held. Code 0 is kept for a time-out.
+
+## 5. Status output
+
+The 3-bit status is valid with done and is 0 while enable is low. Its bits are listed in the following table.
+
+| Bit | Set when | Code returned |
 |---|---|---|
-| ss | mos_ss (lv, hv), res_wcs | 0 |
-| mid_ss | parameter-wise mean of mos_tt and mos_ss, of res_typ and res_wcs | 1 |
-| tt | mos_tt, res_typ | 2 |
-| mid_ff | parameter-wise mean of mos_tt and mos_ff, of res_typ and res_bcs | 3 |
-| ff | mos_ff, res_bcs | 4 |
-| tt_res_wcs | mos_tt, res_wcs | 5 |
-| tt_res_bcs | mos_tt, res_bcs | 6 |
-| draw_1 to draw_10 | global draws of mos_tt_stat (lv, hv) and res_typ_stat | placed by the search, 0 to 7 |
+| 0, calibration held | in a calibration, when the offset was held at -512 or +511 steps, when the point lies below node 0 (g_0 negative, position held at 0), or when it lies past node 7 (no gap zero or negative, position 28) | the calibration word, with the held field |
+| 1, code held | in a conversion, when raw + 16 * offset lay below 1 or above 32767 | 1 or 32767 |
+| 2, time-out | when the started or stopped flags of the three ring domains have not all arrived by the time the 4095-cycle timer runs out, for example because a ring never started | 0 |
 
-A draw is a vector of the global parameters of the kit's statistical sections, each drawn once as gauss(nominal, relative sigma, 1), with lv, hv and rppd from separate fixed-seed streams (seed N, "railmeter-N-lv" and so on). The deck writes the vector as its own .param lines ahead of the kit's model files, so a part never depends on the simulator's random stream. The test draws use seeds 101 and 102 and the held-apart sweep seeds 201 to 208, so no draw that judges the tables is a training draw. The crossings and midway points are training anchors as well as test parts, and their figures are checks of the fit, not of generalisation.
+Bit 0 comes only from a calibration and bit 1 only from a conversion. A time-out ends the conversion before the arithmetic, so bit 2 comes alone. A calibration held at a limit still returns its word. The bench-side store of the controller's co-simulation wrapper stores it as it came and leaves its contents unchanged after a time-out (controller description, section 5.2).
 
-`make -j3 population RING_NETLISTS=build/extracted` runs the sweep and `make tables RING_NETLISTS=build/extracted` generates rtl/rm_tables_pkg.sv from it.
+## 6. Tables
 
-## 3. Codes
+### 6.1 Training population
 
-The seven anchor parts fix codes 0 to 6, so the kit's ss, tt and ff keep codes 0, 2 and 4. Each draw is placed in the code that the calibration's own search returns for it most often over the training temperatures at 1.20 V (a tie goes to the code nearest 2), and each code's tables are then refitted to the mean ratios of its members. After the first placement, code 7 starts from the draw that lies farthest from its code and takes every draw nearer to it from then on. Four rounds of placing and refitting are run. If code 7 then takes ss, tt or ff off its own code at 0 or 85 C, it is dropped and the codes are fitted again without it.
+The tables are generated from ring-channel periods of the parts in the following table. Only ss, tt and ff are tabulated. Every other part is a training member: it has no entry of its own, but it shapes the fitted nodes near its coordinate (section 6.3).
 
-The generator refuses tables in which ss, tt or ff calibrates to any code other than 0, 2 or 4 at 0 or 85 C. It also prints, for every anchor, at how many of the 86 one-degree steps from 0 to 85 C (ratios interpolated in temperature) its calibration picks another code.
+| Part | Kit sections or source | Supply by temperature grid | Role |
+|---|---|---|---|
+| ss, tt, ff | corner sections, as in section 2.2 | 1.08, 1.14, 1.20, 1.26, 1.32 V by 0, 28, 57, 85 C | pin nodes 2, 4 and 6 |
+| tt_res_wcs, tt_res_bcs (passive crossings) | mos_tt with res_wcs or res_bcs | same | member |
+| mid_ss, mid_ff (midway points) | parameter-wise mean of the tt sections and the ss or ff sections | same | member |
+| draw_1 to draw_10 | global draws of mos_tt_stat (lv, hv) and res_typ_stat | same | member |
+| tt_sample_1 to 16, ss_cold_sample_1 to 16, ff_hot_sample_1 to 16 | mismatch samples 1 to 16 of signoff's default seed at the tt, ss_cold and ff_hot corners, ring tables of the model bench on the extracted rings | 1.08, 1.20, 1.32 V by 0, 27, 85 C | member |
 
-## 4. Temperature bins
+A global draw is a vector of the global parameters of the kit's statistical sections, each drawn once as its nominal value times (1 + relative sigma * z), with lv, hv and rppd from separate seeded streams ("railmeter-SEED-lv" and so on). The deck writes the vector as its own .param lines ahead of the kit's model files. The test draws 101 and 102 and the held-apart draws 201 to 208 are not training parts.
 
-Sixteen temperature bins span -30 to 115 C, 9.06 C apart, with centres from -25.5 to 110.5 C. A part that lies off its code's mean reads a biased temperature, and the bins past 0 and 85 C keep that estimate from clamping. Within 0 to 85 C a member's ratios are interpolated linearly in temperature. Past the grid each member's ratios continue along its end segments, so the outer bins are a linear regression over the code's members.
+The sweep parts come from `make -j3 population RING_NETLISTS=build/extracted` (one ngspice session per part, all parts reading the netlists from one snapshot). The mismatch samples come from `make ring-spread`, which leaves their ring tables in build/spread/CORNER. The committed tables were generated by
 
-A conversion evaluates every bin of its code and the residual of R1 against the bin's R1 line at the bin's own V. The residual falls with the bin, so the part lies between the last bin with a positive residual and the first with a zero or negative one, and V is interpolated linearly between those two bins at the residual's zero. Without the interpolation the bin width alone moved the tt error by 16 mV peak to peak over temperature (schematic, training sweep), and with it by 5 mV.
+`python3 tables/rm_tables.py --out rtl/rm_tables_pkg.sv build/population/training_extracted.csv --members build/spread/tt build/spread/ss_cold build/spread/ff_hot`
 
-## 5. Calibration search
+which `make tables RING_NETLISTS=build/extracted TABLE_MEMBERS="build/spread/tt build/spread/ss_cold build/spread/ff_hot"` runs. Without TABLE_MEMBERS, `make tables` fits over the sweep parts alone. The package banner names every input with a digest and lists 62 members: 14 sweep parts and 48 mismatch samples.
 
-The calibration compares the measured (R1, R2) with the 16 table points of every code, codes outer and temperature bins inner, with the first point winning a tie. The distance has a term along the code curves and one across them:
+A member on another supply grid is taken onto tt's five supplies along the parabola through its three nearest supply points.
 
-distance = (|R1 - R1ref| << R1_WEIGHT) + (|Q - Qref| << CROSS_WEIGHT), with Q = R2 - (TILT * R1) >> 4.
+### 6.2 Temperature bins
 
-TILT is the median slope of R2 against R1 along the code curves in sixteenths, so Q hardly moves along a curve and the cross term measures the process coordinate. TILT is a 4-bit constant, so the search needs shifts and adds only and takes one clock cycle a point. R1_WEIGHT and CROSS_WEIGHT are both 0, so the two terms weigh alike. A cross weight of 3 was used first, so that a step along a curve between two table points could not outweigh the distance between two curves, but under mismatch it sent samples of the fast corner trimmed at 60 to 85 C to code 3 and a fine error of 43 mV, where equal weights read 31 mV with no change on the training and test parts (design note on the fine error under mismatch). With the code found, the calibration runs the conversion's own bin choice and returns offset = 19661 - code, so a conversion of the calibration's own counts returns exactly 19661. The fast window's counts enter as C << 9 and the fine window's as C << 6, both with 16 fraction bits, so one fast count is eight fine counts.
+Sixteen temperature bins span -30 to 115 C, 9.0625 C apart, with centres from -25.47 to 110.47 C. A part's ratios at a bin centre are interpolated linearly in temperature between its grid temperatures, and beyond its grid they continue along its end segments. A part that lies off its node reads a biased temperature, and the bins past 0 and 85 C keep that estimate from clamping.
 
-## 6. Conversion
+### 6.3 Node fit
 
-The registered process code is limited to the codes in use (PROC_USED - 1 when larger). For each bin the controller computes V_t = intercept + slope * M + curve * M^2 and the R1 residual, and then interpolates as in section 4. The parabola takes the bow of V against M, about 7 mV at both supply ends for a straight line, out of the error. The multiplier takes twelve bits per cycle, so one bin takes 12 cycles, and the interpolation takes one 14-step division and one multiplication. A fast conversion takes 338 cycles of clk from enable to done and a fast calibration 466 (RTL bench, reference period 12.5 ns), against about 251 and 891 for the corner-table controller.
+A part's column is its R1 and R2 at every supply of tt's grid at every bin centre. Each node's column is a weighted sum of the parts' columns, and the bin fits of section 6.4 are made on that column.
 
-## 7. Error budget
+The anchors fix their nodes: node 2 is ss's column, node 4 tt's and node 6 ff's. The free nodes 0, 1, 3, 5 and 7 are the least-squares solution of two sets of conditions:
 
-The contributions in the following table are measured, worst case over 1.08 to 1.32 V and 0 to 85 C after one trim at 1.20 V, on the extracted rings through the bit-exact arithmetic (rings before R2 was lengthened; the figures of section 8 are on the present rings).
+- Each member, at its position at each trim temperature from 0 to 85 C in 5 C steps, equals the blend of the two nodes on either side of it by its fraction (hat weights). Each of a member's 18 positions carries a weight of 1/18, so each member weighs 1 in all. A position beyond an end node is taken at that node.
+- The second difference of the columns from node to node, at nodes 1 to 6, is kept small with a weight of 1 against one member. This carries the nodes that members reach only sparsely, beyond ss and ff, along the line of their neighbours.
 
-| Contribution | Fine window | Fast window |
+A member's position is the calibration's cross coordinate in real numbers. Its point at 1.20 V is found at each trim temperature from its own grid (linear in supply and temperature), its gaps to the node curves of the present fit are taken (curves straight between bin centres and continued along their end segments), and the position is the fraction between the two nodes that bracket it, continued linearly past the end nodes. The position is not rounded to quarters.
+
+The first fit has no members, so its free nodes follow from the second-difference condition alone. Members are then placed and the nodes refitted, four times in all, and the members are placed once more on the final fit. These final positions are the ones printed.
+
+### 6.4 Bin fits and quantisation
+
+In each node's column and each bin, over the supply points:
+
+- V is fitted against M = (R1 - R2)/R1 by a least-squares parabola (a line below four supply points), which gives intercept, slope and curve.
+- R1 is fitted against V by a least-squares line. R1ref is that line at 1.20 V and R1slope its slope.
+- R2ref is R2 interpolated linearly in supply at 1.20 V.
+
+Each value is then rounded to its format (controller description, section 3.4). R2slope is taken from the rounded R1ref and R2ref of a bin and the next; the last bin takes the slope of the segment from bin 14 to 15. The table ROM holds 8 nodes by 16 bins, indexed 16 * node + bin.
+
+### 6.5 Refusals
+
+The generator writes no package and exits with status 1 when any of the following holds. It names up to six of the problems found.
+
+- **Anchor off its node.** For ss, tt and ff, at every one-degree step from 0 to 85 C (86 steps), R1 and R2 at 1.20 V are taken from the part's own sweep, interpolated linearly in temperature. For both windows (N = 128 and 1024) each count N * R is taken both rounded down and rounded up, and every pair is calibrated through the bit-exact search on the quantised tables. The tables are refused if the rounded coordinate of any of these calibrations is not 0, 2 or 4 for ss, tt or ff.
+- **Node order changes with temperature.** At every one-degree step from 0 to 85 C, each node's point on its quantised curve (R1ref and R2ref interpolated between bin centres and rounded) must lie below the next node's curve, a negative gap. The tables are refused if a gap is zero or positive for any node from 0 to 6 at any step.
+- **Node order in the fit.** The placement of a member refuses the fit when two neighbouring nodes are not in order along the coordinate at the member's point.
+- **Table values.** R1 at 1.20 V must rise from bin to bin at every node, and every value must fit its format. The most negative value of a signed field is kept out.
+- **Input.** An anchor without a sweep, a grid that lacks a point, has fewer than three supplies or two temperatures, or does not span 1.20 V and 0 to 85 C, a period that is not positive or not finite, a point given twice, a member named twice, or a member folder without sample ring tables.
+
+Two refusal cases of the generator's own tests are stored in tests/cases/: population_order_changes.csv, in which ss rises past tt near 42 C, and population_anchor_off_node.csv, in which tt lies 0.001 above ss in R2, less than one count of the fast window.
+
+### 6.6 Printed figures
+
+The generator prints the worst residual of the V(M) fits in mV and of the R1(V) fits, the range of slopes, R2 at 1.20 V of every node in bin 5, every member's coordinate (mean and range over its trim temperatures), and the coordinates to which ss, tt and ff calibrate at 0, 42 and 85 C. The package banner lists the part pinned at each node and every member's coordinate.
+
+<!-- figure: coordinate range of each member group (crossings, midway points, global draws, mismatch samples of tt, ss_cold and ff_hot), banner of rtl/rm_tables_pkg.sv from make tables with the extracted training sweep and the mismatch members -->
+
+<!-- figure: worst V(M) and R1(V) fit residuals of the committed tables, printed by make tables on the same inputs -->
+
+## 7. Model-level Monte Carlo
+
+### 7.1 Ring spreads
+
+model/ring_spread.csv holds the relative standard deviation of each ring's divided period (reference, R1 and R2) under mismatch. It has one row per corner (tt, ss_cold, ff_hot), supply (1.08, 1.20 and 1.32 V) and temperature (0, 27 and 85 C). `make ring-spread` writes it with model/rm_spread.py from 16 mismatch samples per corner, samples 1 to 16 of signoff's default seed, each a model-bench run of the extracted rings. The generator refuses a corner whose sample count differs from the one asked.
+
+In the committed file:
+
+- the three spreads fall as the supply rises, at every corner and temperature;
+- R1's spread falls from 0 to 85 C at every supply, while R2's and the reference's change less with temperature;
+- R1's spread is larger than R2's at tt and ss_cold, and the two are alike at ff_hot;
+- the reference's spread is several times smaller than either ring's.
+
+<!-- figure: relative period spread of the reference, R1 and R2 at 1.08, 1.20 and 1.32 V and 0, 27 and 85 C for tt, ss_cold and ff_hot, model/ring_spread.csv from make ring-spread -->
+
+Between its grid points the spread is interpolated bilinearly in supply and temperature. Beyond the grid it is held at the grid's edge.
+
+### 7.2 Draws
+
+The model bench runs the Monte Carlo on each corner's run without mismatch. A run whose header loads the kit's mismatch sections skips it. The periods of that run, simulated at nine points, are interpolated in frequency (quadratic in supply, then in temperature) onto the Monte Carlo grid:
+
+| Item | Value |
+|---|---|
+| draws | 1000 |
+| seed of the ring shifts | 7 |
+| seed of each draw's counter phases | 7 * 100003 + draw index |
+| supplies | 1.08 to 1.32 V in 40 mV steps (7) |
+| temperatures | 0 to 85 C in 10.625 C steps (9) |
+| trims | fine window, 1.20 V, at 0, 21.25, 42.5, 63.75 and 85 C |
+| conversions | every supply and temperature after each trim, fine and fast windows, with the run's jitter estimate |
+
+A draw takes one standard normal variate z for each of the three rings and scales that ring's period at every point by (1 + s * z), where s is the ring's spread at that supply and temperature. A ring thus keeps the sign and the size in sigmas of its shift over supply and temperature, while the size in periods follows the simulated spread. The draw then runs the model's own trims and conversions through the bit-exact arithmetic, and its figure is its worst fine-window error magnitude over every trim and point.
+
+### 7.3 Three-sigma figure
+
+The bench prints mc_draws, the mean and largest of the 1000 figures, and fine_err_3sigma_mv. That last figure is the 0.99865 quantile of the 1000 figures (one-sided 3 sigma of a normal), taken linearly between order statistics, which places it between the third-largest and second-largest draw. The row model_fine_error_3sigma holds it to 30 mV at tt, ss_cold and ff_hot.
+
+<!-- figure: fine_err_3sigma_mv, mc_fine_mean_mv and mc_fine_max_mv at tt, ss_cold and ff_hot, model bench on the extracted rings with the committed tables -->
+
+The mismatch samples from which the spreads come are the same samples that are training members of the committed tables (section 6.1).
+
+## 8. Error terms and verification
+
+### 8.1 Error terms
+
+The terms of the error after one trim at 1.20 V are listed in the following table. Only the trim rounding is fixed by the code; the other figures come from runs.
+
+| Term | Cause | Figure |
 |---|---|---|
-| parabola residual within a bin (generator) | 0.25 mV | 0.25 mV |
-| temperature interpolation, part in its own code (tt, trims every 3 C) | 5 mV | 6 mV |
-| spread of dM/dT within a code (code 2 draws, trims every 3 C) | 5 to 13 mV | 6 to 15 mV |
-| placement between two codes (tt_res_bcs, draw_205) | up to 28 mV | up to 30 mV |
-| quantisation of the conversion | 1 mV | 8 mV |
-| quantisation of the trim | 1 mV fine, 8 mV fast | 1 mV fine, 8 mV fast |
-| mismatch and jitter | not measured | not measured |
+| fit within a bin | one parabola of V against M and one R1 line per node and bin | <!-- figure: worst V(M) fit residual, generator output of make tables --> |
+| temperature interpolation | straight line between two bins at the residual's zero | <!-- figure: error of tt trimmed every few degrees, population bench --sweep on the training sweep --> |
+| process between nodes | a member's dM/dT differs from the blend of its two nodes; the position is rounded to a quarter of a node | <!-- figure: worst error of the members and test draws, population bench and held-apart sweep --> |
+| quantisation of the conversion | counts of the window | <!-- figure: difference of the bit-exact and the quantisation-free run, model bench ideal_err_max_mv against fine_err_max_mv --> |
+| quantisation of the trim | offset rounded to 16 LSBs; counts of the trim window | at most 8 LSBs (0.488 mV) from the offset rounding, plus <!-- figure: count term of a fast and a fine trim, population bench --> |
+| mismatch and jitter | local ring spread after the one-point trim; period jitter | <!-- figure: fine_err_3sigma_mv, model bench Monte Carlo --> |
 
-The terms do not add: the worst figures below include all of them except mismatch and jitter. Placement is the largest term. Where the cross distance between two code curves is smaller than the cross spread of their members, a part can calibrate to either code, depending on the trim temperature, and is then converted with that code's dM/dT. Mismatch and jitter are not in the own rows because the model bench, which adds them, is not built. The fine row therefore has no measured margin for them.
+The trim removes exactly the node blend and bin choice that a later conversion makes at the trim point. The quarter-node rounding of the position is common to the trim and to every conversion after it, so at 1.20 V and the trim temperature it leaves only the offset rounding. Away from that point it is part of the process term.
 
-## 8. Verification
+### 8.2 Rows and runs
 
-The project's own rows "Own rows: process spread" in the sign-off configuration run `python3 benches/population.py --rings build/extracted`. It simulates the test parts (two stored draws, both passive crossings and both midway points) at 1.08, 1.20 and 1.32 V and 0 and 85 C, trims each at 1.20 V at 0 C and again at 85 C, and converts every point through the bit-exact arithmetic with fixed-seed counter phases. It reports three figures: fine conversions after a fine trim, fast conversions after a fine trim, and fast conversions after a fast trim, which is how the whole-circuit row trims. The rows hold them to 30, 50 and 50 mV. `make held-apart RING_NETLISTS=build/extracted` simulates eight further draws at 1.08, 1.20 and 1.32 V and 0, 42.5 and 85 C, and trims at all three temperatures.
+The rows that judge the calibration are listed in the following table. The limits are the specification's.
 
-The figures of the committed tables are given in the following table. They come from the extracted rings of the sign-off configuration (R2 lengthened), with tables from a sweep of the seven anchors and draws 1 to 10, through the model arithmetic with counter quantisation.
-
-| Parts | Fine | Fast | Fast trim | Run |
+| Row or run | Bench | Parts and points | Limit | Figure |
 |---|---|---|---|---|
-| test draws 101, 102 | 18.5 mV | 18.6 mV | 22.6 mV | test parts of the population bench, evaluated by `benches/population.py --sweep` |
-| crossings (training anchors) | 5.2 mV | 5.2 mV | 4.0 mV | same |
-| midway points (training anchors) | 22.0 mV | 21.1 mV | 22.6 mV | same |
-| ss, tt, ff decks | 24.3 mV (ff) | 25.3 mV | 24.2 mV | training sweep |
-| training and test parts, trims every 3 C | 23.9 mV | 25.4 mV | 26.4 mV | training sweep, periods interpolated in temperature |
+| population_fine_error | `python3 benches/population.py --rings build/extracted` | test draws 101 and 102, both passive crossings and both midway points; 1.08, 1.20 and 1.32 V; 0 and 85 C; fine trims at 1.20 V at 0 and 85 C; fine conversions | 30 mV | <!-- figure: fine_err_max_mv, population bench --> |
+| population_fast_error | same | same, fine trims, fast conversions | 50 mV | <!-- figure: fast_err_max_mv, population bench --> |
+| population_fast_trim_error | same | same, fast trims, fast conversions | 50 mV | <!-- figure: fast_trim_err_max_mv, population bench --> |
+| process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | <!-- figure: calibrate.process at each corner and temperature, calibrate deck --> |
+| process_code_42c | same | 1.20 V at 42 C | 0 | <!-- figure: calibrate.process at 42 C, calibrate deck --> |
+| model_fine_error_typical | model bench | tt without mismatch; fine trims at 1.20 V every 5 C and at 27 C; conversions on a 10 mV by 5 C grid | 30 mV | <!-- figure: fine_err_max_mv at tt, model bench --> |
+| model_fine_error_3sigma | model bench, Monte Carlo of section 7 | tt, ss_cold and ff_hot | 30 mV | <!-- figure: fine_err_3sigma_mv, model bench --> |
+| held-apart sweep (no row) | `make -j3 held-apart RING_NETLISTS=build/extracted` | draws 201 to 208; 1.08, 1.20 and 1.32 V; 0, 42.5 and 85 C; trims at all three temperatures | none | <!-- figure: worst fine, fast and fast-trim errors, held-apart sweep --> |
 
-Fast calibrations at 1.20 V at 0 and 85 C return codes 0, 2 and 4 for the ss, tt and ff decks with 16 random phase pairs each. The ff deck shares code 4 with a fast training draw, which costs it most of its margin; ss and tt read 1.2 and 4.5 mV. The held-apart sweep (`make -j3 held-apart RING_NETLISTS=build/extracted`, eight draws, seeds 201 to 208, at 1.08, 1.20 and 1.32 V and 0, 42.5 and 85 C, trims at all three temperatures) read at most 15.7 mV fine (draw 201), 15.8 mV fast and 13.1 mV fast after a fast trim on the present rings. On the rings before R2 was lengthened, with the tables of that time, it had read 24.9 mV fine.
+The population bench draws its counter phases from a fixed seed and converts through the bit-exact arithmetic with the committed tables. It also prints the coordinate of every trim. Of its six test parts, the crossings and midway points are training members, so their figures check the fit rather than generalisation. The two test draws and the held-apart draws lie outside the training population.
 
-## 9. Attempts
-
-The scheme was reached in three recorded attempts, each measured by benches/population.py on the same test parts. The first two were measured on the schematic rings and the third on both the schematic and the extracted rings.
-
-| Attempt | Scheme | Draws, fine / fast | Crossings, fine / fast | Midway, fine / fast | Corners, fine |
-|---|---|---|---|---|---|
-| 1 | corner tables of the first landing: five process bins from the ss, tt and ff sweeps, eight bins over 0 to 85 C, squared-distance search | 51.7 / 49.8 mV | 70.9 / 71.7 mV | 18.8 / 20.0 mV | 18.4 mV |
-| 2 | seven anchors and six draws in eight codes, nearest-point L1 search, sixteen bins, a straight line per bin | 16.6 / 17.6 mV | 10.7 / 12.3 mV | 24.4 / 26.2 mV | 27.7 mV |
-| 3, schematic | search across the code curves, interpolated bins, a parabola per bin, code 7 a free cluster, 19 training parts | 18.7 / 18.7 mV | 8.4 / 9.9 mV | 18.2 / 16.3 mV | 26.5 mV |
-| 3, extracted | the same on the present drawn rings, 17 training parts | 18.5 / 18.6 mV | 5.2 / 5.2 mV | 22.0 / 21.1 mV | 24.3 mV |
-
-Attempt 1 missed both rows, and its calibration moved the code with the trim temperature. Attempt 2 met them on the test parts, but trims at every 3 C (periods interpolated between grid temperatures) reached 42 mV on a training part, from the nearest-point search, the bin sawtooth and the bow of V against M, which attempt 3 removes in turn. With attempt 3 on the present rings the same check reads at most 23.9 mV fine and 26.4 mV after a fast trim. The third attempt is the committed scheme. A change in the rings that would lower the part-to-part spread of dM/dT (for example another split of R1's stage delay between rppd and MOS) was not studied, so the placement term stays the largest.
+The mismatch samples that are training members are samples 1 to 16 of signoff's default seed at tt, ss_cold and ff_hot. A model-bench run of any of those samples therefore judges a training member.

@@ -41,19 +41,19 @@ After 8 clk cycles run rises. It reaches the reference domain through two flops,
 
 ### 3.2 Timing in clk cycles
 
-The following table gives the length of each phase at clk = 50 MHz with reference periods near 12.5 ns. The totals are from the RTL bench (RUNNAME, gated_clk pulses plus the two edges before the gate opens, section 3.5), at counts of the tt node at 1.20 V.
+The following table gives the length of each phase at clk = 50 MHz with reference periods near 12.5 ns. The totals are from the RTL bench (`signoff sim signoff/railmeter.toml rtl`, gated_clk pulses plus the two edges before the gate opens, section 3.5), at counts of the tt node at 1.20 V.
 
 | Phase | clk cycles |
 |---|---|
 | enable rise to gate rise | 11 to 13 |
 | window | N reference periods (80 fast, 640 fine at 12.5 ns) |
 | gate fall to counts held | about 4 |
-| fast conversion, enable to done | FASTCYC |
-| fine conversion, enable to done | FINECYC |
-| fast calibration, enable to done | CALCYC |
+| fast conversion, enable to done | 250 |
+| fine conversion, enable to done | 810 |
+| fast calibration, enable to done | 285 |
 | time-out, enable to done | 4098 to 4099 |
 
-After the counts are held, the arithmetic takes one division for M, one multiplication for M squared, in a calibration four table probes and one multiplication for each node that the search passes, then for each temperature bin a table read and three multiplications, and for the interpolation one division and one multiplication. A fast calibration at the tt node takes CALDIFF cycles more than a fast conversion of tt counts. A 12-bit timer starts at the edge that registers the inputs. When it has reached 4095 with the flags still missing, the next edge ends the conversion with code 0, status bit 2, done and window_done. The bin loop stops at the first bin whose residual is zero or negative, so a cold part takes fewer cycles than a hot one, and the calibration search stops at the first node at or below the point, so a slow part is found sooner than a fast one. At 1.08 V on the slow corner the reference period is about 15 ns, which adds about 16 cycles to the fast window.
+After the counts are held, the arithmetic takes one division for M, one multiplication for M squared, in a calibration four table probes and one multiplication for each node that the search passes, then for each temperature bin a table read and three multiplications, and for the interpolation one division and one multiplication. A fast calibration at the tt node takes 35 cycles more than a fast conversion of tt counts. A 12-bit timer starts at the edge that registers the inputs. When it has reached 4095 with the flags still missing, the next edge ends the conversion with code 0, status bit 2, done and window_done. The bin loop stops at the first bin whose residual is zero or negative, so a cold part takes fewer cycles than a hot one, and the calibration search stops at the first node at or below the point, so a slow part is found sooner than a fast one. At 1.08 V on the slow corner the reference period is about 15 ns, which adds about 16 cycles to the fast window.
 
 ### 3.3 Arithmetic
 
@@ -104,7 +104,7 @@ The clk domain is split between clk itself and gated_clk, the output of one sg13
 
 clock_enable drives GATE. It is cleared with every other clk-domain register while enable is low, so gated_clk is then stopped. With the clk edges numbered from the first after the rise of enable, clock_enable rises on edge 2 together with enable_sync, so the first gated_clk pulse comes on edge 3, the edge that registers the inputs. The gate adds no cycle to a conversion. clock_enable falls on the edge that raises done, either from the last arithmetic state or from a time-out, and that edge is the last one to pass the gate. Until enable falls, the controller then holds code, done and window_done with its clock stopped.
 
-A conversion that raises done on clk edge k therefore sees k - 2 gated_clk pulses. The RTL bench counts FASTGATED for a fast conversion and FINEGATED for a fine one, both at a reference period of 12.5 ns and clk at 50 MHz (RUNNAME). The fine window adds 896 reference periods, or 560 clk cycles, to the fast one. If enable rises within the resolution time of the synchroniser, enable_sync and clock_enable may rise on different edges, and the conversion then starts one edge later.
+A conversion that raises done on clk edge k therefore sees k - 2 gated_clk pulses. The RTL bench counts 248 for a fast conversion and 808 for a fine one, both at a reference period of 12.5 ns and clk at 50 MHz (`signoff sim signoff/railmeter.toml rtl`, which prints gated_clk_cycles_fast, gated_clk_cycles_fine and gated_clk_cycles_calibration_fast). The fine window adds 896 reference periods, or 560 clk cycles, to the fast one. If enable rises within the resolution time of the synchroniser, enable_sync and clock_enable may rise on different edges, and the conversion then starts one edge later.
 
 ## 4. Tables
 

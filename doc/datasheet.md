@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-railmeter measures the 1.2 V digital rail of an image sensor on which it sits (VMON) and returns a 15-bit code equal to volts times 2^14, one LSB being 61 uV. Three ring oscillators with unlike delay cells run from VMON: a reference ring of long-channel lv inverters, ring R1 of short lv inverters that drive each next gate through 45 kOhm of rppd, and ring R2 of hv inverters. The controller counts R1 and R2 over a window of 1024 (fine) or 128 (fast) divided reference periods. The two ratios fix the process code and temperature bin, and a parabola of V against M = (C1 - C2)/C1 for that bin gives the code. No voltage reference, bias current or temperature sensor is needed. A single calibration at 1.20 V, at any temperature, returns a process code and an offset that the system stores and feeds back. The technique is relative reference modelling, after Chung and Sun, "An All-Digital Voltage Sensor for Static Voltage Drop Measurements" (sections II and III).
+railmeter measures the 1.2 V digital rail of an image sensor on which it sits (VMON) and returns a 15-bit code equal to volts times 2^14, one LSB being 61 uV. Three ring oscillators with unlike delay cells run from VMON: a reference ring of long-channel lv inverters, ring R1 of short lv inverters that drive each next gate through 45 kOhm of rppd, and ring R2 of hv inverters. The controller counts R1 and R2 over a window of 1024 (fine) or 128 (fast) divided reference periods. The stored process position selects two neighbouring tables, the two ratios fix the temperature bin, and a parabola of V against M = (C1 - C2)/C1 for that bin gives the code. No voltage reference, bias current or temperature sensor is needed. A single calibration at 1.20 V, at any temperature, returns a process position and an offset that the system stores and feeds back. The technique is relative reference modelling, after Chung and Sun, "An All-Digital Voltage Sensor for Static Voltage Drop Measurements" (sections II and III).
 
 The monitor is made of two blocks, shown below. railmeter_analog is a transistor-level macro on VMON: three PMOS headers for power-down, the drawn ring core rm_rings, a buffer and a true single-phase divide-by-two per ring, and two kit cells that make ring_en and stop. railmeter_ctrl is synthesisable SystemVerilog on the kit's standard cells.
 
@@ -18,9 +18,9 @@ The monitor is made of two blocks, shown below. railmeter_analog is a transistor
          │    │ ref_clk    │ r1_clk   │ r2_clk         │
  ┌───────┴────┴────────────┴──────────┴────────────────┴──┐
  │ railmeter_ctrl: window gate, counters, synchronisers,  │
- │ process and temperature bins, divider, linear code     │
+ │ process position, temperature bins, divider, code      │
  └───┬────────────────────────────────────────────┬───────┘
-  clk, range, cal, proc_code, offset          code[14:0], done
+  clk, range, cal, proc_code, offset    code[14:0], status, done
 ```
 
 ## 2. Ports
@@ -35,10 +35,11 @@ The ports of the monitor are listed in the following table. The nets between the
 | clk | ctrl | in | 1 | controller clock, 10 to 50 MHz |
 | range | ctrl | in | 1 | 0 fine window (1024 reference periods), 1 fast window (128) |
 | cal | ctrl | in | 1 | 1 makes the conversion a calibration at 1.20 V |
-| proc_code | ctrl | in | 3 | stored process code |
-| offset | ctrl | in | 12 | stored offset in code LSBs, two's complement |
-| code | ctrl | out | 15 | voltage code 1 to 32767; 0 after a time-out; {proc_code, offset} after a calibration |
-| done | ctrl | out | 1 | code is valid; held until enable falls |
+| proc_code | ctrl | in | 5 | stored process position, {node[2:0], fraction[1:0]}, 0 to 28; 29 to 31 are taken as 28 |
+| offset | ctrl | in | 10 | stored offset in steps of 16 code LSBs (0.977 mV), two's complement, -512 to 511 |
+| code | ctrl | out | 15 | voltage code 1 to 32767; 0 after a time-out; {position[4:0], offset[9:0]} after a calibration |
+| status | ctrl | out | 3 | valid with done: bit 0 a calibration held its offset or position at a limit, bit 1 a code held at 1 or 32767, bit 2 a time-out |
+| done | ctrl | out | 1 | code and status are valid; held until enable falls |
 
 The controller's own ports and number formats are given in the controller description (sections 2 and 3.4).
 
@@ -92,15 +93,15 @@ A conversion starts on the rise of enable, which powers the three channels at on
 
 ### 4.2 Calibration
 
-A calibration is a conversion with cal = 1, made once with VMON at 1.20 V, at any temperature. The controller searches the table points of every process code for the nearest one to the measured (R1, R2) and then runs the conversion's own bin choice, so a later conversion of the same counts returns exactly 19661 (1.20 V). The result on code is {p[2:0], offset[11:0]}, with offset = 19661 minus the untrimmed code, saturated to -2048 to 2047. The system stores the 15 bits and drives them back on proc_code and offset for every later conversion. The fine window is the recommended calibration, since its quantisation is about eight times smaller (section 3, model rows); the fast window is what the whole-circuit rows use.
+A calibration is a conversion with cal = 1, made once with VMON at 1.20 V, at any temperature. It places the part along the process coordinate that a 1.20 V point observes: eight table nodes lie in order along it, the kit's ss, tt and ff at coordinates 0, 2 and 4 (nodes 2, 4 and 6), one more node past ff and two below ss. The controller finds the first node curve at or below the measured (R1, R2) and the position between it and the node before, in quarters of a node, then runs the conversion's own node blend and bin choice, so a later conversion of the same counts returns 19661 (1.20 V) to within half an offset step. The result on code is {position[4:0], offset[9:0]}, with the offset in steps of 16 LSBs, (19661 minus the untrimmed code, plus 8) shifted right by 4, held to -512 to 511 steps (-500.0 to +499.0 mV). status bit 0 reports an offset held at a limit, or a point below node 0 or past node 7. The system stores the 15 bits and drives them back on proc_code and offset for every later conversion, which blends the tables of the two nodes on either side of the position by its fraction. The fine window is the recommended calibration, since its quantisation is about eight times smaller (section 3, model rows); the fast window is what the whole-circuit rows use.
 
 ### 4.3 Power-down
 
-With enable low, or once window_done has risen, the three headers are off and the buffers and dividers are clamped, so the channels draw only leakage. The controller's clk passes the kit's clock-gate cell, which is closed while enable is low and from the edge that raises done until enable falls. Only the enable synchroniser and the gate enable stay on the free clock. The ring-domain registers are cleared while ring_en is low, and their clocks are stopped.
+With enable low, or once window_done has risen, the three headers are off and each headed rail is pulled to VSS by an NMOS on its header's gate, so the off state does not depend on leakage or on how long the channel was off. rails_low, a NAND3 of the three rails through two delay cells, holds the ring taps, the buffers' outputs and the dividers' state at 0 until all three rails are up, and closes those holds again only once a rail has fallen, so no hold pulls against a node that its rail still drives. Every start therefore begins from one state, and the first divided edge comes at the same time after any off-time (startup bench, section 3). The channels then draw only leakage. The controller's clk passes the kit's clock-gate cell, which is closed while enable is low and from the edge that raises done until enable falls. Only the enable synchroniser and the gate enable stay on the free clock. The ring-domain registers are cleared while ring_en is low, and their clocks are stopped.
 
 ### 4.4 Timing
 
-The timing of a conversion in clk cycles at 50 MHz is given in the following table, from the RTL bench with a reference period of 12.5 ns. At the typical corner and 1.20 V the divided reference period is 10.8 ns, and at the slow corner and 1.08 V up to 15.9 ns; the window scales with it.
+The timing of a conversion in clk cycles at 50 MHz is given in the following table, from the RTL bench with a reference period of 12.5 ns (`signoff sim signoff/railmeter.toml rtl`, gated_clk pulses plus the two edges before the gate opens). At the typical corner and 1.20 V the divided reference period is 10.8 ns, and at the slow corner and 1.08 V up to 15.9 ns; the window scales with it.
 
 | Phase | clk cycles |
 |---|---|
@@ -108,16 +109,16 @@ The timing of a conversion in clk cycles at 50 MHz is given in the following tab
 | window, fast | 128 reference periods (80 cycles at 12.5 ns) |
 | window, fine | 1024 reference periods (640 cycles at 12.5 ns) |
 | window end to counts held | about 4 |
-| fast conversion, enable to done | 338 |
-| fine conversion, enable to done | 897 |
-| fast calibration, enable to done | 466 |
+| fast conversion, enable to done | 250 |
+| fine conversion, enable to done | 810 |
+| fast calibration, enable to done | 285 |
 | time-out (a ring that never starts), enable to done with code 0 | 4098 to 4099 |
 
 ## 5. Integration
 
 ### 5.1 Trim storage
 
-The calibration result is one 15-bit word, {p, offset}, to be kept in fuses or non-volatile memory and fed back on proc_code and offset. Codes 0 to 7 are all in use; the kit's ss, tt and ff corners calibrate to 0, 2 and 4. The offset is applied after the table arithmetic, so a wrong word moves every later code by the offset error and may pick the wrong process table.
+The calibration result is one 15-bit word, {position, offset}, to be kept in fuses or non-volatile memory and fed back on proc_code and offset. Positions 0 to 28 are in use; the kit's ss, tt and ff corners calibrate to within half a node of positions 8, 16 and 24 (rounded coordinates 0, 2 and 4). A stored word whose status had bit 0 set is a part at or beyond the ends of the tables, and a system should treat its conversions with care. The offset is applied after the table arithmetic, so a wrong word moves every later code by the offset error and may blend the wrong process tables. An erased store (all ones) reads as position 28 and offset -1 step and is not flagged; it is for the system to know that a word was never written.
 
 ### 5.2 Timing constraints
 
