@@ -415,7 +415,7 @@ cover is not built yet say so; they stand in signoff/pending.
        The extraction's behaviour stays open in signoff/pending as a row
        whose reason starts with 'tool:'.
      - Own row ``r1_split_leg_shift`` (benches/split_leg.py, at most 1%)
-       at every corner: @@SPLIT@@. Planted fault
+       at every corner: +0.56, +0.62 and +0.54% at tt, ss_cold and ff_hot (``signoff sim signoff/railmeter.toml split_leg --corner C``, extracted R1). Planted fault
        ``r1_leg_order``. Ring-ratio rows at 1.20 and 1.08 V with mismatch.
    * - RV6
      - With the headers off the headed rails floated at 0.11 to 0.32 V,
@@ -451,7 +451,8 @@ cover is not built yet say so; they stand in signoff/pending.
        nodes in coordinate order, ss, tt and ff pinned at coordinates 0, 2
        and 4, and interpolation between the two neighbouring nodes; the
        tables were refitted from the extracted rings over the training
-       sweep with 16 mismatch samples of each corner as members (design
+       sweep with mismatch samples 9 to 24 of each corner as members, so
+       that samples 1 to 8, which the rows judge, stay out of the fit (design
        note on the fine error under mismatch, attempt 3).
      - Row ``fine_error`` (model bench, 8 samples a corner): @@FINE@@.
        Own row ``model_fine_error_3sigma`` (1000 model-level draws a
