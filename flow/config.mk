@@ -63,10 +63,10 @@ export TNS_END_PERCENT        = 100
 # ----------------------------------------------------------------------------
 # Routing and fill
 # ----------------------------------------------------------------------------
-# Fill goes in ahead of detailed routing, so that the router's count of
-# violations covers it too, and holds no decap cells.
+# Fill goes in after detailed routing, in the flow's own fill step, and
+# holds no decap cells. Put in ahead of the router, it left no free site for
+# the diode that the antenna repair after detailed routing inserts, and
+# detailed placement of that diode failed (DPL-0036).
 
 export FASTROUTE_TCL        = $(PROJECT_ROOT)/flow/fastroute.tcl
-export FILL_CELLS           =
-export RAILMETER_FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export PRE_DETAIL_ROUTE_TCL = $(PROJECT_ROOT)/flow/pre_route.tcl
+export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2

@@ -84,14 +84,20 @@ class RingTable:
         return min((min(periods), key) for key, periods in self.points.items())
 
 
-def read_table(path):
+def csv_reader(path, what, columns):
+    """Rows of a CSV file without its comment lines, which must hold the columns."""
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"ring table {path} not found")
+        raise ModelError(f"{what} {path} not found")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     reader = csv.DictReader(lines)
-    if reader.fieldnames is None or any(name not in reader.fieldnames for name in COLUMNS):
-        raise ModelError(f"{path} lacks columns {', '.join(COLUMNS)}")
+    if reader.fieldnames is None or any(name not in reader.fieldnames for name in columns):
+        raise ModelError(f"{path} lacks columns {', '.join(columns)}")
+    return path, reader
+
+
+def read_table(path):
+    path, reader = csv_reader(path, "ring table", COLUMNS)
     rows = []
     for number, row in enumerate(reader, start=2):
         try:
@@ -379,13 +385,7 @@ class Spread:
 
 
 def read_spread(path, corner):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"ring spread {path} not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames is None or any(name not in reader.fieldnames for name in SPREAD_COLUMNS):
-        raise ModelError(f"{path} lacks columns {', '.join(SPREAD_COLUMNS)}")
+    path, reader = csv_reader(path, "ring spread", SPREAD_COLUMNS)
     rows = []
     for number, row in enumerate(reader, start=2):
         if row["corner"] != corner:

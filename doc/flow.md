@@ -45,7 +45,7 @@ The flow repairs both Liberty corners at once (CORNERS = slow fast). The librari
 | clock tree | at most 8 sinks a cluster, buffers every 100 um | Liberty's fanout limit of 8 |
 | timing repair | after the tree, with the constraints read again | port budgets follow the tree |
 | setup and hold margin of the repair | 0.05 ns | |
-| filler | sg13g2_fill_1 and _2, placed before detailed routing | the router's check covers the filler, no decap cells |
+| filler | sg13g2_fill_1 and _2, placed by the flow's own fill step after detailed routing | the antenna repair after detailed routing needs free sites for its diodes (placed ahead of the router, the fill left none and detailed placement of a diode failed); no decap cells |
 
 ## 3. Timing runs
 
