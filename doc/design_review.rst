@@ -454,9 +454,13 @@ cover is not built yet say so; they stand in signoff/pending.
        sweep with mismatch samples 9 to 24 of each corner as members, so
        that samples 1 to 8, which the rows judge, stay out of the fit (design
        note on the fine error under mismatch, attempt 3).
-     - Row ``fine_error`` (model bench, 8 samples a corner): @@FINE@@.
+     - Row ``fine_error`` (model bench, 8 samples a corner): 8.19, 14.28 and 14.29 mV at tt, ss_cold and ff_hot, samples 1 to 8 outside the fit (clean-clone CI run of commit ceadeac).
        Own row ``model_fine_error_3sigma`` (1000 model-level draws a
-       corner with the spreads of model/ring_spread.csv): @@SIGMA@@.
+       corner with the spreads of model/ring_spread.csv): 35.31, 27.69 and 43.03 mV, missed at tt and ff_hot and open in
+       signoff/pending with its cause, one calibration point that cannot
+       tell process from ring mismatch. The population rows regressed at
+       the passive crossing tt_res_bcs (44.01 mV fine), now a member
+       rather than a code, and are open as well.
    * - RV9
      - The controller is about fifty times the analog core in area.
      - margin

@@ -1,6 +1,6 @@
 # railmeter
 
-railmeter is a supply droop monitor for the 1.2 V digital rail of a column-parallel image sensor, in IHP SG13G2. It converts the rail that it sits on (VMON, 1.08 to 1.32 V, 0 to 85 C) into a 15-bit code equal to volts times 2^14, so one LSB is 61 uV. Three ring oscillators with unlike delay cells run from VMON and two of them are counted against the third, so no voltage reference, bias current or temperature chamber is needed. A single calibration at 1.20 V gives a process code and an offset that the system stores and feeds back. The technique is relative reference modelling, after Chung and Sun, "An All-Digital Voltage Sensor for Static Voltage Drop Measurements" (sections II and III).
+railmeter is a supply droop monitor for the 1.2 V digital rail of a column-parallel image sensor, in IHP SG13G2. It converts the rail that it sits on (VMON, 1.08 to 1.32 V, 0 to 85 C) into a 15-bit code equal to volts times 2^14, so one LSB is 61 uV. Three ring oscillators with unlike delay cells run from VMON and two of them are counted against the third, so no voltage reference, bias current or temperature chamber is needed. A single calibration at 1.20 V gives a process position and an offset that the system stores and feeds back. The technique is relative reference modelling, after Chung and Sun, "An All-Digital Voltage Sensor for Static Voltage Drop Measurements" (sections II and III).
 
 ## 1. Block diagram
 
@@ -18,32 +18,36 @@ The analog channels and the controller share the monitored rail, as shown below.
          │    │ ref_clk    │ r1_clk   │ r2_clk         │
  ┌───────┴────┴────────────┴──────────┴────────────────┴──┐
  │ railmeter_ctrl: window gate, counters, synchronisers,  │
- │ process and temperature bins, divider, linear code     │
+ │ process position, temperature bins, divider, code      │
  └───┬────────────────────────────────────────────┬───────┘
-  clk, range, cal, proc_code, offset          code[14:0], done
+  clk, range, cal, proc_code, offset    code[14:0], status, done
 ```
 
 ## 2. Results
 
-The drawn core rm_rings holds the three rings. Every bench simulates their capacitance-only extractions, while the headers, buffers, dividers and kit cells stay schematics with junction areas and estimated wire loads. The datasheet (doc/datasheet.md, section 3) lists every row with its limit, worst figure, corner and source. The table below gives the main figures of the clean-clone CI run named under it.
+The drawn core rm_rings holds the three rings. Every bench simulates their capacitance-only extractions, while the headers, buffers, dividers and kit cells stay schematics with junction areas and estimated wire loads. The datasheet (doc/datasheet.md, section 3) lists every row with its limit, worst figure, corner and source. The table below gives the main figures of the clean-clone CI run of commit ceadeac, and of the runs named in the datasheet where that run gave none.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 3.15 mV | 2.63 mV | 7.29 mV | convert, extracted rings |
-| model against the whole circuit, same sequence | 10 mV | 3.72 mV | 2.26 mV | 0.73 mV | convert, model and extracted rings |
-| process code from calibration at 1.20 V, 0 and 85 C | exact | 2, 2 | 0, 0 | 4, 4 | calibrate, extracted rings |
-| fine-window error, one fine trim, 8 mismatch samples | 30 mV | 8.23 mV | 29.68 mV | 30.95 mV, missed | model |
-| fast-window error, one fine trim, 8 mismatch samples | 50 mV | 9.76 mV | 29.80 mV | 31.75 mV | model |
-| start-up to full swing, 1.08 / 1.32 V | 20 ns | 6.95 / 5.42 ns | 7.56 / 5.35 ns | 7.72 / 6.28 ns | startup, extracted rings |
-| active power, fine window, 1.20 V, 27 C | 400 uW | 98.1 uW | | | power, extracted rings |
-| standby current, 1.32 V, 85 C | 500 nA | | | 74.1 nA | standby, extracted rings |
-| average power, one fine conversion a millisecond (stretch, 1 uW) | | 19.8 uW | | | model, controller from Liberty |
-| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | rtl (Icarus, 84 model vectors) |
-| controller routing violations; slack slow setup/hold, fast setup/hold | 0; 0 ns | 0; 0.356, 0.207, 1.595, 0.055 ns | | | flow (kit's OpenROAD flow) |
+| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 1.43 mV | 1.40 mV | 3.59 mV | convert, extracted rings |
+| model against the whole circuit, same sequence | 10 mV | 1.95 mV | 0.00 mV | 1.34 mV | convert, model and extracted rings |
+| rounded process coordinate from calibration at 1.20 V, 0, 42 and 85 C | exact | 2 | 0 | 4 | calibrate, extracted rings |
+| fine-window error, one fine trim, samples 1 to 8 (outside the fit) | 30 mV | 8.19 mV | 14.28 mV | 14.29 mV | model |
+| fine-window error, 3 sigma of 1000 model-level draws | 30 mV | 35.31 mV, missed | 27.69 mV | 43.03 mV, missed | model |
+| fast-window error, one fine trim, 8 mismatch samples | 50 mV | 9.88 mV | 15.80 mV | 15.61 mV | model |
+| start-up to full swing, 1.08 / 1.32 V | 20 ns | 8.79 / 6.61 ns | 9.34 / 6.69 ns | 8.89 / 7.05 ns | startup, extracted rings |
+| first divided edge, 100 ns against 10 us off, 1.08 / 1.32 V | 5% | 0.90 / 1.02% | 0.84 / 1.30% | 0.84 / 0.55% | startup, extracted rings |
+| R1 period shift with its rppd body couplings restored | 1% | 0.56% | 0.62% | 0.54% | split_leg, extracted R1 |
+| smallest ring ratio with mismatch, 1.20 / 1.08 V | 1.5 | 2.064 / 2.033 | 1.701 / 1.554 | 2.698 / 2.662 | rings, extracted rings |
+| active power, fine window, 1.20 V, 27 C | 400 uW | 111.7 uW | | | power, extracted rings |
+| standby current, 1.32 V, 85 C, nominal / 8 samples | 500 nA | | | 107.6 / 110.8 nA | standby, extracted rings |
+| population of process draws, fine error | 30 mV | 44.01 mV, missed | | | population, model arithmetic on extracted ring runs |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | rtl (Icarus, 91 model vectors) |
+| controller routing violations; slack slow setup/hold, fast setup/hold | 0; 0 ns | 0; 0.344, 0.135, 1.616, 0.003 ns | | | flow (kit's OpenROAD flow) |
 
-The fine-window row is missed at the fast corner by three of eight mismatch samples, and stands open in signoff/pending with its best figure (design note on the fine error under mismatch). Changing the calibration search to weigh the distances along and across the code curves alike brought it from 43.3 to 30.95 mV. The own rows (shortest divided ring period against the constraints' 2.5 ns, ring ratios with mismatch, divider levels, and the population of process draws at 19.27 mV fine) are all met. The routed controller has 163053 um² of cells (12852 cells) on a 665 by 665 um die. The drawn core passes the kit's DRC deck with no error, matches its schematic in LVS, and measures 56.5 by 58.0 um, 3279 um² (`signoff run signoff/rings.toml`). All three planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on, one R1 resistor shorted in the layout, which moved the fine error at tt from 4.6 to 81 mV in a model run before the search change) and the layout fault (reference ring drawn without its substrate tie) were caught.
+The process code is now a coordinate with two fraction bits between eight ordered table nodes, the offset covers -500 to +499 mV in steps of 16 LSB, and a 3-bit status flags a calibration held at a limit, a code held at a limit and a time-out. The fine-window row is met at every corner on samples 1 to 8, which the tables' fit leaves out. Three own rows stand open in signoff/pending with their figures: the model-level 3-sigma fine error (ring mismatch moves a part along the process coordinate by up to a node), and the population's fine and fast-trim rows at the passive crossing tt_res_bcs, which the coordinate serves as a training member rather than with tables of its own (design note on the fine error under mismatch). The channels now have a defined power-down state: each headed rail is pulled to VSS while off, and every start begins from one held state. The drawn core measures 71.46 by 22.79 um, 1628.6 um², passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/rings.toml`). All five planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on, one R1 resistor shorted in the layout, R1's legs in ring order, one rail pull-down left out) and the layout fault (reference ring drawn without its substrate tie) were caught in that run.
 
-These figures come from one run of .ci/run on a clean clone with an empty HOME (commit 8d3fc8e), which took 1665 s of wall time and 8922 CPU seconds on 8 cores and exited with 0. It ended on SIGNOFF PASS for the drawn core and on SIGNOFF OPEN for the monitor, every failing item being on the pending list. The three convert runs took 839 to 1085 CPU seconds each, the six calibrate runs 232 to 281, the 25 model runs 69 to 90, and the flow bench 1516. The convert bench at tt with the channel sweeps' solver settings (`make bound-sweep`, outside CI, commit 18eac65, on the tables of that time) read 1.87 mV, within 23 LSB of the CI codes of that time, which bounds the numerical error of the bench's figure.
+The run of commit ceadeac took 2950 s of wall time and 16027 CPU seconds on 8 cores and ended on SIGNOFF FAIL: the convert bench at ff_hot passed its 30-minute time-out, and the controller's flow stopped in detailed placement of an antenna diode, for which the fill placed ahead of routing left no site. The convert runs took 1660 and 1511 CPU seconds at tt and ss_cold, the nine calibrate runs 368 to 518, the model runs 117 to 191 and the population bench 619.
 
 ## 3. Use
 
@@ -54,14 +58,15 @@ make convert
 make test
 ```
 
-`make test` builds the d_cosim model of the controller, draws the core and extracts its rings, runs the project's own pytest tests, prints the open items of signoff/pending, and then runs `signoff run` on signoff/rings.toml (the drawn core) and on signoff/railmeter.toml (the monitor). signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test` and repeats both verdicts, the monitor's last, after the run's wall and CPU time. The clean-clone run of commit 8d3fc8e took 1665 s of wall time and 8922 CPU seconds (about 149 CPU-minutes) on 8 cores, of which the controller's flow bench took 1516.
+`make test` builds the d_cosim model of the controller, draws the core and extracts its rings, runs the project's own pytest tests, prints the open items of signoff/pending, and then runs `signoff run` on signoff/rings.toml (the drawn core) and on signoff/railmeter.toml (the monitor). signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test` and repeats both verdicts, the monitor's last, after the run's wall and CPU time. The wall and CPU time of the latest clean-clone run are given in section 2.
 
 Other targets are listed below. The longer ones are run outside CI and their results are recorded in doc/.
 
 | Target | Work |
 |---|---|
-| `make -j3 population RING_NETLISTS=build/extracted` | training sweep of the calibration over process spread (seven anchors and ten global draws) |
-| `make tables RING_NETLISTS=build/extracted` | rtl/rm_tables_pkg.sv from the training sweep |
+| `make -j3 population RING_NETLISTS=build/extracted` | training sweep of the calibration over process spread (the three corners, four other anchors of the earlier tables and ten global draws) |
+| `make ring-spread` | the model bench at tt, ss_cold and ff_hot with 24 mismatch samples into build/spread/, and model/ring_spread.csv from them |
+| `make tables RING_NETLISTS=build/extracted` | rtl/rm_tables_pkg.sv from the training sweep and mismatch samples 9 to 24 |
 | `make -j3 held-apart RING_NETLISTS=build/extracted` | eight further draws, trimmed at 0, 42.5 and 85 C |
 | `make layout`, `make check-rules`, `make layout-png` | GDS of the core, own LU.b and wide-line spacing check, picture |
 | `make crossings`, `make convert-mismatch` | short benches at the range crossings, and the whole circuit under one mismatch draw |

@@ -170,9 +170,20 @@ Two refusal cases of the generator's own tests are stored in tests/cases/: popul
 
 The generator prints the worst residual of the V(M) fits in mV and of the R1(V) fits, the range of slopes, R2 at 1.20 V of every node in bin 5, every member's coordinate (mean and range over its trim temperatures), and the coordinates to which ss, tt and ff calibrate at 0, 42 and 85 C. The package banner lists the part pinned at each node and every member's coordinate.
 
-<!-- figure: coordinate range of each member group (crossings, midway points, global draws, mismatch samples of tt, ss_cold and ff_hot), banner of rtl/rm_tables_pkg.sv from make tables with the extracted training sweep and the mismatch members -->
+The committed tables place their members as follows (package banner of rtl/rm_tables_pkg.sv, `make tables RING_NETLISTS=build/extracted`; ranges over the trim temperatures):
 
-<!-- figure: worst V(M) and R1(V) fit residuals of the committed tables, printed by make tables on the same inputs -->
+| Members | Count | Coordinate |
+|---|---|---|
+| mismatch samples of ss_cold | 16 | -1.46 to +0.44 |
+| mismatch samples of tt | 16 | +1.09 to +2.33 |
+| mismatch samples of ff_hot | 16 | +3.03 to +4.40 |
+| global draws 1 to 10 | 10 | -1.51 to +4.24 |
+| passive crossings | 2 | +0.45 to +2.85 |
+| midway points | 2 | +0.96 to +2.96 |
+
+The mismatch of one corner spreads its samples over 1.2 to 1.9 nodes, wider than the step from ss to the midway point. tt_res_bcs alone moves by 0.84 of a node between trims at 0 and 85 C (+0.45 to +1.29).
+
+The same run printed a worst V(M) fit residual of +0.265 mV (node 6, bin 15) and a worst R1(V) residual of -0.00552 (node 2, bin 15), slopes from -0.8267 to -0.4199 V per unit M, and ss, tt and ff at coordinates 0, 2 and 4 when trimmed at 0, 42 and 85 C.
 
 ## 7. Model-level Monte Carlo
 
@@ -184,10 +195,18 @@ In the committed file:
 
 - the three spreads fall as the supply rises, at every corner and temperature;
 - R1's spread falls from 0 to 85 C at every supply, while R2's and the reference's change less with temperature;
-- R1's spread is larger than R2's at tt and ss_cold, and the two are alike at ff_hot;
+- R1's spread is larger than R2's at every corner, supply and temperature;
 - the reference's spread is several times smaller than either ring's.
 
-<!-- figure: relative period spread of the reference, R1 and R2 at 1.08, 1.20 and 1.32 V and 0, 27 and 85 C for tt, ss_cold and ff_hot, model/ring_spread.csv from make ring-spread -->
+At 1.20 V and 27 C the committed file holds (relative standard deviation of the divided period, 24 samples):
+
+| Corner | reference | R1 | R2 |
+|---|---|---|---|
+| tt | 0.20% | 1.36% | 1.00% |
+| ss_cold | 0.21% | 1.47% | 1.07% |
+| ff_hot | 0.19% | 1.21% | 0.94% |
+
+R1's spread runs from 0.95% (ff_hot, 1.32 V, 85 C) to 1.81% (ss_cold, 1.08 V, 0 C), R2's from 0.83% to 1.39%.
 
 Between its grid points the spread is interpolated bilinearly in supply and temperature. Beyond the grid it is held at the grid's edge.
 

@@ -43,6 +43,8 @@ The calibration bench takes about 6 CPU-minutes a run, so it was run at the two 
 
 Every run finished with done, so the controller and the channels work at these crossings. At one temperature each the calibration returns the neighbouring code, because the rppd corner moves R1 against the MOS corner and the corner tables of that commit know only the ss-tt-ff line. A code is right at a passive crossing when the conversions after it hold their error, which is what the population rows judge (fine and fast error over the passive crossings, test draws and midway points, through the tables fitted over process spread). These calibrations are not repeated in CI, and no row of the MOS corner's code is kept for them.
 
+These runs, and those of section 4, were made with the tables of process codes that preceded the process coordinate (calibration description), and were not repeated with the present tables, whose calibration returns a position in quarters of a node.
+
 ## 4. Whole circuit under one mismatch draw
 
 `make convert-mismatch` runs the whole-circuit bench (benches/convert.py) once at tt and once at ss_cold under one fixed mismatch draw, outside CI. `signoff sim` takes `--samples 0` or at least 2, and with 2 it runs the convert bench at the nominal point and at two draws, three whole-circuit runs of 13 to 17 CPU-minutes each. The target therefore takes the header, netlist and ngspice start-up file of one of signoff's own samples of the rings bench (the kit's mismatch sections and `.option seed=N`, the same header that signoff gives the convert bench's sample N) and hands them to the convert bench as $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A draw is fixed by its seed and the netlist. The runs on the present design and bench (drawn and extracted rings with R2 at 0.54 and 0.50 um, the tables fitted over process spread, the convert bench of commit 25b3e9c with its digital clock source, 1 ns largest step and reltol 5e-4) are given in the following table, with the stored trim of each run beside its errors. The same corners without mismatch read 3.15 mV (p = 2, offset -59) at tt and 2.63 mV (p = 0, offset +11) at ss_cold in the clean-clone CI run of that commit.

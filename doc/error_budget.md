@@ -31,3 +31,7 @@ which is given for V = 1.08 and 1.32 V.
 The mismatch left after the trim is at most 1.5 mV in 8 samples at every corner, against the 6 mV line of the budget. Without the trim it would be up to 11.5 mV, so the trim is what keeps mismatch inside its line. The mismatch of R1 also moves the temperature estimate (1% of R1 is about 3.4 C at ss_cold), which the trim removes at 1.20 V in the same way, and whose residual over supply is not separated here. At ss_cold, 1.08 V, two of the 8 samples first failed their operating point (see the design note on the rings bench's start), so the 1.08 V samples there come from a later run of the bench, which starts from 0 V (`signoff sim signoff/railmeter.toml rings --corner ss_cold --samples 8 --at vdd=1.08`). Its sample 1 repeated the earlier run's figures.
 
 The figures are from the schematic of every block but the rings, which are the drawn core's extraction. The slope is the nominal part's, and counter quantisation is not included. They were taken on the first drawing of the core, before R2's hv lengths were raised from 0.52 and 0.47 um to 0.54 and 0.50 um (see the design note on R2 at the fastest point), and were not repeated on the present core, whose mismatch rows CI runs at every corner.
+
+## 3. Mismatch and the process coordinate
+
+The figures above hold the process code or position fixed. Since the calibration places a part along the process coordinate from its own R1 and R2 at 1.20 V, ring mismatch also moves the position, by about a node for a 3-sigma shift of R2 at ff_hot, and the part is then read with the temperature slope of M of another node. That term, not the one of section 2, sets the model-level 3-sigma fine error of the model bench (design note on the fine error under mismatch, attempt 3).

@@ -53,35 +53,25 @@ After the flow, OpenROAD times the routed layout once for each corner, with only
 
 ## 4. Results
 
-The figures below come from the flow bench, `signoff sim signoff/railmeter.toml flow --corner tt`, on the tree of commit 8d3fc8e, clock gate included. A run of `make flow` with the same settings just before gave identical timing reports, and the checks of the clock gate's enable and of Liberty's limits below come from it.
+The figures below come from `make flow FLOW_WORK=... FLOW_CORES=3` on the tree of commit 97a1ebc (the flow bench runs the same target with two threads), with the controller of the process coordinate and its status output.
 
 | Figure | Value | Limit |
 |---|---|---|
 | routing violations after detailed routing | 0 | |
 | antenna violations (nets) | 0 | |
 | violations, the sum | 0 | 0 |
-| setup slack, slow corner | 0.356 ns (r2_clk) | at least 0 |
-| hold slack, slow corner | 0.207 ns | at least 0 |
-| setup slack, fast corner | 1.595 ns | at least 0 |
-| hold slack, fast corner | 0.055 ns | at least 0 |
-| cell area without filler | 163053 um² | |
-| cells without filler | 12852 | |
-| die, core | 665 by 665 um, 629 by 627 um | |
+| setup slack, slow corner | 0.344 ns | at least 0 |
+| hold slack, slow corner | 0.135 ns | at least 0 |
+| setup slack, fast corner | 1.616 ns | at least 0 |
+| hold slack, fast corner | 0.003 ns | at least 0 |
+| cell area without filler | 221286 um² | |
+| cells without filler | 18102 | |
 
-The worst setup paths are the 13-bit ring counters at the slow corner (0.36 to 0.62 ns). The clk domain's worst path, from the temperature bin through the table ROM into the calibration distance, has 1.31 ns to spare at 20 ns. The enable of the clock gate meets its setup with 18 ns and its hold with 1.4 ns at the slow corner. Liberty's slew, capacitance and fanout limits are met at the slow corner.
+The fast corner's hold slack is thin. The controller grew from 12852 to 18102 cells with the node blend, the calibration's gap search and the status; the design review's RV9 (not built yet) plans the lean controller.
 
 ## 5. Run time
 
-The bench took 927 s of wall time and 1687 CPU seconds, of which detailed routing took 1230 CPU seconds on two threads. This is far over the 6 CPU minutes budgeted for the flow. The 12852 cells are mostly the top level's table ROM and datapath (about 8400 cells after synthesis) and the multiplier (about 3100). The router starts with about 3800 violations, nearly all on Metal2 at the cells' pins, and needs seven passes to clear them. The bench's time-out is set to 45 minutes.
-
-Detailed routing alone took the following CPU time in the runs that chose the settings, on two threads and with other work on the machine, which moves such times by a fifth or more.
-
-| Utilisation, density, padding | Held back on Metal2 | Violations after the first pass | Detailed routing |
-|---|---|---|---|
-| 55%, 0.65, none | 30% | 6494 | 51 min |
-| 40%, 0.62, one site | 30% | 5590 | 35 min |
-| 40%, 0.62, one site | 50% | 3832 | 26 min |
-| same, the bench's run | 50% | 3832 | 20.5 min |
+In that run detailed routing took 803 s of wall time and 2259 CPU seconds on three threads. This is far over the 6 CPU minutes budgeted for the flow (signoff/pending, cpu_budget). The bench's time-out is set to 45 minutes.
 
 ## 6. Checks not run
 

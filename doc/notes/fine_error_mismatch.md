@@ -34,7 +34,7 @@ The committed fit takes samples 9 to 24 as members (mk/population.mk, TABLE_MEMB
 | members 9 to 24 (committed) | 14.3 mV (outside the fit) | 32.1 / 26.7 / 33.8 mV | 44.0 mV |
 | members 9 to 24, draws 1 to 24 | 15.7 mV (outside the fit) | 27.8 / 28.0 / 38.2 mV | 42.9 mV |
 
-The committed fit has the smallest worst 3-sigma figure. Draws 11 to 24, outside its fit, read up to 39.1 mV (draw_24).
+The committed fit has the smallest worst 3-sigma figure. Draws 11 to 24, outside its fit, read up to 39.1 mV (draw_24). With the spreads of all 24 samples, whose ff_hot spreads take in samples 17 and 19, and with jitter, the model bench read 35.31, 27.69 and 43.03 mV at three sigma at tt, ss_cold and ff_hot, and the fine_error row 8.19, 14.28 and 14.29 mV on samples 1 to 8 (clean-clone CI run of commit ceadeac).
 
 ## What limits the coordinate
 
