@@ -47,7 +47,7 @@ The drawn core rm_rings holds the three rings. Every bench simulates their capac
 
 The process code is now a coordinate with two fraction bits between eight ordered table nodes, the offset covers -500 to +499 mV in steps of 16 LSB, and a 3-bit status flags a calibration held at a limit, a code held at a limit and a time-out. The fine-window row is met at every corner on samples 1 to 8, which the tables' fit leaves out. Three own rows stand open in signoff/pending with their figures: the model-level 3-sigma fine error (ring mismatch moves a part along the process coordinate by up to a node), and the population's fine and fast-trim rows at the passive crossing tt_res_bcs, which the coordinate serves as a training member rather than with tables of its own (design note on the fine error under mismatch). The channels now have a defined power-down state: each headed rail is pulled to VSS while off, and every start begins from one held state. The drawn core measures 71.46 by 22.79 um, 1628.6 um², passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/rings.toml`). All five planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on, one R1 resistor shorted in the layout, R1's legs in ring order, one rail pull-down left out) and the layout fault (reference ring drawn without its substrate tie) were caught in that run.
 
-The run of commit ceadeac took 2950 s of wall time and 16027 CPU seconds on 8 cores and ended on SIGNOFF FAIL: the convert bench at ff_hot passed its 30-minute time-out, and the controller's flow stopped in detailed placement of an antenna diode, for which the fill placed ahead of routing left no site. The convert runs took 1660 and 1511 CPU seconds at tt and ss_cold, the nine calibrate runs 368 to 518, the model runs 117 to 191 and the population bench 619.
+The run of commit ceadeac took 2950 s of wall time and 16027 CPU seconds on 8 cores and ended on SIGNOFF FAIL: the convert bench at ff_hot passed its 30-minute time-out, and the controller's flow stopped in detailed placement of an antenna diode, for which the fill placed ahead of routing left no site. The convert runs took 1660 and 1511 CPU seconds at tt and ss_cold, the nine calibrate runs 368 to 518, the model runs 117 to 191 and the population bench 619. The clean-clone CI run of commit 955a5d8, with the flow's fill after routing and a 45-minute convert time-out, took 2955 s of wall time and 16749 CPU seconds and exited with 0, on SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the monitor, whose failing items are the three open rows above; every figure of the table above came out the same in it, with convert at ff_hot 3.59 mV (1764 CPU seconds) and the flow at 0 violations and the slacks given (2979 CPU seconds).
 
 ## 3. Use
 

@@ -45,7 +45,7 @@ The controller's own ports and number formats are given in the controller descri
 
 ## 3. Electrical characteristics
 
-The figures below come from one run of .ci/run on a clean clone of commit ceadeac (empty HOME), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so. In that run the convert bench at ff_hot ran past its time-out and the controller's flow stopped in detailed placement of an antenna diode; those figures come from the runs named in their rows, on commit 97a1ebc, which differs from ceadeac in the flow's fill step and the convert bench's time-out alone. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
+The figures below come from one run of .ci/run on a clean clone of commit ceadeac (empty HOME), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so. In that run the convert bench at ff_hot ran past its time-out and the controller's flow stopped in detailed placement of an antenna diode; those figures come from the runs named in their rows, on commit 97a1ebc, which differs from ceadeac in the flow's fill step, the convert bench's time-out and a shared CSV reader of the model, with the same circuits and tables. The clean-clone CI run of commit 955a5d8 then gave the same figures for every row of both tables, those of ff_hot convert and of the flow included. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
 
 The rows of the specification are listed in the following table.
 
