@@ -230,9 +230,9 @@ A draw takes one standard normal variate z for each of the three rings and scale
 
 The bench prints mc_draws, the mean and largest of the 1000 figures, and fine_err_3sigma_mv. That last figure is the 0.99865 quantile of the 1000 figures (one-sided 3 sigma of a normal), taken linearly between order statistics, which places it between the third-largest and second-largest draw. The row model_fine_error_3sigma holds it to 30 mV at tt, ss_cold and ff_hot.
 
-<!-- figure: fine_err_3sigma_mv, mc_fine_mean_mv and mc_fine_max_mv at tt, ss_cold and ff_hot, model bench on the extracted rings with the committed tables -->
+The model bench read, over 1000 draws (clean-clone CI run of commit 955a5d8): tt mean 6.21 mV, 3 sigma 35.31 mV, largest 43.34 mV; ss_cold 6.55, 27.69 and 29.53 mV; ff_hot 7.29, 43.03 and 46.70 mV. The row's 30 mV is missed at tt and ff_hot and stands in signoff/pending.
 
-The mismatch samples from which the spreads come are the same samples that are training members of the committed tables (section 6.1).
+The spreads come from samples 1 to 24, of which samples 9 to 24 are also training members of the committed tables (section 6.1); the draws themselves are the Monte Carlo's own.
 
 ## 8. Error terms and verification
 
@@ -242,12 +242,12 @@ The terms of the error after one trim at 1.20 V are listed in the following tabl
 
 | Term | Cause | Figure |
 |---|---|---|
-| fit within a bin | one parabola of V against M and one R1 line per node and bin | <!-- figure: worst V(M) fit residual, generator output of make tables --> |
-| temperature interpolation | straight line between two bins at the residual's zero | <!-- figure: error of tt trimmed every few degrees, population bench --sweep on the training sweep --> |
-| process between nodes | a member's dM/dT differs from the blend of its two nodes; the position is rounded to a quarter of a node | <!-- figure: worst error of the members and test draws, population bench and held-apart sweep --> |
-| quantisation of the conversion | counts of the window | <!-- figure: difference of the bit-exact and the quantisation-free run, model bench ideal_err_max_mv against fine_err_max_mv --> |
-| quantisation of the trim | offset rounded to 16 LSBs; counts of the trim window | at most 8 LSBs (0.488 mV) from the offset rounding, plus <!-- figure: count term of a fast and a fine trim, population bench --> |
-| mismatch and jitter | local ring spread after the one-point trim; period jitter | <!-- figure: fine_err_3sigma_mv, model bench Monte Carlo --> |
+| fit within a bin | one parabola of V against M and one R1 line per node and bin | +0.265 mV worst (node 6, bin 15; `make tables`) |
+| temperature interpolation | straight line between two bins at the residual's zero | not measured on the present tables; the trims of the rows are at 0, 42 and 85 C and, in the model bench, every 5 C |
+| process between nodes | a member's dM/dT differs from the blend of its two nodes; the position is rounded to a quarter of a node | 44.01 mV (tt_res_bcs, population bench, clean-clone CI run of commit 955a5d8); 44.01 mV (draw_205, held-apart sweep); both parts drift along the coordinate with the trim temperature |
+| quantisation of the conversion | counts of the window | the quantisation-free run reads 1.65 to 1.88 mV against 2.27 to 2.43 mV bit-exact without mismatch (model bench, clean-clone CI run of commit 955a5d8) |
+| quantisation of the trim | offset rounded to 16 LSBs; counts of the trim window | at most 8 LSBs (0.488 mV) from the offset rounding, plus a count term not separated from the other terms here |
+| mismatch and jitter | local ring spread after the one-point trim; period jitter | 35.31 / 27.69 / 43.03 mV at tt / ss_cold / ff_hot, 3 sigma of 1000 draws (clean-clone CI run of commit 955a5d8) |
 
 The trim removes exactly the node blend and bin choice that a later conversion makes at the trim point. The quarter-node rounding of the position is common to the trim and to every conversion after it, so at 1.20 V and the trim temperature it leaves only the offset rounding. Away from that point it is part of the process term.
 
@@ -257,14 +257,14 @@ The rows that judge the calibration are listed in the following table. The limit
 
 | Row or run | Bench | Parts and points | Limit | Figure |
 |---|---|---|---|---|
-| population_fine_error | `python3 benches/population.py --rings build/extracted` | test draws 101 and 102, both passive crossings and both midway points; 1.08, 1.20 and 1.32 V; 0 and 85 C; fine trims at 1.20 V at 0 and 85 C; fine conversions | 30 mV | <!-- figure: fine_err_max_mv, population bench --> |
-| population_fast_error | same | same, fine trims, fast conversions | 50 mV | <!-- figure: fast_err_max_mv, population bench --> |
-| population_fast_trim_error | same | same, fast trims, fast conversions | 50 mV | <!-- figure: fast_trim_err_max_mv, population bench --> |
-| process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | <!-- figure: calibrate.process at each corner and temperature, calibrate deck --> |
-| process_code_42c | same | 1.20 V at 42 C | 0 | <!-- figure: calibrate.process at 42 C, calibrate deck --> |
-| model_fine_error_typical | model bench | tt without mismatch; fine trims at 1.20 V every 5 C and at 27 C; conversions on a 10 mV by 5 C grid | 30 mV | <!-- figure: fine_err_max_mv at tt, model bench --> |
-| model_fine_error_3sigma | model bench, Monte Carlo of section 7 | tt, ss_cold and ff_hot | 30 mV | <!-- figure: fine_err_3sigma_mv, model bench --> |
-| held-apart sweep (no row) | `make -j3 held-apart RING_NETLISTS=build/extracted` | draws 201 to 208; 1.08, 1.20 and 1.32 V; 0, 42.5 and 85 C; trims at all three temperatures | none | <!-- figure: worst fine, fast and fast-trim errors, held-apart sweep --> |
+| population_fine_error | `python3 benches/population.py --rings build/extracted` | test draws 101 and 102, both passive crossings and both midway points; 1.08, 1.20 and 1.32 V; 0 and 85 C; fine trims at 1.20 V at 0 and 85 C; fine conversions | 30 mV | 44.01 mV at tt_res_bcs, missed (clean-clone CI run of commit 955a5d8) |
+| population_fast_error | same | same, fine trims, fast conversions | 50 mV | 42.43 mV at tt_res_bcs (clean-clone CI run of commit 955a5d8) |
+| population_fast_trim_error | same | same, fast trims, fast conversions | 50 mV | 57.08 mV at tt_res_bcs, missed (clean-clone CI run of commit 955a5d8) |
+| process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot at 0 and 85 C (clean-clone CI run of commit 955a5d8) |
+| process_code_42c | same | 1.20 V at 42 C | 0 | 0, 2 and 4 (clean-clone CI run of commit 955a5d8) |
+| model_fine_error_typical | model bench | tt without mismatch; fine trims at 1.20 V every 5 C and at 27 C; conversions on a 10 mV by 5 C grid | 30 mV | 2.32 mV (clean-clone CI run of commit 955a5d8) |
+| model_fine_error_3sigma | model bench, Monte Carlo of section 7 | tt, ss_cold and ff_hot | 30 mV | 35.31 / 27.69 / 43.03 mV, missed at tt and ff_hot (clean-clone CI run of commit 955a5d8) |
+| held-apart sweep (no row) | `make -j3 held-apart RING_NETLISTS=build/extracted` | draws 201 to 208; 1.08, 1.20 and 1.32 V; 0, 42.5 and 85 C; trims at all three temperatures | none | 44.01 / 45.48 / 42.67 mV, draw_205; the other seven draws at most 18.97 mV fine (`make -j3 held-apart RING_NETLISTS=build/extracted` sweep, judged with the committed tables) |
 
 The population bench draws its counter phases from a fixed seed and converts through the bit-exact arithmetic with the committed tables. It also prints the coordinate of every trim. Of its six test parts, the crossings and midway points are training members, so their figures check the fit rather than generalisation. The two test draws and the held-apart draws lie outside the training population.
 
