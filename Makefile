@@ -6,6 +6,9 @@ PYTHON  ?= python3
 VENV    := build/venv
 CONFIG  := signoff/railmeter.toml
 CORNER  ?= tt
+# nproc follows the CPU affinity, so a run pinned to two cores starts two
+# simulations at a time and none of them waits past its time-out for a core.
+JOBS    ?= $(shell nproc)
 
 .PHONY: all build venv sweep convert convert-bound bound-bench bound-sweep bench figures test signoff clean
 
@@ -47,8 +50,18 @@ build/channels/sweep_%.csv: $(wildcard circuits/*.spice) sizing/sweep_channels.p
 # Main job and benches
 # ----------------------------------------------------------------------------
 
+# signoff sim shows a bench's output only once the bench ends, while the
+# run's command.log grows as it runs, so the bench's progress lines are
+# followed there until signoff exits.
+
+CONVERT_OUT := build/signoff/railmeter.sim.convert
+CONVERT_LOG := $(CONVERT_OUT)/spec/convert/$(CORNER)/command.log
+
 convert: build
-	signoff sim $(CONFIG) convert --corner $(CORNER)
+	@rm -f $(CONVERT_LOG)
+	@signoff sim $(CONFIG) convert --corner $(CORNER) --out $(CONVERT_OUT) & sim=$$!; \
+	tail -F -s 2 --pid=$$sim $(CONVERT_LOG) 2>/dev/null | grep --line-buffered '^convert progress' & \
+	wait $$sim; status=$$?; wait; exit $$status
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -105,7 +118,7 @@ signoff: build
 	@status=0; \
 	for config in signoff/rings.toml $(CONFIG); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	exit $$status
 

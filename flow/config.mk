@@ -14,6 +14,8 @@ endif
 # Synthesis keeps the hierarchy. Flattened, ABC maps the 400 MHz ring
 # counters together with the slow table datapath and leaves them 0.3 ns
 # short at the slow corner; mapped apart, they close with 0.9 ns to spare.
+# ABC maps for area, a fifth smaller than with its speed script; the ring
+# counters then close with about 0.06 ns to spare at the slow corner.
 
 export DESIGN_NAME        = railmeter_ctrl
 export DESIGN_NICKNAME    = railmeter_ctrl
@@ -21,6 +23,7 @@ export PLATFORM           = ihp-sg13g2
 export VERILOG_FILES      = $(addprefix $(PROJECT_ROOT)/,$(RAILMETER_SOURCES))
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_HIERARCHICAL = 1
+export ABC_AREA           = 1
 export SDC_FILE           = $(PROJECT_ROOT)/flow/railmeter_ctrl.sdc
 export RAILMETER_SDC      = $(SDC_FILE)
 

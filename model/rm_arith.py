@@ -32,30 +32,28 @@ INDEX_BITS      = NODE_BITS + TEMP_BITS
 COUNT_BITS      = 13
 WINDOWS         = {1024: 10, 128: 7}
 
-RATIO_FRAC      = 16          # R1, R2 and their table values
-M_FRAC          = 20          # M = (C1 - C2) / C1
-QUOTIENT_BITS   = 23          # magnitude of M, so |M| < 8
-VOLT_FRAC       = 8           # V in code LSBs, so 2^-22 V
-SLOPE_FRAC      = 4           # slope in code LSBs per unit M
-CURVE_FRAC      = 4           # curvature in code LSBs per unit M squared
-R1_SLOPE_FRAC   = 20          # R1 line slope per volt
-R2_SLOPE_FRAC   = 16          # slope of R2 against R1 along a node curve
-OPERAND_BITS    = 24          # signed multiplier operands
-
-SLOPE_BITS      = 24
-CURVE_BITS      = 24
-INTERCEPT_BITS  = 28
-RATIO_REF_BITS  = 20          # unsigned, R below 16
-R1_SLOPE_BITS   = 24
-R2_SLOPE_BITS   = 24
-GAP_BITS        = 32          # R2 less a node curve, signed
+RATIO_FRAC      = 13          # R1, R2 and their table values
+RATIO_BITS      = 19          # unsigned, the fast window's C << 6
+M_FRAC          = 16          # M = (C1 - C2) / C1
+QUOTIENT_BITS   = 17          # magnitude of M, so |M| < 2
+OPERAND_BITS    = 18          # signed multiplier operands
+VOLT_FRAC       = 4           # V in code LSBs, so 2^-18 V
+VOLT_BITS       = 24          # signed V accumulator, V less 1.20 V
+INTERCEPT_FRAC  = 2           # intercept less 1.20 V in code LSBs, so 2^-16 V
+SLOPE_FRAC      = 2           # slope in code LSBs per unit M
+CURVE_FRAC      = 2           # curvature in code LSBs per unit M squared
+R1_SLOPE_FRAC   = 12          # R1 line slope per volt
+R2_SLOPE_FRAC   = 10          # slope of R2 against R1 along a node curve
+RESIDUAL_BITS   = 21          # R1 less the R1 line, signed
+GAP_BITS        = 26          # R2 less a node curve, signed
 SHARE_FRAC      = 12          # share of the upper bin in the interpolation
-SHARE_BITS      = SHARE_FRAC + 2
+SHARE_BITS      = SHARE_FRAC + 1
 
+INTERCEPT_SHIFT = VOLT_FRAC - INTERCEPT_FRAC
 VOLT_SHIFT      = SLOPE_FRAC + M_FRAC - VOLT_FRAC
 CURVE_SHIFT     = CURVE_FRAC + M_FRAC - VOLT_FRAC
 R1_SHIFT        = R1_SLOPE_FRAC + CODE_FRAC + VOLT_FRAC - RATIO_FRAC
-VOLT_REF        = CODE_REF << VOLT_FRAC
+R2_SHIFT        = R2_SLOPE_FRAC
 
 # Status bits, valid with done
 STATUS_CALIBRATION = 1        # offset or coordinate held at a limit
@@ -63,15 +61,9 @@ STATUS_CODE        = 2        # conversion code held to 1 or 32767
 STATUS_TIMEOUT     = 4        # a ring never started or stopped
 
 FIELDS = ("slope", "curve", "intercept", "r1_ref", "r1_per_volt", "r2_ref", "r2_per_r1")
-FIELD_BITS = {
-    "slope":       (SLOPE_BITS, True),
-    "curve":       (CURVE_BITS, True),
-    "intercept":   (INTERCEPT_BITS, True),
-    "r1_ref":      (RATIO_REF_BITS, False),
-    "r1_per_volt": (R1_SLOPE_BITS, True),
-    "r2_ref":      (RATIO_REF_BITS, False),
-    "r2_per_r1":   (R2_SLOPE_BITS, True),
-}
+# Every actual value is a multiplier operand or is added to one, so each
+# field must fit the operand width, signed.
+FIELD_BITS = {name: (OPERAND_BITS, True) for name in FIELDS}
 # Fields blended between two nodes in a conversion
 BLENDED = ("slope", "curve", "intercept", "r1_ref", "r1_per_volt")
 
@@ -86,11 +78,13 @@ class ArithError(ValueError):
 
 @dataclass
 class Tables:
-    """Integer table fields, each a list indexed by 16 * node + temperature.
+    """Actual table values, each field a list indexed by 16 * node + temperature.
 
     Nodes 0 to 7 lie in order along the cross coordinate of the calibration;
     node index less NODE_BIAS is the coordinate, with ss, tt and ff at 0, 2
     and 4. r2_per_r1 is the slope of R2 against R1 from a bin to the next.
+    The package stores each field as unsigned words above a base
+    (field_storage).
     """
     slope: list
     curve: list
@@ -122,48 +116,114 @@ def table_index(node, temperature):
     return node * TEMP_BINS + temperature
 
 
-_ENTRY = re.compile(r"^\s*7'd(\d+)\s*:\s*rm_(\w+)\s*=\s*(-?)(\d+)'s?d(\d+)\s*;\s*$")
+def field_storage(values):
+    """Base and width of a field's stored words: the smallest value, and the bits of the span, 1 at least."""
+    base = min(values)
+    return base, max(1, (max(values) - base).bit_length())
+
+
+# Constants that the package declares and the arithmetic shares, in the
+# package's order
+PACKAGE_CONSTANTS = (
+    ("CODE_BITS",      CODE_BITS),
+    ("CODE_REF",       CODE_REF),
+    ("COUNT_BITS",     COUNT_BITS),
+    ("NODE_BITS",      NODE_BITS),
+    ("NODES",          NODES),
+    ("NODE_BIAS",      NODE_BIAS),
+    ("FRACTION_BITS",  FRACTION_BITS),
+    ("POSITION_W",     POSITION_BITS),
+    ("POSITION_MAX",   POSITION_MAX),
+    ("OFFSET_BITS",    OFFSET_BITS),
+    ("OFFSET_SHIFT",   OFFSET_SHIFT),
+    ("TEMP_BINS",      TEMP_BINS),
+    ("INDEX_W",        INDEX_BITS),
+    ("RATIO_FRAC",     RATIO_FRAC),
+    ("RATIO_BITS",     RATIO_BITS),
+    ("M_FRAC",         M_FRAC),
+    ("QUOTIENT_BITS",  QUOTIENT_BITS),
+    ("OPERAND_BITS",   OPERAND_BITS),
+    ("VOLT_FRAC",      VOLT_FRAC),
+    ("VOLT_BITS",      VOLT_BITS),
+    ("INTERCEPT_FRAC", INTERCEPT_FRAC),
+    ("SLOPE_FRAC",     SLOPE_FRAC),
+    ("CURVE_FRAC",     CURVE_FRAC),
+    ("R1_SLOPE_FRAC",  R1_SLOPE_FRAC),
+    ("R2_SLOPE_FRAC",  R2_SLOPE_FRAC),
+    ("RESIDUAL_BITS",  RESIDUAL_BITS),
+    ("GAP_BITS",       GAP_BITS),
+    ("SHARE_FRAC",     SHARE_FRAC),
+    ("SHARE_BITS",     SHARE_BITS),
+    ("VOLT_SHIFT",     VOLT_SHIFT),
+    ("CURVE_SHIFT",    CURVE_SHIFT),
+    ("R1_SHIFT",       R1_SHIFT),
+    ("R2_SHIFT",       R2_SHIFT),
+)
+
+
+def storage_names(name):
+    """Package names of a field's width and base, such as SLOPE_BITS and SLOPE_BASE."""
+    return f"{name.upper()}_BITS", f"{name.upper()}_BASE"
+
+
+_ENTRY = re.compile(r"^\s*7'd(\d+)\s*:\s*rm_(\w+)\s*=\s*(\d+)'d(\d+)\s*;\s*$")
 _LOCAL = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;\s*$")
-PACKAGE_CONSTANTS = {"NODE_BITS": NODE_BITS, "NODE_BIAS": NODE_BIAS, "FRACTION_BITS": FRACTION_BITS,
-                     "OFFSET_BITS": OFFSET_BITS, "OFFSET_SHIFT": OFFSET_SHIFT,
-                     "R2_SLOPE_FRAC": R2_SLOPE_FRAC}
 
 
 def load_package(path):
-    """Tables read back from the generated rtl/rm_tables_pkg.sv."""
+    """Actual table values read back from the generated rtl/rm_tables_pkg.sv.
+
+    Each entry is an unsigned word of its field's width, and the actual
+    value is the field's base plus the word.
+    """
     text = Path(path).read_text()
     found = {name: {} for name in FIELDS}
     settings = {}
     for line in text.splitlines():
         local = _LOCAL.match(line)
-        if local and local.group(1) in PACKAGE_CONSTANTS:
+        if local:
+            if local.group(1) in settings:
+                raise ArithError(f"{path} sets {local.group(1)} twice")
             settings[local.group(1)] = int(local.group(2))
             continue
         match = _ENTRY.match(line)
         if not match:
             continue
-        index, name, sign, width, magnitude = match.groups()
+        index, name, width, word = (match.group(1), match.group(2), int(match.group(3)), int(match.group(4)))
         if name not in found:
             raise ArithError(f"unknown table field rm_{name} in {path}")
-        bits, _ = FIELD_BITS[name]
-        if int(width) != bits:
-            raise ArithError(f"rm_{name} entry {index} is {width} bits, {bits} expected")
-        value = -int(magnitude) if sign else int(magnitude)
         if int(index) in found[name]:
             raise ArithError(f"rm_{name} entry {index} given twice in {path}")
-        found[name][int(index)] = value
-    entries = NODES * TEMP_BINS
-    fields = {}
-    for name in FIELDS:
-        missing = [index for index in range(entries) if index not in found[name]]
-        if missing:
-            raise ArithError(f"rm_{name} lacks entries {missing[:4]} in {path}")
-        fields[name] = [found[name][index] for index in range(entries)]
-    for name, value in PACKAGE_CONSTANTS.items():
+        found[name][int(index)] = (width, word)
+
+    for name, value in PACKAGE_CONSTANTS:
         if name not in settings:
             raise ArithError(f"{path} does not set {name}")
         if settings[name] != value:
             raise ArithError(f"{path} sets {name} = {settings[name]}, the arithmetic has {value}")
+
+    entries = NODES * TEMP_BINS
+    fields = {}
+    for name in FIELDS:
+        bits_name, base_name = storage_names(name)
+        for setting in (bits_name, base_name):
+            if setting not in settings:
+                raise ArithError(f"{path} does not set {setting}")
+        bits, base = settings[bits_name], settings[base_name]
+        if not 1 <= bits <= OPERAND_BITS:
+            raise ArithError(f"{path} sets {bits_name} = {bits}, 1 to {OPERAND_BITS} expected")
+        missing = [index for index in range(entries) if index not in found[name]]
+        if missing:
+            raise ArithError(f"rm_{name} lacks entries {missing[:4]} in {path}")
+        values = []
+        for index in range(entries):
+            width, word = found[name][index]
+            if width != bits:
+                raise ArithError(f"rm_{name} entry {index} is {width} bits, {bits_name} = {bits}")
+            if word >> bits:
+                raise ArithError(f"rm_{name} entry {index} = {word} does not fit {bits} bits")
+            values.append(base + word)
+        fields[name] = values
     return Tables(**fields)
 
 
@@ -190,7 +250,7 @@ def ratio(count, window):
 def m_value(c1, c2):
     """(C1 - C2) / C1 with M_FRAC fraction bits, magnitude truncated.
 
-    A magnitude of 8 or more, or C1 = 0, saturates to the largest quotient.
+    A magnitude of 2 or more, or C1 = 0, saturates to the largest quotient.
     """
     difference = c1 - c2
     magnitude = abs(difference)
@@ -202,8 +262,8 @@ def m_value(c1, c2):
 
 
 def m_square(m):
-    """M squared with M_FRAC fraction bits, held to the multiplier's operand range."""
-    return clamp_operand((m * m) >> M_FRAC)
+    """M squared with M_FRAC fraction bits, held to the largest quotient."""
+    return min((m * m) >> M_FRAC, (1 << QUOTIENT_BITS) - 1)
 
 
 def divide(dividend, divisor, frac, bits):
@@ -214,7 +274,8 @@ def divide(dividend, divisor, frac, bits):
 
 
 def round_code(volt):
-    return (volt + (1 << (VOLT_FRAC - 1))) >> VOLT_FRAC
+    """Raw code of V less 1.20 V, rounded to the nearest code LSB, a half rounding up."""
+    return CODE_REF + ((volt + (1 << (VOLT_FRAC - 1))) >> VOLT_FRAC)
 
 
 def to_unsigned(value, bits):
@@ -245,7 +306,11 @@ def nodes_of(position):
 
 
 def blend(low, high, fraction):
-    """low plus fraction quarters of the step to high, by shifts and adds."""
+    """low plus fraction quarters of the step to high, by shifts and adds.
+
+    The same on stored words as on actual values, since a common base
+    cancels in the step.
+    """
     return low + (((high - low) * fraction) >> FRACTION_BITS)
 
 
@@ -273,10 +338,10 @@ def node_segment(tables, node, r1):
 
 
 def node_gap(tables, node, r1, r2):
-    """R2 less the node curve's R2 at the same R1 (the cross distance), 16 fraction bits."""
+    """R2 less the node curve's R2 at the same R1 (the cross distance), RATIO_FRAC fraction bits."""
     index = table_index(node, node_segment(tables, node, r1))
-    along = r1 - tables.r1_ref[index]
-    return r2 - tables.r2_ref[index] - ((tables.r2_per_r1[index] * along) >> R2_SLOPE_FRAC)
+    along = clamp_operand(r1 - tables.r1_ref[index])
+    return r2 - tables.r2_ref[index] - ((tables.r2_per_r1[index] * along) >> R2_SHIFT)
 
 
 def quarters(upper, span):
@@ -315,41 +380,51 @@ def rounded_coordinate(position):
 # ----------------------------------------------------------------------------
 # Temperature bins
 # ----------------------------------------------------------------------------
+# V is the voltage less 1.20 V with VOLT_FRAC fraction bits below a code LSB.
 
 def entry_voltage(entry, m, square):
-    """V of one bin: intercept, slope times M and curvature times M squared."""
-    return (entry["intercept"] + ((entry["slope"] * m) >> VOLT_SHIFT)
+    """V of one bin: intercept, slope times M and curvature times M squared, each product shifted alone."""
+    return ((entry["intercept"] << INTERCEPT_SHIFT) + ((entry["slope"] * m) >> VOLT_SHIFT)
             + ((entry["curve"] * square) >> CURVE_SHIFT))
 
 
 def entry_r1(entry, volt):
-    delta = clamp_operand(volt - VOLT_REF)
-    return entry["r1_ref"] + ((entry["r1_per_volt"] * delta) >> R1_SHIFT)
+    """R1 line of one bin at V."""
+    return entry["r1_ref"] + ((entry["r1_per_volt"] * clamp_operand(volt)) >> R1_SHIFT)
+
+
+def probe(tables, position, temperature, r1, m, square):
+    """V of one bin and the R1 residual there, R1 less the bin's R1 line at V."""
+    entry = blended_entry(tables, position, temperature)
+    volt = entry_voltage(entry, m, square)
+    return volt, r1 - entry_r1(entry, volt)
 
 
 def temperature_bin(tables, position, r1, m):
     """Lower bin and voltage, interpolated between the two bins whose R1 residual changes sign.
 
-    The residual R1 - R1 line falls with the bin. The first bin whose
-    residual is zero or negative and the bin before it are interpolated at
-    the residual's zero. Bin 0 is taken alone when its residual is already
-    zero or negative, and the last bin when no residual is.
+    The residual falls with the bin, and a binary search of four probes
+    (8, 4, 2 and 1 bins) finds the last bin k whose residual is positive.
+    k and k + 1 are interpolated at the residual's zero. Bin 0 is taken
+    alone when its residual is zero or negative, and bin 15 when its
+    residual is positive. A residual that does not fall with the bin may
+    stop the search at another sign change than the first.
     """
     square = m_square(m)
-    previous = None
-    for temperature in range(TEMP_BINS):
-        entry = blended_entry(tables, position, temperature)
-        volt = entry_voltage(entry, m, square)
-        error = r1 - entry_r1(entry, volt)
-        if error <= 0:
-            if previous is None:
-                return temperature, volt
-            low_volt, low_error = previous
-            share = divide(low_error, low_error - error, SHARE_FRAC, SHARE_BITS)
-            delta = clamp_operand(volt - low_volt)
-            return temperature - 1, low_volt + ((delta * share) >> SHARE_FRAC)
-        previous = (volt, error)
-    return TEMP_BINS - 1, volt
+    lower = 0
+    for step in (8, 4, 2, 1):
+        trial = lower + step
+        if trial <= TEMP_BINS - 1 and probe(tables, position, trial, r1, m, square)[1] > 0:
+            lower = trial
+    low_volt, low_error = probe(tables, position, lower, r1, m, square)
+    if low_error <= 0 or lower == TEMP_BINS - 1:
+        return lower, low_volt
+
+    # k + 1 failed its trial in the search, so its residual is zero or negative.
+    high_volt, high_error = probe(tables, position, lower + 1, r1, m, square)
+    share = divide(low_error, low_error - high_error, SHARE_FRAC, SHARE_BITS)
+    delta = clamp_operand(high_volt - low_volt)
+    return lower, low_volt + ((delta * share) >> SHARE_FRAC)
 
 
 # ----------------------------------------------------------------------------
@@ -363,7 +438,7 @@ class Result:
     m: int
     position: int
     temperature: int
-    volt: int
+    volt: int                 # V less 1.20 V, 2^-18 V
     raw: int
 
 
@@ -387,6 +462,7 @@ def evaluate(tables, c1, c2, window, cal, proc_code, offset):
     offset_low, offset_high = field_range(OFFSET_BITS, True)
     if not offset_low <= offset <= offset_high:
         raise ArithError(f"offset {offset} does not fit {OFFSET_BITS} bits")
+
     r1 = ratio(c1, window)
     r2 = ratio(c2, window)
     m = m_value(c1, c2)
@@ -396,6 +472,7 @@ def evaluate(tables, c1, c2, window, cal, proc_code, offset):
         position, outside = limit_position(proc_code), False
     temperature, volt = temperature_bin(tables, position, r1, m)
     raw = round_code(volt)
+
     if cal:
         steps, held = offset_steps(raw)
         code = (position << OFFSET_BITS) | to_unsigned(steps, OFFSET_BITS)

@@ -188,12 +188,12 @@ def edge_count(first_edge, period, gate_fall):
 # rounding.
 
 def ideal_tables(tables):
-    def real(name, frac):
-        return [value / (1 << frac) for value in getattr(tables, name)]
+    def real(name, frac, origin=0.0):
+        return [origin + value / (1 << frac) for value in getattr(tables, name)]
     return {
         "slope":     real("slope", arith.SLOPE_FRAC + arith.CODE_FRAC),
         "curve":     real("curve", arith.CURVE_FRAC + arith.CODE_FRAC),
-        "intercept": real("intercept", arith.VOLT_FRAC + arith.CODE_FRAC),
+        "intercept": real("intercept", arith.INTERCEPT_FRAC + arith.CODE_FRAC, VOLT_REF),
         "r1_ref":    real("r1_ref", arith.RATIO_FRAC),
         "r1_volt":   real("r1_per_volt", arith.R1_SLOPE_FRAC),
         "r2_ref":    real("r2_ref", arith.RATIO_FRAC),
@@ -211,20 +211,23 @@ def ideal_entry(ideal, position, temperature):
 
 
 def ideal_volts(ideal, position, r1, r2):
-    """Rail in volts from exact ratios, with the bin interpolation of the controller."""
+    """Rail in volts from exact ratios, with the bin search and interpolation of the controller."""
     m = (r1 - r2) / r1
-    previous = None
-    for temperature in range(arith.TEMP_BINS):
+
+    def probe(temperature):
         entry = ideal_entry(ideal, position, temperature)
         volt = entry["intercept"] + entry["slope"] * m + entry["curve"] * m * m
-        error = r1 - (entry["r1_ref"] + entry["r1_volt"] * (volt - VOLT_REF))
-        if error <= 0.0:
-            if previous is None:
-                return volt
-            low_volt, low_error = previous
-            return low_volt + (volt - low_volt) * low_error / (low_error - error)
-        previous = (volt, error)
-    return volt
+        return volt, r1 - (entry["r1_ref"] + entry["r1_volt"] * (volt - VOLT_REF))
+
+    lower = 0
+    for step in (8, 4, 2, 1):
+        if lower + step <= arith.TEMP_BINS - 1 and probe(lower + step)[1] > 0.0:
+            lower += step
+    low_volt, low_error = probe(lower)
+    if low_error <= 0.0 or lower == arith.TEMP_BINS - 1:
+        return low_volt
+    volt, error = probe(lower + 1)
+    return low_volt + (volt - low_volt) * low_error / (low_error - error)
 
 
 def ideal_process(ideal, r1, r2):

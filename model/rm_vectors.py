@@ -174,6 +174,72 @@ def corner_vectors(tables, table, corner, seed=SEED):
 
 
 # ----------------------------------------------------------------------------
+# Bin search
+# ----------------------------------------------------------------------------
+# Conversions of the fast window at tt's position whose binary bin search
+# ends each of its four ways: at bin 0 with the residual of bin 0 at or below
+# zero (bin 0 alone) or above it (bins 0 and 1 interpolated), between two
+# inner bins, and at bin 15 (bin 15 alone). Each is the count pair nearest
+# tt's counts at 1.20 V, 27 C that ends so, with exact ring periods. Then
+# conversions of those counts at both ends of the coordinate, position 0 and
+# 28, and 31, which is held to 28.
+
+SEARCH_ENDS     = ("bin0_alone", "bin0_shared", "inside", "bin15_alone")
+SEARCH_POSITION = (2 + arith.NODE_BIAS) << arith.FRACTION_BITS
+COORDINATE_ENDS = (0, arith.POSITION_MAX, (1 << arith.POSITION_BITS) - 1)
+
+
+def search_end(tables, counts, window, position):
+    """How the bin search of a conversion ends, one of SEARCH_ENDS."""
+    result = arith.evaluate(tables, *counts, window, 0, position, 0)
+    if result.temperature == arith.TEMP_BINS - 1:
+        return "bin15_alone"
+    if result.temperature:
+        return "inside"
+    _, error = arith.probe(tables, position, 0, arith.ratio(counts[0], window), result.m,
+                           arith.m_square(result.m))
+    return "bin0_alone" if error <= 0 else "bin0_shared"
+
+
+def search_vectors(tables, table, corner):
+    window = bench.FAST
+    periods = table.periods(model.TRIM_VDD, CAL_TEMPS[1])
+    aim = (round(window * periods[0] / periods[1]), round(window * periods[0] / periods[2]))
+
+    # Nearest pair of each end on the bench's count grid, then one with exact periods
+    step = max(1, window // 64)
+    grid = range(int(bench.RATIO_LOW * window) + 2, int(bench.RATIO_HIGH * window) - 1, step)
+    nearest = {}
+    for c1 in grid:
+        for c2 in grid:
+            end = search_end(tables, (c1, c2), window, SEARCH_POSITION)
+            distance = abs(c1 - aim[0]) + abs(c2 - aim[1])
+            if end not in nearest or distance < nearest[end][0]:
+                nearest[end] = (distance, (c1, c2))
+    vectors = []
+    for end in SEARCH_ENDS:
+        if end not in nearest:
+            raise VectorError(f"no counts of the fast window end the bin search as {end.replace('_', ' ')}")
+
+        def score(c1, c2, end=end):
+            return int(search_end(tables, (c1, c2), window, SEARCH_POSITION) != end)
+        counts = bench.near_counts(*nearest[end][1], window, reach=2, score=score)
+        if score(*counts):
+            raise VectorError(f"no counts with exact ring periods end the bin search as {end.replace('_', ' ')}")
+        store = (SEARCH_POSITION, 0)
+        result = arith.evaluate(tables, *counts, window, 0, *store)
+        vectors.append(vector(f"search_{end}", corner, window, 0, 0, store, 0.0, 0.0, counts, result))
+
+    counts = bench.near_counts(*aim, window)
+    for position in COORDINATE_ENDS:
+        store = (position, 0)
+        result = arith.evaluate(tables, *counts, window, 0, *store)
+        vectors.append(vector(f"coordinate_end_{position}", corner, window, 0, 0, store, model.TRIM_VDD,
+                              CAL_TEMPS[1], counts, result))
+    return vectors
+
+
+# ----------------------------------------------------------------------------
 # Ends
 # ----------------------------------------------------------------------------
 # Counts at the ends of the fast window's range, where the offset of a
@@ -263,6 +329,7 @@ def main(argv=None):
         for corner, path in zip(CORNERS, args.tables):
             table = model.read_table(path)
             vectors += corner_vectors(tables, table, corner)
+        vectors += search_vectors(tables, model.read_table(args.tables[0]), CORNERS[0])
         vectors += end_vectors(tables, table, corner)
         text = file_text(vectors, command, list(args.tables) + [args.package])
     except (VectorError, model.ModelError, arith.ArithError, bench.BenchError) as error:

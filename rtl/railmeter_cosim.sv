@@ -126,12 +126,14 @@ module railmeter_cosim (
       r2_last = $realtime;
     end
 
+  // The store holds the position input through a conversion, and a stored
+  // position never passes 28, so it is the registered position.
   always @(posedge clk) begin
     if (done && !done_seen && fd != 0) begin
       conversion = conversion + 1;
       $fwrite(fd, "conversion %0d start %0.3f end %0.3f cal %0d range %0d proc %0d offset %0d",
               conversion, start_time, $realtime, u_ctrl.cal_hold, u_ctrl.fast,
-              u_ctrl.position_hold, u_ctrl.offset_hold);
+              store_proc, u_ctrl.offset_hold);
       $fwrite(fd, " ref %0.3f %0.3f %0.3f %0.3f", ref_rise, ref_fall, ref_first, ref_last);
       $fwrite(fd, " r1 %0.3f %0.3f %0.3f %0.3f", r1_rise, r1_fall, r1_first, r1_last);
       $fwrite(fd, " r2 %0.3f %0.3f %0.3f %0.3f", r2_rise, r2_fall, r2_first, r2_last);

@@ -494,21 +494,21 @@ def fit_all(parts):
 SCALES = {
     "slope":       (1 << (arith.CODE_FRAC + arith.SLOPE_FRAC)),
     "curve":       (1 << (arith.CODE_FRAC + arith.CURVE_FRAC)),
-    "intercept":   (1 << (arith.CODE_FRAC + arith.VOLT_FRAC)),
+    "intercept":   (1 << (arith.CODE_FRAC + arith.INTERCEPT_FRAC)),
     "r1_ref":      (1 << arith.RATIO_FRAC),
     "r1_per_volt": (1 << arith.R1_SLOPE_FRAC),
     "r2_ref":      (1 << arith.RATIO_FRAC),
     "r2_per_r1":   (1 << arith.R2_SLOPE_FRAC),
 }
+# The intercept is stored less 1.20 V, taken as CODE_REF code LSBs.
+ORIGINS = {"intercept": VOLT_REF}
 
 
 def quantise(name, value):
+    """Actual table value of a real one, rounded to the field's scale; it must fit an operand."""
     bits, signed = arith.FIELD_BITS[name]
-    scaled = math.floor(value * SCALES[name] + 0.5)
-    # The most negative value is kept out so that every entry is written as a
-    # plain negated literal.
+    scaled = math.floor((value - ORIGINS.get(name, 0.0)) * SCALES[name] + 0.5)
     low, high = arith.field_range(bits, signed)
-    low = low + 1 if signed else low
     if not low <= scaled <= high:
         raise TableError(f"{name} {value:.6g} does not fit {bits} bits at this scale")
     return scaled
@@ -598,48 +598,21 @@ RULE = "// " + "=" * 76
 SECTION = "  // " + "-" * 73
 
 FUNCTIONS = (
-    ("slope",       "logic signed [SLOPE_W-1:0]",     "slope of V against M"),
-    ("curve",       "logic signed [CURVE_W-1:0]",     "curvature of V against M"),
-    ("intercept",   "logic signed [INTERCEPT_W-1:0]", "V at M equal to zero"),
-    ("r1_ref",      "logic [RATIO_REF_W-1:0]",        "R1 line at 1.20 V"),
-    ("r1_per_volt", "logic signed [R1_SLOPE_W-1:0]",  "R1 line slope per volt"),
-    ("r2_ref",      "logic [RATIO_REF_W-1:0]",        "R2 at 1.20 V"),
-    ("r2_per_r1",   "logic signed [R2_SLOPE_W-1:0]",  "slope of R2 against R1 to the next bin"),
+    ("slope",       "slope of V against M"),
+    ("curve",       "curvature of V against M"),
+    ("intercept",   "V at M equal to zero, less 1.20 V"),
+    ("r1_ref",      "R1 line at 1.20 V"),
+    ("r1_per_volt", "R1 line slope per volt"),
+    ("r2_ref",      "R2 at 1.20 V"),
+    ("r2_per_r1",   "slope of R2 against R1 to the next bin"),
 )
 
 
-def parameters():
-    return (
-        ("NODE_BITS",     arith.NODE_BITS),
-        ("NODES",         arith.NODES),
-        ("NODE_BIAS",     arith.NODE_BIAS),
-        ("FRACTION_BITS", arith.FRACTION_BITS),
-        ("POSITION_W",    arith.POSITION_BITS),
-        ("POSITION_MAX",  arith.POSITION_MAX),
-        ("OFFSET_BITS",   arith.OFFSET_BITS),
-        ("OFFSET_SHIFT",  arith.OFFSET_SHIFT),
-        ("TEMP_BINS",     arith.TEMP_BINS),
-        ("INDEX_W",       arith.INDEX_BITS),
-        ("CODE_REF",      arith.CODE_REF),
-        ("RATIO_FRAC",    arith.RATIO_FRAC),
-        ("M_FRAC",        arith.M_FRAC),
-        ("QUOTIENT_W",    arith.QUOTIENT_BITS),
-        ("VOLT_FRAC",     arith.VOLT_FRAC),
-        ("VOLT_SHIFT",    arith.VOLT_SHIFT),
-        ("CURVE_SHIFT",   arith.CURVE_SHIFT),
-        ("R1_SHIFT",      arith.R1_SHIFT),
-        ("R2_SLOPE_FRAC", arith.R2_SLOPE_FRAC),
-        ("OPERAND_W",     arith.OPERAND_BITS),
-        ("SLOPE_W",       arith.SLOPE_BITS),
-        ("CURVE_W",       arith.CURVE_BITS),
-        ("INTERCEPT_W",   arith.INTERCEPT_BITS),
-        ("RATIO_REF_W",   arith.RATIO_REF_BITS),
-        ("R1_SLOPE_W",    arith.R1_SLOPE_BITS),
-        ("R2_SLOPE_W",    arith.R2_SLOPE_BITS),
-        ("GAP_W",         arith.GAP_BITS),
-        ("SHARE_FRAC",    arith.SHARE_FRAC),
-        ("SHARE_W",       arith.SHARE_BITS),
-    )
+def stored_words(tables, name):
+    """Base, width and unsigned stored words of one field."""
+    values = getattr(tables, name)
+    base, bits = arith.field_storage(values)
+    return base, bits, [value - base for value in values]
 
 
 def placement(found):
@@ -648,18 +621,11 @@ def placement(found):
     return f"{sum(found) / len(found) - arith.NODE_BIAS:+.2f} ({low:+.2f} to {high:+.2f})"
 
 
-def literal(name, value):
-    bits, signed = arith.FIELD_BITS[name]
-    if signed:
-        return f"{'-' if value < 0 else ''}{bits}'sd{abs(value)}"
-    return f"{bits}'d{value}"
-
-
 def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
-def package_text(tables, command, inputs, synthetic, positions=None):
+def package_text(tables, command, inputs, synthetic, positions=None, notes=()):
     lines = [
         RULE,
         "// rm_tables_pkg.sv    generated tables of the conversion controller",
@@ -671,6 +637,7 @@ def package_text(tables, command, inputs, synthetic, positions=None):
     ]
     for path in inputs:
         lines.append(f"// Input    {path}  sha256 {file_digest(path)}")
+    lines += [f"// {note}" for note in notes]
     pinned = pinned_nodes()
     for node in range(arith.NODES):
         lines.append(f"// Node {node}   coordinate {node - arith.NODE_BIAS:+d}"
@@ -680,20 +647,27 @@ def package_text(tables, command, inputs, synthetic, positions=None):
     if synthetic:
         lines.append("// The inputs are synthetic development data, not channel simulations.")
     lines += [RULE, "", "`timescale 1ns/1ps", "", "package rm_tables_pkg;", "", SECTION, "  // Formats and sizes", SECTION]
-    settings = parameters()
-    width = max(len(name) for name, _ in settings)
-    for name, value in settings:
+    width = max(len(name) for name, _ in arith.PACKAGE_CONSTANTS)
+    for name, value in arith.PACKAGE_CONSTANTS:
         lines.append(f"  localparam int {name.ljust(width)} = {value};")
+
+    # Each field as unsigned words above its base
     entries = arith.NODES * arith.TEMP_BINS
-    for name, kind, label in FUNCTIONS:
-        values = getattr(tables, name)
+    for name, label in FUNCTIONS:
+        base, bits, words = stored_words(tables, name)
+        bits_name, base_name = arith.storage_names(name)
         lines += ["", SECTION,
-                  f"  // {label[0].upper() + label[1:]}, index {arith.TEMP_BINS} * node + temperature",
-                  SECTION, f"  function automatic {kind} rm_{name}(input logic [INDEX_W-1:0] index);",
+                  f"  // {label[0].upper() + label[1:]}, index {arith.TEMP_BINS} * node + temperature,",
+                  f"  // actual value {base_name} + word",
+                  SECTION,
+                  f"  localparam int {bits_name} = {bits};",
+                  f"  localparam int {base_name} = {base};",
+                  "",
+                  f"  function automatic logic [{bits_name}-1:0] rm_{name}(input logic [INDEX_W-1:0] index);",
                   "    case (index)"]
         for index in range(entries):
             label_index = f"{arith.INDEX_BITS}'d{index}:".ljust(9)
-            lines.append(f"      {label_index} rm_{name} = {literal(name, values[index])};")
+            lines.append(f"      {label_index} rm_{name} = {bits}'d{words[index]};")
         lines += [f"      default:  rm_{name} = '0;", "    endcase", "  endfunction"]
     lines += ["", "endpackage", ""]
     return "\n".join(lines)

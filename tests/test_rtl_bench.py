@@ -30,7 +30,9 @@ def test_bench_passes_on_clean_rtl(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(match.groups() for match in map(FIGURE.match, result.stdout.splitlines()) if match)
     assert set(figures) == {"failures", "x_outputs", "model_vectors", "gated_clk_cycles_fast",
-                            "gated_clk_cycles_fine", "gated_clk_cycles_calibration_fast", "cpu_s"}
+                            "gated_clk_cycles_fine", "gated_clk_cycles_calibration_fast", "cpu_s",
+                            "cycles_fast_conversion", "cycles_fine_conversion", "cycles_fast_calibration",
+                            "cycles_fine_calibration"}
     assert figures["failures"] == "0"
     assert figures["x_outputs"] == "0"
     vectors = rtl.read_vectors(rtl.VECTORS)
@@ -41,13 +43,21 @@ def test_bench_passes_on_clean_rtl(tmp_path):
 
     # Both reference periods are 12.5 ns, so the fine window adds 896 of them
     # (560 clk cycles) to the gated clock of the fast conversion.
-    # The calibration adds its search over the nodes up to tt's.
+    # The calibration adds its search over the nodes up to tt's, 17 cycles a
+    # node and the quarter steps.
     fast = int(figures["gated_clk_cycles_fast"])
     fine = int(figures["gated_clk_cycles_fine"])
     calibration = int(figures["gated_clk_cycles_calibration_fast"])
-    assert 230 <= fast <= 270
+    assert 260 <= fast <= 320
     assert 540 <= fine - fast <= 580
-    assert 20 <= calibration - fast <= 90
+    assert 80 <= calibration - fast <= 160
+
+    # The worst-case row stays within a fifth over the earlier controller's
+    # 326 and 886 cycles, and matches the committed cycle file.
+    assert int(figures["cycles_fast_conversion"]) <= 391
+    assert int(figures["cycles_fine_conversion"]) <= 1063
+    assert int(figures["cycles_fast_calibration"]) > int(figures["cycles_fast_conversion"])
+    assert rtl.committed_cycles() == {kind: int(figures[f"cycles_{kind}"]) for kind in rtl.CYCLE_KINDS}
     for name in ("dr1_dead_r2", "dr5_convert_4", "dr5_convert_8", "dr9_position_31", "code_28", "code_17",
                  "sat_calibrate_offset_high", "sat_calibrate_offset_low", "sat_calibrate_below_node_0",
                  "sat_calibrate_past_node_7", "sat_code_low", "sat_code_high", "pulse_in_window",
@@ -87,14 +97,47 @@ def test_bench_catches_an_ungated_clock(tmp_path):
 def test_bench_catches_a_status_that_never_rises(tmp_path):
     source = copy_for_bench(tmp_path)
     text = source.read_text()
-    line = "status[1] <= shifted > CODE_HIGH || shifted < CODE_LOW;"
+    line = "assign status[1]  = reported && !cal_hold && (code_low || code_high);"
     assert line in text
-    source.write_text(text.replace(line, "status[1] <= 1'b0;"))
+    source.write_text(text.replace(line, "assign status[1]  = 1'b0;"))
     result = run_copy(tmp_path)
     for name in ("sat_code_low", "sat_code_high", "vector_end_code_low", "vector_end_code_high"):
         assert re.search(rf"^step {name}: FAIL status 0, expected 2$", result.stdout, re.MULTILINE)
     assert not re.search(r"^step sat_calibrate_offset_high: FAIL", result.stdout, re.MULTILINE)
     assert not re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
+
+
+def test_bench_catches_a_stale_cycle_file(tmp_path):
+    copy_for_bench(tmp_path)
+    cycles = tmp_path / "benches" / "ctrl_cycles.inc"
+    text = cycles.read_text()
+    assert text.startswith(rtl.CYCLES_HEADER + "\n")
+    cycles.write_text(re.sub(r"(cycles_fine_conversion = )(\d+)", lambda match: match.group(1) + "1", text))
+    result = run_copy(tmp_path)
+    assert re.search(r"^step cycles_file: FAIL .*cycles_fine_conversion", result.stdout, re.MULTILINE)
+    assert not re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
+
+
+# ----------------------------------------------------------------------------
+# Cycle file
+# ----------------------------------------------------------------------------
+
+def test_cycle_file_round_trip(tmp_path):
+    figures = {kind: 300 + number for number, kind in enumerate(rtl.CYCLE_KINDS)}
+    path = tmp_path / "ctrl_cycles.inc"
+    text = rtl.cycles_text(figures)
+    assert text.splitlines()[0] == rtl.CYCLES_HEADER
+    assert ".param cycles_fine_calibration = 303" in text.splitlines()
+    path.write_text(text)
+    assert rtl.committed_cycles(path) == figures
+
+
+def test_missing_or_headless_cycle_file_reads_as_missing(tmp_path):
+    path = tmp_path / "ctrl_cycles.inc"
+    assert set(rtl.committed_cycles(path).values()) == {None}
+    figures = {kind: 300 for kind in rtl.CYCLE_KINDS}
+    path.write_text("\n".join(rtl.cycles_text(figures).splitlines()[1:]) + "\n")
+    assert set(rtl.committed_cycles(path).values()) == {None}
 
 
 # ----------------------------------------------------------------------------

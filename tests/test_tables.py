@@ -197,13 +197,25 @@ def test_synthetic_population_residual_is_small():
 
 
 def test_quantise_rounds_and_refuses_overflow():
-    assert gen.quantise("r1_ref", 2.0) == 2 << arith.RATIO_FRAC
-    assert gen.quantise("slope", -0.5) == -(1 << 17)
-    assert gen.quantise("r2_per_r1", 0.75) == 3 << (arith.R2_SLOPE_FRAC - 2)
+    # Ratios in 2^-13, slope 2^-16 V per unit M, intercept 2^-16 V above 1.20 V
+    assert gen.quantise("r1_ref", 2.0) == 16384
+    assert gen.quantise("slope", -0.5) == -32768
+    assert gen.quantise("curve", 0.25) == 16384
+    assert gen.quantise("intercept", gen.VOLT_REF - 0.125) == -8192
+    assert gen.quantise("intercept", gen.VOLT_REF + 0.001) == 66
+    assert gen.quantise("r1_per_volt", -0.5) == -2048
+    assert gen.quantise("r2_per_r1", 0.75) == 768
+    assert gen.quantise("r2_ref", 16.0 - 2.0 ** -13) == (1 << 17) - 1
     with pytest.raises(gen.TableError):
         gen.quantise("r2_ref", 16.0)
     with pytest.raises(gen.TableError):
-        gen.quantise("slope", -40.0)
+        gen.quantise("slope", -2.0001)
+    with pytest.raises(gen.TableError):
+        gen.quantise("intercept", gen.VOLT_REF + 2.0)
+    with pytest.raises(gen.TableError):
+        gen.quantise("r1_per_volt", 32.0)
+    with pytest.raises(gen.TableError):
+        gen.quantise("r2_per_r1", 128.0)
 
 
 def test_r2_slope_joins_neighbouring_bins(tmp_path):
@@ -235,7 +247,7 @@ def test_order_check_finds_a_swap_at_one_temperature_only(tmp_path):
     # Node 5's R2 moved below node 4's from bin 8 (47 C) on only
     lowered = list(tables.r2_ref)
     for temperature in range(8, arith.TEMP_BINS):
-        lowered[arith.table_index(5, temperature)] -= 20000
+        lowered[arith.table_index(5, temperature)] -= 2500
     swapped = arith.Tables(**{**{name: getattr(tables, name) for name in arith.FIELDS}, "r2_ref": lowered})
     problems = gen.order_problems(swapped)
     assert problems and all("node 4 lies at or past node 5" in problem for problem in problems)

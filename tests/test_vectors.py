@@ -207,6 +207,26 @@ def test_committed_file_holds_every_end_with_its_status():
     assert (ends["end_timeout"].status, ends["end_timeout"].code, ends["end_timeout"].dead) == (4, 0, "r2")
 
 
+def test_committed_file_holds_every_end_of_the_bin_search():
+    rows = {row.name: row for row in rtl.read_vectors(COMMITTED)}
+    for end in vectors.SEARCH_ENDS:
+        row = rows[f"search_{end}"]
+        assert (row.cal, row.use_store, row.proc, row.window) == (0, 0, vectors.SEARCH_POSITION, rtl.FAST)
+        assert vectors.search_end(TABLES, (row.c1, row.c2), row.window, row.proc) == end
+    ends = [rows[f"coordinate_end_{position}"] for position in vectors.COORDINATE_ENDS]
+    assert [row.proc for row in ends] == [0, arith.POSITION_MAX, 31]
+    assert ends[0].code != ends[1].code == ends[2].code
+
+
+def test_search_ends_are_told_apart():
+    table = model.read_table(TT_TABLE)
+    rows = vectors.search_vectors(TABLES, table, "tt")
+    assert [row["name"] for row in rows[:4]] == [f"search_{end}" for end in vectors.SEARCH_ENDS]
+    bins = [arith.evaluate(TABLES, row["c1"], row["c2"], row["window"], 0, row["proc"], 0).temperature
+            for row in rows[:4]]
+    assert bins[0] == bins[1] == 0 and 0 < bins[2] < arith.TEMP_BINS - 1 and bins[3] == arith.TEMP_BINS - 1
+
+
 def test_wrong_code_or_store_is_reported(tmp_path):
     lines = good_text().splitlines(keepends=True)
     fields = lines[2].split(",")

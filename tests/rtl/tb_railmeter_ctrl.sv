@@ -243,6 +243,12 @@ module tb_railmeter_ctrl;
       #(3.3ns);
     end
 
+    // Enable at a set point of the clk period, for the worst-case steps
+    if (step_phase_ps[s] >= 0) begin
+      @(posedge clk);
+      #(step_phase_ps[s] * 1ps);
+    end
+
     // Main conversion
     gate_rise  = -1.0;
     gate_width = -1.0;
@@ -280,6 +286,7 @@ module tb_railmeter_ctrl;
       if (window_done !== 1'b1)
         fail(name, "window_done low with done");
       $display("gated_clk %s %0d", name, gated_at_done);
+      $display("clk_edges %s %0d", name, clk_at_done);
       if (gated_at_done != clk_at_done - 2)
         fail(name, $sformatf("%0d gated clk edges up to done, %0d clk edges", gated_at_done, clk_at_done));
       if (step_timeout[s]) begin

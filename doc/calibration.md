@@ -261,7 +261,7 @@ The rows that judge the calibration are listed in the following table. The limit
 | population_fast_error | same | same, fine trims, fast conversions | 50 mV | 42.43 mV at tt_res_bcs (clean-clone CI run of commit 955a5d8) |
 | population_fast_trim_error | same | same, fast trims, fast conversions | 50 mV | 57.08 mV at tt_res_bcs, missed (clean-clone CI run of commit 955a5d8) |
 | process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot at 0 and 85 C (clean-clone CI run of commit 955a5d8) |
-| process_code_42c | same | 1.20 V at 42 C | 0 | 0, 2 and 4 (clean-clone CI run of commit 955a5d8) |
+| process_code_42c | `python3 benches/ring_process.py`, the rings alone through the bit-exact arithmetic with the committed tables, one fast window at a fixed start phase | 1.20 V at 42 C | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot (`signoff sim signoff/railmeter.toml ring_process`, extracted rings, design note on the CPU time of the benches) |
 | model_fine_error_typical | model bench | tt without mismatch; fine trims at 1.20 V every 5 C and at 27 C; conversions on a 10 mV by 5 C grid | 30 mV | 2.32 mV (clean-clone CI run of commit 955a5d8) |
 | model_fine_error_3sigma | model bench, Monte Carlo of section 7 | tt, ss_cold and ff_hot | 30 mV | 35.31 / 27.69 / 43.03 mV, missed at tt and ff_hot (clean-clone CI run of commit 955a5d8) |
 | held-apart sweep (no row) | `make -j3 held-apart RING_NETLISTS=build/extracted` | draws 201 to 208; 1.08, 1.20 and 1.32 V; 0, 42.5 and 85 C; trims at all three temperatures | none | 44.01 / 45.48 / 42.67 mV, draw_205; the other seven draws at most 18.97 mV fine (`make -j3 held-apart RING_NETLISTS=build/extracted` sweep, judged with the committed tables) |

@@ -59,39 +59,38 @@ After the counts are held, the arithmetic takes one division for M, one multipli
 
 The arithmetic runs after the counts are held.
 
-1. M is (C1 - C2)/C1, the magnitude truncated to 20 fraction bits by the divider. A magnitude of 8 or more, C1 = 0 included, saturates to 2^23 - 1.
-2. M squared is (M * M) >> 20, held to 2^23 - 1.
-3. In a calibration the nodes are taken in order from node 0. For node n, the segment k of its curve that holds R1 (the last bin k of 0 to 14 with R1ref[n][k] <= R1) is found by four probes of 8, 4, 2 and 1 bins, and the gap g_n = R2 - R2ref[n][k] - ((R2slope[n][k] * (R1 - R1ref[n][k])) >> 16) is the distance of the measured point across the node's curve. The gap falls from node to node. At the first node n whose gap is zero or negative the search stops: for n = 0 the position is 0, and status bit 0 is set when g_0 is negative (the point lies below node 0); otherwise the position is 4 (n - 1) + q, where q = round(4 g_(n-1) / (g_(n-1) - g_n)) in quarters, found by comparing 8 g_(n-1) with 1, 3, 5 and 7 times the span g_(n-1) - g_n (a half rounds up), so the search needs only shifts, adds and the one multiplication of each gap. If no gap is zero or negative, the position is 28 and status bit 0 is set (the point lies past node 7). The position is used below.
-4. The position gives the lower node (position >> 2), the upper node (one more, node 7 alone) and the fraction f in quarters. For each of the 16 temperature bins t, every field F of slope, curve, intercept, R1ref and R1slope is blended as F = F_low + (((F_high - F_low) * f) >> 2), by shifts and adds. Then V_t = intercept + slope * M + curve * M^2, and the residual e_t = R1 - (R1ref + R1slope * (V_t - 1.20 V)).
-5. If e_0 <= 0, V = V_0. Otherwise the first bin t with e_t <= 0 and the bin before it are interpolated: share = (e_(t-1) << 12) / (e_(t-1) - e_t) by the second divider, and V = V_(t-1) + (((V_t - V_(t-1)) * share) >> 12), the difference held to 24 bits. If no residual is zero or negative, V = V_15.
-6. The raw code is V rounded to the nearest code LSB. A conversion returns the raw code plus 16 times the offset, held to 1 to 32767, with status bit 1 when it was held. A calibration returns {position[4:0], offset[9:0]} with offset = (19661 - raw code + 8) >> 4, the nearest whole step (a half rounds up), held to -512 to 511 with status bit 0 when it was held.
+1. M is (C1 - C2)/C1, the magnitude truncated to 16 fraction bits by the divider. A magnitude of 2 or more, C1 = 0 included, saturates to 2^17 - 1.
+2. M squared is (M * M) >> 16, held to 2^17 - 1.
+3. In a calibration the nodes are taken in order from node 0. For node n, the segment k of its curve that holds R1 (the last bin k of 0 to 14 with R1ref[n][k] <= R1) is found by four probes of 8, 4, 2 and 1 bins, and the gap g_n = R2 - R2ref[n][k] - ((R2slope[n][k] * (R1 - R1ref[n][k])) >> 10) is the distance of the measured point across the node's curve. The gap falls from node to node. At the first node n whose gap is zero or negative the search stops: for n = 0 the position is 0, and status bit 0 is set when g_0 is negative (the point lies below node 0); otherwise the position is 4 (n - 1) + q, where q = round(4 g_(n-1) / (g_(n-1) - g_n)) in quarters, found by comparing 8 g_(n-1) with 1, 3, 5 and 7 times the span g_(n-1) - g_n (a half rounds up). If no gap is zero or negative, the position is 28 and status bit 0 is set (the point lies past node 7).
+4. The position gives the lower node (position >> 2), the upper node (one more, node 7 alone) and the fraction f in quarters. Each field F of slope, curve, intercept, R1ref and R1slope is blended as F = F_low + (((F_high - F_low) * f) >> 2). A probe of bin t computes V_t = (intercept << 2) + ((slope * M) >> 14) + ((curve * M^2) >> 14), the voltage less 1.20 V, and the residual e_t = R1 - (R1ref + ((R1slope * V_t) >> 17)), with V_t held to the 18-bit operand range in the product.
+5. The residual falls with the bin, so the bin is found by a binary search: starting from k = 0, the trials k + 8, k + 4, k + 2 and k + 1 (each at most 15) move k up when their residual is positive. Bin k is then probed. If e_k is zero or negative (k = 0 alone), V = V_0. If k = 15, V = V_15. Otherwise bin k + 1, whose residual the search found zero or negative, gives the interpolation: share = (e_k << 12) / (e_k - e_(k+1)) and V = V_k + (((V_(k+1) - V_k) * share) >> 12), the difference held to the operand range.
+6. The raw code is 19661 + ((V + 8) >> 4), V rounded to the nearest code LSB. A conversion returns the raw code plus 16 times the offset, held to 1 to 32767, with status bit 1 when it was held. A calibration returns {position[4:0], offset[9:0]} with offset = (19661 - raw code + 8) >> 4, the nearest whole step (a half rounds up), held to -512 to 511 with status bit 0 when it was held.
 
 A calibration therefore makes exactly the node blend, bin choice and interpolation of a later conversion of the same counts, and that conversion returns 19661 to within half an offset step (8 LSBs, 0.49 mV). The offset reaches -500 to +499 mV.
 
 ### 3.4 Number formats
 
-The formats are given in the following table. Every value is a plain integer, and the fraction bits give its scale. The same constants are in model/rm_arith.py and in rm_tables_pkg.
+The formats are given in the following table. Every value is a plain integer, and the fraction bits give its scale. The same constants are in model/rm_arith.py and in rm_tables_pkg. Each table field is stored as an unsigned word above the field's smallest value (its base), and the widths of the words are the generator's (section 4).
 
 | Quantity | Width | Fraction bits | Unit of one LSB |
 |---|---|---|---|
 | process position | 5 unsigned, offset-binary (node = coordinate + 2) | 2 | a quarter of a node |
 | offset | 10 signed | none | 16 code LSBs (0.98 mV) |
-| R1, R2 measured (C << (16 - log2 N)) | 24 | 16 | 2^-16 |
-| R1ref, R2ref (table) | 20 unsigned | 16 | 2^-16 |
-| R2slope, R2 against R1 to the next bin (table) | 24 signed | 16 | 2^-16 |
-| gap across a node curve | 32 signed | 16 | 2^-16 |
-| M | 24 signed | 20 | 2^-20 |
-| slope (table) | 24 signed | 4 below a code LSB | 2^-18 V per unit M |
-| curve (table) | 24 signed | 4 below a code LSB | 2^-18 V per unit M^2 |
-| M squared | 24 signed, saturated | 20 | 2^-20 |
-| intercept (table) | 28 signed | 8 below a code LSB | 2^-22 V |
-| V_t | 32 signed | 8 below a code LSB | 2^-22 V |
-| V_t - 1.20 V, multiplier operand | 24 signed, saturated | 8 below a code LSB | 2^-22 V |
-| R1slope (table) | 24 signed | 20 | 2^-20 per V |
-| R1 residual | 26 signed | 16 | 2^-16 |
-| share of the upper bin | 14 unsigned | 12 | 2^-12 |
+| R1, R2 measured (C << (13 - log2 N)) | 19 unsigned | 13 | 2^-13 |
+| R1ref, R2ref (table) | 18 signed | 13 | 2^-13 |
+| R2slope, R2 against R1 to the next bin (table) | 18 signed | 10 | 2^-10 |
+| gap across a node curve | 26 signed | 13 | 2^-13 |
+| M | 18 signed | 16 | 2^-16 |
+| M squared | 18 signed, saturated | 16 | 2^-16 |
+| slope (table) | 18 signed | 2 below a code LSB | 2^-16 V per unit M |
+| curve (table) | 18 signed | 2 below a code LSB | 2^-16 V per unit M^2 |
+| intercept (table), V at M = 0 less 1.20 V | 18 signed | 2 below a code LSB | 2^-16 V |
+| V_t, the voltage less 1.20 V | 24 signed | 4 below a code LSB | 2^-18 V |
+| R1slope (table) | 18 signed | 12 | 2^-12 per V |
+| R1 residual | 21 signed | 13 | 2^-13 |
+| share of the upper bin | 13 unsigned | 12 | 2^-12 |
 
-The products slope * M and curve * M^2 are shifted right by 16 to reach the scale of V_t, R1slope * (V_t - 1.20 V) by 26 to reach the scale of R1, R2slope * (R1 - R1ref) by 16, and the interpolation product by 12. The node blend keeps the fields' own scales. The shifts are arithmetic and round toward minus infinity. 1.20 V is taken as 19661 code LSBs. With the generated tables the arithmetic adds less than 0.01 mV to a code (the truncation of M, 2^-20 times a slope below 0.5 V per unit M, and the steps of slope and intercept), apart from the rounding to one code LSB (61 uV) and the quarter steps of the node blend, which the calibration's own position makes common to the trim and the conversion.
+Every multiplier operand is 18 bits signed. The products slope * M and curve * M^2 are shifted right by 14 to reach the scale of V_t, R1slope * V_t by 17 to reach the scale of R1, R2slope * (R1 - R1ref) by 10, and the interpolation product by 12. The node blend keeps the fields' own scales, and a field's base cancels in it. The shifts are arithmetic and round toward minus infinity. No sum can overflow its width. On the committed model vectors and on grids of counts around each corner, these formats move a conversion by at most one code LSB (61 uV) against the wider formats used before, and the voltage before rounding by at most 0.06 mV (model/rm_arith.py against its earlier version, on tables converted from the earlier ones).
 
 ### 3.5 Clock gate
 
