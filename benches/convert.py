@@ -3,10 +3,15 @@
 # convert.py    whole-circuit calibration and conversions, fast window
 # ============================================================================
 
+import math
 import os
+import re
 import resource
+import select
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -24,63 +29,81 @@ ROOT = Path(__file__).resolve().parents[1]
 # One calibration at 1.20 V, then conversions at 1.32, 1.20 and 1.08 V, each
 # in a slot of its own. The rail moves with 100 ns edges while enable is low.
 
-# Slots follow the controller's cycle counts at 50 MHz: a fast calibration
-# ends about 300 cycles and a fast conversion about 250 cycles after enable
-# (RTL bench, 12.5 ns reference), up to about 60 more for a part past the
-# last node or bin and 16 more at the slowest reference.
+# Each slot holds the controller's worst-case cycle count of its kind from
+# benches/ctrl_cycles.inc (`make cycles`), counted from the clk edge after
+# enable rises, and a margin, and the code is read at its end. Enable falls
+# READ_NS or a little more after the read, and the rail moves in the middle
+# of the release after it. A slot is a whole number of clk periods, so that
+# every enable edge falls midway between two clk edges, as the first does.
 
-STEPS = [
-    # volts  cal  slot_ns
-    (1.20,   1,   11500),
-    (1.32,   0,    8500),
-    (1.20,   0,    8500),
-    (1.08,   0,    8500),
+SEQUENCE = [
+    # volts  cal  cycle count of the slot
+    (1.20,   1,   "cycles_fast_calibration"),
+    (1.32,   0,   "cycles_fast_conversion"),
+    (1.20,   0,   "cycles_fast_conversion"),
+    (1.08,   0,   "cycles_fast_conversion"),
 ]
-ENABLE_NS   = 400
-RELEASE_NS  = 600
-EDGE_NS     = 100
-SOURCE_OHM  = 5
+CYCLES        = ROOT / "benches" / "ctrl_cycles.inc"
+CLK_NS        = 20
+MARGIN_CYCLES = 20
+ENABLE_NS     = 400
+READ_NS       = 50
+RELEASE_NS    = 600
+EDGE_NS       = 100
+SOURCE_OHM    = 5
 
 
-def slot_starts():
+def sequence_steps(cycles):
+    """(volts, cal, slot_ns, read_ns) of each slot from the cycle counts by name, read_ns from the slot's start."""
+    steps = []
+    for volts, cal, name in SEQUENCE:
+        if name not in cycles:
+            raise wc.MeasureError(f"no cycle count {name} for the slot at {volts:.2f} V")
+        read = ENABLE_NS + (cycles[name] + MARGIN_CYCLES) * CLK_NS
+        slot = math.ceil((read + READ_NS + RELEASE_NS) / CLK_NS) * CLK_NS
+        steps.append((volts, cal, slot, read))
+    return steps
+
+
+def slot_starts(steps):
     starts, time = [], 0.0
-    for _, _, slot in STEPS:
+    for _, _, slot, _ in steps:
         starts.append(time)
         time += slot
     return starts, time
 
 
-def code_time(index):
-    starts, _ = slot_starts()
-    return starts[index] + STEPS[index][2] - RELEASE_NS - 50
+def code_time(steps, index):
+    starts, _ = slot_starts(steps)
+    return starts[index] + steps[index][3]
 
 
-def vmon_pwl():
-    starts, _ = slot_starts()
-    points = [(0.0, STEPS[0][0])]
-    for index in range(1, len(STEPS)):
+def vmon_pwl(steps):
+    starts, _ = slot_starts(steps)
+    points = [(0.0, steps[0][0])]
+    for index in range(1, len(steps)):
         start = starts[index] - RELEASE_NS / 2
-        points += [(start, STEPS[index - 1][0]), (start + EDGE_NS, STEPS[index][0])]
+        points += [(start, steps[index - 1][0]), (start + EDGE_NS, steps[index][0])]
     return " ".join(f"{t}n {v}" for t, v in points)
 
 
-def enable_pwl():
-    starts, _ = slot_starts()
+def enable_pwl(steps):
+    starts, _ = slot_starts(steps)
     points = [(0.0, 0.0)]
-    for index, (_, _, slot) in enumerate(STEPS):
+    for index, (_, _, slot, _) in enumerate(steps):
         rise = starts[index] + ENABLE_NS
         fall = starts[index] + slot - RELEASE_NS
         points += [(rise, 0.0), (rise + 0.2, 1.2), (fall, 1.2), (fall + 0.2, 0.0)]
     return " ".join(f"{t}n {v}" for t, v in points)
 
 
-def cal_pwl():
-    starts, _ = slot_starts()
+def cal_pwl(steps):
+    starts, _ = slot_starts(steps)
     points = []
-    for index, (_, cal, _) in enumerate(STEPS):
+    for index, (_, cal, _, _) in enumerate(steps):
         level = 1.2 if cal else 0.0
         begin = starts[index] - RELEASE_NS / 2 if index else 0.0
-        points += [(begin + 1, level), (starts[index] + STEPS[index][2] - RELEASE_NS / 2, level)]
+        points += [(begin + 1, level), (starts[index] + steps[index][2] - RELEASE_NS / 2, level)]
     return " ".join(f"{t}n {v}" for t, v in points)
 
 
@@ -88,11 +111,11 @@ def cal_pwl():
 # Deck
 # ----------------------------------------------------------------------------
 
-def measures():
+def measures(steps):
     lines, names = [], []
-    for index in range(len(STEPS)):
+    for index in range(len(steps)):
         slot = index + 1
-        at = code_time(index)
+        at = code_time(steps, index)
         lines.append(f"meas tran ten{slot} when v(xh.ring_en)=0.6 rise={slot}")
         lines.append(f"meas tran tdis{slot} when v(xh.ring_en)=0.6 fall={slot}")
         lines.append(f"meas tran vavg{slot} avg v(vmon) from=ten{slot} to=tdis{slot}")
@@ -133,10 +156,10 @@ def solver_settings():
     return SOLVERS[name]
 
 
-def write_deck(folder, model):
+def write_deck(folder, model, steps):
     reltol, step = solver_settings()
-    _, stop = slot_starts()
-    lines, names = measures()
+    _, stop = slot_starts(steps)
+    lines, names = measures(steps)
     code_nodes = " ".join(f"c{bit}" for bit in range(wc.CODE_BITS))
     deck = f"""* convert: whole circuit, fast calibration and three conversions
 .include {os.environ['SIGNOFF_HEADER']}
@@ -148,12 +171,12 @@ def write_deck(folder, model):
 
 .model railmeter_cosim d_cosim simulation="ivlng" sim_args=["{model}" "+railmeter_log:{folder / 'windows.log'}"]
 
-vsource vsrc 0 pwl({vmon_pwl()})
+vsource vsrc 0 pwl({vmon_pwl(steps)})
 rsource vsrc vmon {SOURCE_OHM}
-venable en_src 0 pwl({enable_pwl()})
+venable en_src 0 pwl({enable_pwl(steps)})
 renable en_src enable_pin 50
 vrange range_pin 0 1.2
-vcal cal_pin 0 pwl({cal_pwl()})
+vcal cal_pin 0 pwl({cal_pwl(steps)})
 
 xh vmon 0 enable_pin range_pin cal_pin done_a {code_nodes} rm_harness
 
@@ -187,17 +210,19 @@ quit
 RINGS_ALONE_STEP_PS = 50
 
 
-def agreement(folder, found):
-    records = wc.parse_windows((folder / "windows.log").read_text(), len(STEPS))
+def agreement(folder, steps):
+    records = wc.parse_windows((folder / "windows.log").read_text(), len(steps))
     reltol, _ = solver_settings()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    points = [(volts, temp) for volts, _, _ in STEPS]
+    # A rail level that comes twice is simulated once: each point starts
+    # from its own operating point, so a second run repeats the first.
+    points = list(dict.fromkeys((volts, temp) for volts, _, _, _ in steps))
     text = ring_runs.deck_text(points, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                options=f"reltol={reltol}", step_ps=RINGS_ALONE_STEP_PS, uic=False,
                                source_ohm=SOURCE_OHM)
     log = ring_runs.run(text, folder / "rings_alone", "rings")
-    rows = ring_runs.rows_from_log(log, points)
-    periods = [tuple(row[f"t_{ring}_ns"] for ring in model.RINGS) for row in rows]
+    rows = dict(zip(points, ring_runs.rows_from_log(log, points)))
+    periods = [tuple(rows[(volts, temp)][f"t_{ring}_ns"] for ring in model.RINGS) for volts, _, _, _ in steps]
     tables = arith.load_package(ROOT / "rtl" / "rm_tables_pkg.sv")
     codes = model.replay(tables, records, periods, model.FAST)
     for record, (code, c1, c2, store) in zip(records, codes):
@@ -228,23 +253,118 @@ def compile_model(folder):
     return model
 
 
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+# ngspice prints "Reference value : T" and a carriage return on stdout about
+# every 0.25 s of a transient, unless norefvalue is set, as signoff's
+# .spiceinit does. The run therefore takes a copy of that file without the
+# line and an unbuffered stdout (stdbuf -o0), so the marks arrive as they
+# are printed. A line of progress is printed every PROGRESS_S of wall time
+# from the latest mark. The marks stay out of the log. A transient halted
+# and resumed every 20 ns for its marks instead moved one count of the
+# 1.32 V conversion at tt (design note on the CPU time of the benches).
+
+PROGRESS_S = 20
+_MARK = re.compile(rb" *Reference value\s*:\s*([-+0-9.eE]+)\r")
+
+
+def progress_init(folder, environ=os.environ):
+    """Folder of a copy of signoff's .spiceinit without norefvalue, or None when there is none."""
+    source = Path(environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if not environ.get("SPICE_USERINIT_DIR") or not source.is_file():
+        return None
+    target = Path(folder) / "spiceinit"
+    target.mkdir(parents=True, exist_ok=True)
+    lines = [line for line in source.read_text().splitlines() if line.split() != ["set", "norefvalue"]]
+    (target / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return target
+
+
+def slot_of(steps, time_ns):
+    """Index of the slot that holds a simulated time."""
+    starts, _ = slot_starts(steps)
+    index = 0
+    while index + 1 < len(starts) and time_ns >= starts[index + 1]:
+        index += 1
+    return index
+
+
+def progress_line(steps, time_ns, elapsed_s):
+    if time_ns is None:
+        return f"convert progress: transient not started, {elapsed_s:.0f} s"
+    starts, stop = slot_starts(steps)
+    index = slot_of(steps, time_ns)
+    volts, cal, slot, _ = steps[index]
+    kind = "calibration" if cal else "conversion"
+    return (f"convert progress: slot {index + 1} of {len(steps)} ({kind} at {volts:.2f} V), "
+            f"{time_ns / 1000:.2f} of {(starts[index] + slot) / 1000:.2f} us simulated "
+            f"(run ends at {stop / 1000:.2f} us), {elapsed_s:.0f} s")
+
+
+def run_ngspice(deck, folder, steps):
+    """ngspice on the deck with progress lines; returns its exit code and log.
+
+    The log is stdout without the marks, followed by stderr.
+    """
+    env = dict(os.environ)
+    init = progress_init(folder)
+    if init:
+        env["SPICE_USERINIT_DIR"] = str(init)
+    else:
+        print("convert progress: no .spiceinit of signoff's to copy, so no simulated time", flush=True)
+    command = ["ngspice", "-b", str(deck)]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-o0"] + command
+    begin = time.monotonic()
+    printed = begin
+    latest = None
+    texts = {"out": b"", "err": b""}
+    print(progress_line(steps, latest, 0.0), flush=True)
+    with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE) as run:
+        streams = {run.stdout.fileno(): "out", run.stderr.fileno(): "err"}
+        while streams:
+            ready, _, _ = select.select(list(streams), [], [], 1.0)
+            for stream in ready:
+                chunk = os.read(stream, 65536)
+                if not chunk:
+                    del streams[stream]
+                    continue
+                name = streams[stream]
+                texts[name] += chunk
+                if name == "out":
+                    # a mark is whole once its carriage return has come
+                    marks = _MARK.findall(texts["out"][-len(chunk) - 64:])
+                    if marks:
+                        latest = max(latest or 0.0, float(marks[-1]) * 1e9)
+            now = time.monotonic()
+            if now - printed >= PROGRESS_S:
+                print(progress_line(steps, latest, now - begin), flush=True)
+                printed = now
+        status = run.wait()
+    log = _MARK.sub(b"", texts["out"]) + texts["err"]
+    return status, log.decode(errors="replace")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "convert"))
     folder.mkdir(parents=True, exist_ok=True)
-    model = compile_model(folder)
-    deck, names = write_deck(folder, model)
+    try:
+        steps = sequence_steps(wc.read_cycles(CYCLES))
+    except wc.MeasureError as error:
+        sys.exit(f"convert bench: {error}")
+    compiled = compile_model(folder)
+    deck, names = write_deck(folder, compiled, steps)
 
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
+    status, log = run_ngspice(deck, folder, steps)
     (folder / "convert.log").write_text(log)
-    if run.returncode != 0:
-        sys.exit(f"ngspice failed with {run.returncode}; see {folder / 'convert.log'}")
+    if status != 0:
+        sys.exit(f"ngspice failed with {status}; see {folder / 'convert.log'}")
 
     found = wc.parse_measures(log, names)
     supply = 1.2
     errors = []
-    for index, (volts, cal, _) in enumerate(STEPS):
+    for index, (volts, cal, _, _) in enumerate(steps):
         slot = index + 1
         if found[f"done{slot}"] < 0.7 * supply:
             sys.exit(f"conversion {slot} gave no done")
@@ -264,8 +384,9 @@ def main():
     _, largest = wc.worst(errors)
     print(f"err_max_mv = {abs(largest):.2f}")
 
+    print("convert progress: rings alone at the rail steps for the model agreement", flush=True)
     try:
-        agree, where = agreement(folder, found)
+        agree, where = agreement(folder, steps)
     except (wc.MeasureError, model.ModelError, ring_runs.RunError) as error:
         sys.exit(f"model agreement: {error}")
     print(f"agree_worst_conversion = {where}")

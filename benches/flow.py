@@ -193,6 +193,7 @@ def main():
     for name in ("violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
                  "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {result[name]:g}")
+    print(f"cells = {result['cells']}")
     print(f"area_um2 = {result['area_um2']:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

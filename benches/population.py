@@ -224,7 +224,7 @@ def simulate_parts(folder, rings=None):
     grid = points.grid_points(VDDS, TEMPS)
     for name, _, vector in PARTS:
         point = points.read_vector(vector) if vector else points.named_point(name)
-        parts[name] = points.simulate(name, point, grid, folder / name, rings, short=True)
+        parts[name] = points.simulate(name, point, grid, folder / name, rings, short=True, halt=True)
     return parts
 
 

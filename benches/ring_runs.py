@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "sizing"))
-from measure import MeasureError, average_period, parse_rows   # noqa: E402
+from measure import MeasureError, average_period, edge_wait_lines, parse_rows   # noqa: E402
 
 CLOCKS   = {"ref": "ref_clk", "r1": "r1_clk", "r2": "r2_clk"}
 RINGS    = {"ref": "rm_ring_ref", "r1": "rm_ring_r1", "r2": "rm_ring_r2"}
@@ -19,8 +19,11 @@ PERIODS  = {"ref": 2, "r1": 4, "r2": 4}
 STANDBY_NS = (50, 200)
 
 # Slowest divided reference period at 1.08 V over the corners (ss, 85 C),
-# with a margin; the stop time scales it with supply.
+# with a margin; the stop time scales it with supply. It is the run's
+# longest length, since each run halts once its last measured edge has come
+# (measure.edge_wait_lines).
 REF_SLOW_NS = 17.5
+
 
 _NOISE = re.compile(r"^\s*onoise_total_n\.(\S+?)\.(\w+)_body thermal noise\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -139,14 +142,18 @@ def deck_text(points, header, netlist, options="", step_ps=20, noise_temp=None, 
     for vdd, temp in points:
         stop = stop_ns(vdd)
         lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
-                  f"tran {step_ps:g}p {stop:.1f}n" + (" uic" if uic else "")]
+                  f"stop when time > {SETTLE_NS}n",
+                  f"tran {step_ps:g}p {stop:.1f}n" + (" uic" if uic else ""),
+                  *edge_wait_lines(CLOCKS, {clock: 1 + count for clock, count in PERIODS.items()},
+                                   SETTLE_NS, f"{vdd / 2:.4f}", stop)]
         fields = [f"vdd={vdd}", f"temp={temp}"]
         for clock, net in CLOCKS.items():
             for edge, rise in (("a", 1), ("b", 1 + PERIODS[clock])):
                 lines.append(f"meas tran {clock}_{edge} when v({net})={vdd / 2:.4f} "
                              f"rise={rise} td={SETTLE_NS}n > /dev/null")
                 fields.append(f"{clock}_{edge}=$&{clock}_{edge}")
-        lines.append(f"meas tran supply avg i(vsource) from={SETTLE_NS}n to={stop:.1f}n > /dev/null")
+        # supply current over the two whole reference periods
+        lines.append("meas tran supply avg i(vsource) from=ref_a to=ref_b > /dev/null")
         fields.append("current=$&supply")
         # A failed measurement keeps its old value, so each is destroyed after use.
         lines += ["echo ROW " + " ".join(fields), "destroy all"]

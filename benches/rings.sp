@@ -5,9 +5,10 @@
 * Edges are counted from 12 ns on, past start-up at every corner. The
 * reference is averaged over two divided periods and R1 and R2 over four,
 * which fits in 64 ns at the slowest reference (ss, 1.08 V, 85 C). The run
-* starts from 0 V (uic) because the operating point with the channels off
-* failed to converge for some mismatch samples at ss, 1.08 V, where the
-* headed rails float on leakage alone.
+* halts once the last of those edges has come, so 64 ns is its longest
+* length. It starts from 0 V (uic) because the operating point with the
+* channels off failed to converge for some mismatch samples at ss, 1.08 V,
+* where the headed rails float on leakage alone.
 
 .include ../circuits/railmeter_analog.spice
 .include ../circuits/rm_rings.spice
@@ -45,10 +46,61 @@ xload_r2  load_r2  r2_clk  vbench 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(ref_clk) v(r1_clk) v(r2_clk)
+let half = 0.5 * vmon_level
+stop when time > 12n
 tran 10p 64n uic
 
+* Halt and resume until each clock has its rises past 12 ns: three of the
+* reference, five of R1 and R2. Rises are counted in the saved vectors, and
+* the run halts again at the next rise of the first clock still short. A
+* run that reaches 64 ns ends the loop and fails its measurement.
+let waits = 0
+let short = 1
+while short gt 0
+  let last = length(time) - 1
+  let late = time[0,last-1] gt 12e-9
+  let high = v(ref_clk) gt half
+  let ref_rises = mean((high[1,last] gt high[0,last-1]) * late) * last
+  let high = v(r1_clk) gt half
+  let r1_rises = mean((high[1,last] gt high[0,last-1]) * late) * last
+  let high = v(r2_clk) gt half
+  let r2_rises = mean((high[1,last] gt high[0,last-1]) * late) * last
+  let short = (ref_rises lt 3) + (r1_rises lt 5) + (r2_rises lt 5)
+  let ended = time[last] ge 63.9e-9
+  if (ended gt 0) or (waits ge 40)
+    break
+  end
+  if ref_rises lt 3
+    delete all
+    stop when v(ref_clk) < $&half
+    resume
+    delete all
+    stop when v(ref_clk) > $&half
+    resume
+  else
+    if r1_rises lt 5
+      delete all
+      stop when v(r1_clk) < $&half
+      resume
+      delete all
+      stop when v(r1_clk) > $&half
+      resume
+    else
+      if r2_rises lt 5
+        delete all
+        stop when v(r2_clk) < $&half
+        resume
+        delete all
+        stop when v(r2_clk) > $&half
+        resume
+      end
+    end
+  end
+  let waits = waits + 1
+end
+delete all
+
 * divided periods
-let half = 0.5 * vmon_level
 meas tran ref_a when v(ref_clk)=$&half rise=1 td=12n > /dev/null
 meas tran ref_b when v(ref_clk)=$&half rise=3 td=12n > /dev/null
 meas tran r1_a  when v(r1_clk)=$&half  rise=1 td=12n > /dev/null

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+from pathlib import Path
 
 CODE_BITS     = 15
 LSB_PER_V     = 1 << 14
@@ -12,6 +13,10 @@ FRACTION_BITS = 2
 NODE_BIAS     = 2             # node index less the coordinate
 
 _MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+_PARAM   = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
+
+CYCLE_NAMES = ("cycles_fast_conversion", "cycles_fine_conversion",
+               "cycles_fast_calibration", "cycles_fine_calibration")
 
 
 class MeasureError(RuntimeError):
@@ -35,6 +40,34 @@ def parse_measures(text, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError("measures missing from the log: " + ", ".join(missing))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Controller cycle counts
+# ----------------------------------------------------------------------------
+# benches/ctrl_cycles.inc holds the worst-case clk cycles from the clk edge
+# after enable rises to the edge that raises done, as ngspice .param lines.
+
+def read_cycles(path, names=CYCLE_NAMES):
+    """Cycle counts by name from the .param lines of a cycle file; each named count must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"cycle counts {path} not found; `make cycles` writes them")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        match = _PARAM.match(line)
+        if not match:
+            continue
+        name, value = match[1].lower(), match[2]
+        if not value.isdigit() or int(value) < 1:
+            raise MeasureError(f"{path} line {number}: {name} = {value} is not a positive whole number of cycles")
+        if name in found:
+            raise MeasureError(f"{path} line {number} sets {name} a second time")
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
     return found
 
 

@@ -59,6 +59,46 @@ def average_period(first_edge, last_edge, periods):
 
 
 # ----------------------------------------------------------------------------
+# Halted runs
+# ----------------------------------------------------------------------------
+# A ring run halts once its last measured edge has come rather than at a
+# stop time long enough for the slowest corner. A halt and resume moved the
+# ring edges of a ring-alone run by up to about 1e-5 of their time (design
+# note on the CPU time of the benches).
+
+def edge_wait_lines(clocks, rises, settle_ns, half, stop_ns, waits_max=40):
+    """ngspice control lines that resume a halted transient until each clock has its rises.
+
+    The transient must have been started with a halt at settle_ns. clocks
+    maps a name to its net and rises a name to the rises needed past
+    settle_ns. Rises are counted in the saved vectors, and the run halts
+    again at the next rise of the first clock still short. A run that
+    reaches stop_ns ends the loop, and its missing edge then fails the
+    measurement that asks for it.
+    """
+    lines = ["let waits = 0", "let short = 1", "while short gt 0",
+             "  let last = length(time) - 1",
+             f"  let late = time[0,last-1] gt {settle_ns:g}e-9"]
+    for name, net in clocks.items():
+        lines += [f"  let high = v({net}) gt {half}",
+                  f"  let {name}_rises = mean((high[1,last] gt high[0,last-1]) * late) * last"]
+    lines.append("  let short = " + " + ".join(f"({name}_rises lt {rises[name]})" for name in clocks))
+    lines += [f"  let ended = time[last] ge {stop_ns * 0.999:.4f}e-9",
+              f"  if (ended gt 0) or (waits ge {waits_max})", "    break", "  end"]
+    # the first clock short of rises, by nested branches
+    for depth, (name, net) in enumerate(clocks.items()):
+        indent = "  " * (depth + 1)
+        if depth:
+            lines.append("  " * depth + "else")
+        lines += [f"{indent}if {name}_rises lt {rises[name]}",
+                  f"{indent}  delete all", f"{indent}  stop when v({net}) < {half}", f"{indent}  resume",
+                  f"{indent}  delete all", f"{indent}  stop when v({net}) > {half}", f"{indent}  resume"]
+    lines += ["  " * (level + 1) + "end" for level in reversed(range(len(clocks)))]
+    lines += ["  let waits = waits + 1", "end", "delete all"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Straight-line fits
 # ----------------------------------------------------------------------------
 

@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice_run                                  # noqa: E402
-from measure import MeasureError, average_period, parse_rows   # noqa: E402
+from measure import MeasureError, average_period, edge_wait_lines, parse_rows   # noqa: E402
 from sweep_channels import testbench_lines                    # noqa: E402
 
 ROOT     = spice_run.ROOT
@@ -229,15 +229,25 @@ def circuit_lines(rings=None, circuits=None):
     return lines
 
 
-def deck_text(name, point, grid, rings=None, settle_ns=SETTLE_NS, periods=PERIODS, circuits=None):
-    """One ngspice session over a list of (vdd, temp) points of one part."""
+def deck_text(name, point, grid, rings=None, settle_ns=SETTLE_NS, periods=PERIODS, circuits=None, halt=False):
+    """One ngspice session over a list of (vdd, temp) points of one part.
+
+    halt ends each run once its last measured edge has come, with the stop
+    time as its longest length.
+    """
     lines = [f"* ring channels of railmeter_analog at process point {name}", *model_lines(point),
              *circuit_lines(rings, circuits), spice_run.SPICE_OPTIONS, ".param vdd=1.20",
              *testbench_lines(), ".control", "set num_threads=1",
              "save " + " ".join(f"v({net})" for net in CLOCKS.values())]
     for vdd, temp in grid:
-        lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}",
-                  f"tran {STEP_PS}p {stop_ns(vdd, settle_ns, periods):.1f}n"]
+        stop = stop_ns(vdd, settle_ns, periods)
+        lines += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+        if halt:
+            lines += [f"stop when time > {settle_ns}n", f"tran {STEP_PS}p {stop:.1f}n",
+                      *edge_wait_lines(CLOCKS, {clock: 1 + count for clock, count in periods.items()},
+                                       settle_ns, f"{vdd / 2:.4f}", stop)]
+        else:
+            lines.append(f"tran {STEP_PS}p {stop:.1f}n")
         fields = [f"vdd={vdd}", f"temp={temp}"]
         for clock, net in CLOCKS.items():
             for edge, rise in (("a", 1), ("b", 1 + periods[clock])):
@@ -271,10 +281,11 @@ def periods_from_log(part, text, grid, periods=PERIODS):
     return rows
 
 
-def simulate(name, point, grid, folder, rings=None, short=False, circuits=None):
-    """Periods of one part; short takes fewer periods after a shorter settle."""
+def simulate(name, point, grid, folder, rings=None, short=False, circuits=None, halt=False):
+    """Periods of one part; short takes fewer periods after a shorter settle, halt ends runs early."""
     settle_ns, periods = SHORT if short else (SETTLE_NS, PERIODS)
-    text = spice_run.run_deck(deck_text(name, point, grid, rings, settle_ns, periods, circuits), folder, name)
+    text = spice_run.run_deck(deck_text(name, point, grid, rings, settle_ns, periods, circuits, halt),
+                              folder, name)
     return periods_from_log(name, text, grid, periods)
 
 

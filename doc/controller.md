@@ -6,7 +6,7 @@ railmeter_ctrl counts the divided clocks of rings R1 and R2 over a window of N d
 
 The process position is a coordinate along the one process direction that a 1.20 V calibration observes, in quarters of a node: eight nodes lie in order along it, the kit's ss, tt and ff pinned at nodes 2, 4 and 6 (coordinates 0, 2 and 4), and a conversion blends the tables of the two nodes on either side of the position by its fraction.
 
-The controller holds one 24 by 24 bit multiplier that takes twelve bits per cycle, two restoring dividers (M, and the share of the upper bin in the interpolation), a 24-state sequencer and the table ROM of 8 nodes by 16 temperature bins. Apart from the enable synchroniser and the gate enable, every clk-domain register runs from clk through the kit's integrated clock-gate cell sg13g2_lgcp_1, which stops the clock while the controller is idle (section 3.5).
+The controller holds one 18 by 18 bit signed multiplier that takes one radix-8 Booth digit (three bits) per cycle, one shared adder that also makes the steps of every division (M, the quarters of the calibration and the share of the upper bin), a binary 14-state sequencer whose timer counts the steps after the window, one register for a table word, and the table ROM of 8 nodes by 16 temperature bins, read one field at a time. Apart from the enable synchroniser and the gate enable, every clk-domain register runs from clk through the kit's integrated clock-gate cell sg13g2_lgcp_1, which stops the clock while the controller is idle (section 3.5).
 
 ## 2. Ports
 
@@ -41,19 +41,22 @@ After 8 clk cycles run rises. It reaches the reference domain through two flops,
 
 ### 3.2 Timing in clk cycles
 
-The following table gives the length of each phase at clk = 50 MHz with reference periods near 12.5 ns. The totals are from the RTL bench (`signoff sim signoff/railmeter.toml rtl`, gated_clk pulses plus the two edges before the gate opens, section 3.5), at counts of the tt node at 1.20 V.
+The following table gives the length of each phase at clk = 50 MHz. The totals are clk edges from the rise of enable to the edge that raises done, from the RTL bench (`signoff sim signoff/railmeter.toml rtl`). The typical column has a reference period of 12.5 ns and counts of the tt node at 1.20 V. The worst-case column has a 16 ns reference, above the 15.9 ns that the slow corner reaches at 1.08 V, the bin paths that take longest and, for a calibration, a point past node 7, so that the search passes every node. Each worst case runs at eight phases of clk against the rings, which move the count by at most one cycle.
 
-| Phase | clk cycles |
-|---|---|
-| enable rise to gate rise | 11 to 13 |
-| window | N reference periods (80 fast, 640 fine at 12.5 ns) |
-| gate fall to counts held | about 4 |
-| fast conversion, enable to done | 250 |
-| fine conversion, enable to done | 810 |
-| fast calibration, enable to done | 285 |
-| time-out, enable to done | 4098 to 4099 |
+| Phase | typical | worst case |
+|---|---|---|
+| enable rise to gate rise | 11 to 13 | |
+| window | N reference periods (80 fast, 640 fine at 12.5 ns) | 103 fast, 820 fine |
+| gate fall to counts held | about 4 | |
+| fast conversion, enable to done | 299 | 322 |
+| fine conversion, enable to done | 859 | 1044 |
+| fast calibration, enable to done | 414 | 473 |
+| fine calibration, enable to done | | 1194 |
+| time-out, enable to done | 4098 to 4099 | |
 
-After the counts are held, the arithmetic takes one division for M, one multiplication for M squared, in a calibration four table probes and one multiplication for each node that the search passes, then for each temperature bin a table read and three multiplications, and for the interpolation one division and one multiplication. A fast calibration at the tt node takes 35 cycles more than a fast conversion of tt counts. A 12-bit timer starts at the edge that registers the inputs. When it has reached 4095 with the flags still missing, the next edge ends the conversion with code 0, status bit 2, done and window_done. The bin loop stops at the first bin whose residual is zero or negative, so a cold part takes fewer cycles than a hot one, and the calibration search stops at the first node at or below the point, so a slow part is found sooner than a fast one. At 1.08 V on the slow corner the reference period is about 15 ns, which adds about 16 cycles to the fast window.
+`make cycles` writes the worst-case counts into benches/ctrl_cycles.inc, from which the convert and calibrate decks take their slot lengths and read times, and the RTL bench counts a failure when that file differs from its own run. Against the controller before the narrow formats (326 and 886 cycles at worst for a fast and a fine conversion), a fast conversion takes at most 1% less and a fine one 18% more.
+
+After the counts are held, the arithmetic takes one division for M and one multiplication for M squared, in a calibration four table reads and one multiplication for each node that the search passes and one division for the quarters, then five bin probes (the four trials of the binary search and one more bin), each with five table reads and three multiplications, and for the interpolation one division and one multiplication. A 12-bit timer starts at the edge that registers the inputs. When it has reached 4095 with the flags still missing, the next edge ends the conversion with code 0, status bit 2, done and window_done. The calibration search stops at the first node at or below the point, so a slow part is found sooner than a fast one. At 1.08 V on the slow corner the reference period is about 15 ns, which adds about 23 cycles to the fast window.
 
 ### 3.3 Arithmetic
 

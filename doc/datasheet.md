@@ -110,18 +110,21 @@ With enable low, or once window_done has risen, the three headers are off and ea
 
 ### 4.4 Timing
 
-The timing of a conversion in clk cycles at 50 MHz is given in the following table, from the RTL bench with a reference period of 12.5 ns (`signoff sim signoff/railmeter.toml rtl`, gated_clk pulses plus the two edges before the gate opens). At the typical corner and 1.20 V the divided reference period is 10.8 ns, and at the slow corner and 1.08 V up to 15.9 ns; the window scales with it.
+The timing of a conversion in clk cycles at 50 MHz is given in the following table, from the RTL bench (`signoff sim signoff/railmeter.toml rtl`, which counts clk edges from the rise of enable to the edge that raises done). The typical column has a reference period of 12.5 ns and counts of the tt node at 1.20 V. The worst-case column has the slowest reference that the bench allows (16 ns, above the 15.9 ns that the slow corner reaches at 1.08 V), the longest bin path and, for a calibration, the whole node search. At the typical corner and 1.20 V the divided reference period is 10.8 ns, and the window scales with it. The whole-circuit benches take their slot lengths and read times from the worst-case counts, which `make cycles` writes into benches/ctrl_cycles.inc and which the RTL bench compares with its own run.
 
-| Phase | clk cycles |
-|---|---|
-| enable to window start | 11 to 13 |
-| window, fast | 128 reference periods (80 cycles at 12.5 ns) |
-| window, fine | 1024 reference periods (640 cycles at 12.5 ns) |
-| window end to counts held | about 4 |
-| fast conversion, enable to done | 250 |
-| fine conversion, enable to done | 810 |
-| fast calibration, enable to done | 285 |
-| time-out (a ring that never starts), enable to done with code 0 | 4098 to 4099 |
+| Phase | clk cycles, typical | clk cycles, worst case |
+|---|---|---|
+| enable to window start | 11 to 13 | |
+| window, fast | 128 reference periods (80 cycles) | 103 |
+| window, fine | 1024 reference periods (640 cycles) | 820 |
+| window end to counts held | about 4 | |
+| fast conversion, enable to done | 299 | 322 |
+| fine conversion, enable to done | 859 | 1044 |
+| fast calibration, enable to done | 414 | 473 |
+| fine calibration, enable to done | | 1194 |
+| time-out (a ring that never starts), enable to done with code 0 | 4098 to 4099 | |
+
+Every conversion makes five bin probes (four trials of the binary search and one more bin of the interpolation), so the length of its arithmetic barely depends on the part or the temperature. A calibration adds a search of up to eight node curves.
 
 ## 5. Integration
 
