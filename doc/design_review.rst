@@ -464,8 +464,15 @@ cover is not built yet say so; they stand in signoff/pending.
    * - RV9
      - The controller is about fifty times the analog core in area.
      - margin
-     - Not built yet.
-     - Not built yet; listed in signoff/pending.
+     - Narrow formats with 18-bit operands, table words stored above a
+       per-field base and read one field at a time, a binary search of
+       the temperature bin, one shared adder for every sum and division
+       step and one radix-8 Booth multiplier: 6113 cells and 69704 um2
+       after the flow, against 18102 and 221286 um2. The rows of 4000
+       cells and 55000 um2 are missed after three recorded attempts
+       (design note on the controller's area).
+     - Own rows ``controller_cells`` and ``controller_area`` from the
+       flow bench, listed in signoff/pending with their best figures.
    * - RV10
      - Two rings run near a 2:1 frequency ratio and no bench can show
        injection pulling.
@@ -556,3 +563,77 @@ yet (signoff/pending).
      - Own row ``r1_split_leg_shift`` at every corner, and the ring-ratio
        rows with mismatch at 1.20 and 1.08 V (``ring_ratio_mismatch`` and
        ``ring_ratio_mismatch_low``): at least 1.701 at 1.20 V and 1.554 at 1.08 V, both at ss_cold (``signoff sim signoff/railmeter.toml rings --samples 8`` at each corner, extracted rings with the extraction's couplings as used; R2, which sets both minima, has no rppd).
+
+8. Review of the fourth turn
+============================
+
+The clean-clone CI run of the process coordinate and the power-down state
+was measured against a machine of two cores, the main job was run as a new
+user would, and the changed plan was read by hand calculation on the landed
+netlists, RTL and benches. The rows below cover the findings on CI time, the
+controller and the main job. M2, M4, FR1, FR4, FR5 and the lesser
+observations L1 to L3 and L5 belong to the ring resize and the tracking
+mode and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A clean-clone run took 16449 CPU s and 2898 s on 8 cores, close to
+       three hours on two cores against a limit of two.
+     - blocks
+     - Ring runs halt once the last edge their rows read has come, the
+       whole-circuit decks read and stop after the controller's worst-case
+       cycle count, the own calibration row at 42 C runs on the rings alone
+       through the bit-exact arithmetic, the lean controller shortens the
+       flow, and signoff runs as many simulations as the CPU affinity
+       allows. Each cut is recorded with its figures before and after.
+     - .ci/run's CPU line and one run pinned to two cores (CPU time
+       description); design note on the CPU time of the benches.
+   * - M3
+     - ``make convert`` printed nothing for 22.4 minutes before its result.
+     - margin
+     - The convert bench prints a progress line every 20 s from ngspice's
+       reference marks, and the make target follows the run's log, since
+       ``signoff sim`` shows a bench's output only at its end. The run still
+       takes 18 min 46 s, against 10 minutes.
+     - Running ``make convert`` at tt; the wall-time target stands in
+       signoff/pending.
+   * - FR2
+     - The CPU budget did not add up across the next pieces of work.
+     - blocks
+     - The runs of this turn are cut to leave the allowances for the ring
+       resize and the tracking mode; faults stay on short rows.
+     - .ci/run's CPU line, recorded in the CPU time description.
+   * - FR3
+     - Longer conversions would overrun the decks' fixed read times (the
+       convert deck read each code 372 cycles after enable, the calibrate
+       deck at 10.9 us).
+     - blocks
+     - The RTL bench measures the worst-case cycle counts (16 ns reference,
+       longest bin path, whole node search), ``make cycles`` writes them to
+       benches/ctrl_cycles.inc, and both decks take their slots and read
+       times from that file; the RTL bench fails when the file is stale.
+     - Own rows ``cycles_fast_conversion`` (at most 391) and
+       ``cycles_fine_conversion`` (at most 1063), the convert and
+       calibrate rows.
+   * - L4
+     - The table content, 20,992 bits synthesised as logic, not the read
+       schedule, set the controller's area.
+     - margin
+     - Table words of 91 bits above a per-field base, one field read at a
+       time; the content is still 128 words, which the design note on the
+       controller's area names as the next step.
+     - Own rows ``controller_cells`` and ``controller_area``.
+   * - L6
+     - The ring counters must stay 13 bits until the rings are final.
+     - margin
+     - Kept at 13 bits.
+     - COUNT_BITS of the package, which load_package compares with the
+       arithmetic; no bench step saturates a counter.

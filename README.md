@@ -51,14 +51,14 @@ The run of commit ceadeac took 2950 s of wall time and 16027 CPU seconds on 8 co
 
 ## 3. Use
 
-Two commands do all set-up and work. The first runs the main job, the whole-circuit bench at the typical corner, which prints its codes, its errors and the model's agreement with them. The second runs the tests and the whole sign-off.
+Two commands do all set-up and work. The first runs the main job, the whole-circuit bench at the typical corner, which prints a progress line every 20 s and then its codes, its errors and the model's agreement with them (about 19 minutes on 8 cores). The second runs the tests and the whole sign-off.
 
 ```
 make convert
 make test
 ```
 
-`make test` builds the d_cosim model of the controller, draws the core and extracts its rings, runs the project's own pytest tests, prints the open items of signoff/pending, and then runs `signoff run` on signoff/rings.toml (the drawn core) and on signoff/railmeter.toml (the monitor). signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test` and repeats both verdicts, the monitor's last, after the run's wall and CPU time. The wall and CPU time of the latest clean-clone run are given in section 2.
+`make test` builds the d_cosim model of the controller, draws the core and extracts its rings, runs the project's own pytest tests, prints the open items of signoff/pending, and then runs `signoff run` on signoff/rings.toml (the drawn core) and on signoff/railmeter.toml (the monitor). signoff is a tool that the project needs on the machine, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI (.ci/run) calls `make test` and repeats both verdicts, the monitor's last, after the run's wall and CPU time. signoff runs as many simulations at a time as `nproc` gives, which follows the CPU affinity, so a run pinned to two cores (`taskset -c 0,1 bash .ci/run`) keeps every bench within its time-out. The wall and CPU time of the latest clean-clone run are given in section 2.
 
 Other targets are listed below. The longer ones are run outside CI and their results are recorded in doc/.
 
@@ -72,6 +72,7 @@ Other targets are listed below. The longer ones are run outside CI and their res
 | `make crossings`, `make convert-mismatch` | short benches at the range crossings, and the whole circuit under one mismatch draw |
 | `make -j2 convert-bound` | the convert bench at tt with its own and with the channel sweeps' solver settings |
 | `make rtl-test`, `make bench BENCH=startup CORNER=ss_cold` | controller bench, one bench at one corner |
+| `make cycles` | benches/ctrl_cycles.inc, the controller's worst-case cycle counts from the RTL bench, which set the whole-circuit decks' slots |
 | `make vectors` | tests/cases/model_vectors.csv, the controller bench's vectors from the model's ring tables |
 | `make flow` | the kit's OpenROAD flow of railmeter_ctrl into build/flow |
 | `make figures` | the datasheet's curves (installs matplotlib into build/venv) |

@@ -49,7 +49,7 @@ The rounded coordinate of a position is ((position + 2) >> 2) - 2, a half roundi
 
 ### 3.1 Search
 
-A calibration (cal = 1) ignores proc_code and offset. Its counts enter as ratios with 16 fraction bits: the fast window's as C << 9 and the fine window's as C << 6, so one fast count weighs as eight fine counts.
+A calibration (cal = 1) ignores proc_code and offset. Its counts enter as ratios with 13 fraction bits: the fast window's as C << 6 and the fine window's as C << 3, so one fast count weighs as eight fine counts.
 
 The nodes are taken in order from node 0. For each node the segment k that holds R1 is found by four probes of 8, 4, 2 and 1 bins, and g_n is formed with one multiplication. The search stops at the first node whose gap is zero or negative.
 

@@ -176,7 +176,7 @@ A counted edge is a rising clock edge that sees the domain's gate copy high befo
 
 ## 6. Verification
 
-benches/rtl.py is the rtl command bench. It generates the expected values from model/rm_arith.py and the package into include files in its run folder, compiles three Icarus testbenches with `iverilog -g2012 -Wall` and the kit's cell model, runs them, and prints failures, x_outputs, model_vectors, gated_clk_cycles_fast, gated_clk_cycles_fine, gated_clk_cycles_calibration_fast and cpu_s. Icarus skips the specify paths of the kit's model and reports 68 of them (ifnone with an edge-sensitive path), with one implicit wire. The bench counts these messages apart from the project's own warnings, which it prints in full. No define is needed. It exits non-zero when a testbench cannot be compiled or run, or when a transcript or the wrapper log cannot be read.
+benches/rtl.py is the rtl command bench. It generates the expected values from model/rm_arith.py and the package into include files in its run folder, compiles three Icarus testbenches with `iverilog -g2012 -Wall` and the kit's cell model, runs them, and prints failures, x_outputs, model_vectors, gated_clk_cycles_fast, gated_clk_cycles_fine, gated_clk_cycles_calibration_fast, the four worst-case counts cycles_fast_conversion, cycles_fine_conversion, cycles_fast_calibration and cycles_fine_calibration, and cpu_s. Icarus skips the specify paths of the kit's model and reports 68 of them (ifnone with an edge-sensitive path), with one implicit wire. The bench counts these messages apart from the project's own warnings, which it prints in full. No define is needed. It exits non-zero when a testbench cannot be compiled or run, or when a transcript or the wrapper log cannot be read.
 
 The testbench ring clocks restart a fixed delay after each rise of ring_en and are held low while it is low. Each period is chosen so that N reference periods are a whole number of R1 and R2 periods, with no R edge on a reference edge, so the counts are known before the run and every code is checked exactly. The reference periods are 10 to 16 ns and R1 and R2 are 1.5 to 4 times faster, asynchronous to clk at 50 MHz.
 
@@ -195,9 +195,10 @@ The directed steps are listed in the following table.
 | MODEL | fine conversions at slow and fast points, offsets of -512 and 511 steps |
 | GATE | a fast and a fine conversion and a fast calibration at tt's node and 1.20 V with a reference period of 12.5 ns, whose gated_clk pulses are printed |
 | VECTOR | the model vectors of tests/cases/model_vectors.csv (`make vectors`): at tt, ss_cold and ff_hot, calibrations at 0, 27 and 85 C in both windows, each followed by conversions at 1.08, 1.20 and 1.32 V, and pairs of counts on both sides of a bin edge; then the ends: offsets saturated high and low, calibrations below node 0 and past node 7, codes held to 1 and 32767, and a time-out, each with its status |
-| UNIT | divider and multiplier (twelve bits per cycle, as in the controller) against exact results, edges and 40 fixed-seed draws each |
+| UNIT | the shared adder's division steps and the multiplier (one radix-8 Booth digit per cycle, as in the controller) against exact results, edges and 40 fixed-seed draws each |
+| WORST | fast and fine conversions and calibrations with a 16 ns reference, the longest bin paths and a point past node 7 and one between nodes 6 and 7, each at eight phases of clk, whose largest counts must equal benches/ctrl_cycles.inc |
 | STORE | the wrapper's store through calibration, conversion and a second calibration, its vector order and its log |
 
 Each step checks the code, the status, the held counts, the gate width (N reference periods to 1 fs), that done and window_done rise together and hold for 20 cycles, that code and status hold with them, and that all outputs are 0 within 1 ns of enable falling. Every gated_clk pulse is checked to come with enable and the synchronised enable high and done low, and each finished conversion must see exactly k - 2 pulses up to the done edge k. x_outputs counts unknown output bits at every clk edge after the first reset and at every fall of enable.
 
-yosys reads the kit's typical Liberty with `read_liberty -lib`, so that sg13g2_lgcp_1 is known, and the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_multiplier, rm_divider and railmeter_ctrl, then `synth -top railmeter_ctrl`, which gives 9361 cells, 753 of them flip-flops and one the clock-gate cell, with the tables from the extracted training sweep as they were before the search change of commit 82da785 (yosys 0.69; the table ROM and the second divider account for most of the growth over the five-bin controller). The count depends on the table contents, and the schematic sweep's tables gave 8763. That count is of the controller before the process coordinate; the flow description gives the present one. Ties in the bin choice and a gap of exactly zero in the calibration search are not reached by the directed steps and are covered in model/rm_arith.py only.
+yosys reads the kit's typical Liberty with `read_liberty -lib`, so that sg13g2_lgcp_1 is known, and the RTL with `read_slang` on the package, rm_sync2, rm_ref_window, rm_ring_counter, rm_adder, rm_multiplier and railmeter_ctrl, then a flat `synth -top railmeter_ctrl` mapped by `abc -liberty`, which gives 4190 cells and 52715 um², 300 of them flip-flops and one the clock-gate cell, with the table ROM about 1420 cells and 14000 um² of it (yosys 0.69, tables of commit 637bab7). The flow's own synthesis keeps the hierarchy and gives more, and the flow description gives the routed figures.

@@ -38,6 +38,7 @@ The flow repairs both Liberty corners at once (CORNERS = slow fast). The librari
 
 | Setting | Value | Reason |
 |---|---|---|
+| ABC script | area (ABC_AREA = 1) | the datapath runs at 50 MHz, and the speed script grows it |
 | core utilisation, placement density | 40%, 0.62 | shorter detailed routing than at 55% (section 5) |
 | cell padding | one site each side | pin access on Metal2 |
 | routing tracks | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | on the cells' site and row grid |
@@ -53,25 +54,25 @@ After the flow, OpenROAD times the routed layout once for each corner, with only
 
 ## 4. Results
 
-The figures below come from `make flow FLOW_WORK=... FLOW_CORES=3` on the tree of commit 97a1ebc (the flow bench runs the same target with two threads), with the controller of the process coordinate and its status output.
+The figures below come from `make flow FLOW_CORES=2` on the lean controller of commit 637bab7 (the flow bench runs the same target), with the tables generated from the extracted training sweep.
 
 | Figure | Value | Limit |
 |---|---|---|
 | routing violations after detailed routing | 0 | |
 | antenna violations (nets) | 0 | |
 | violations, the sum | 0 | 0 |
-| setup slack, slow corner | 0.344 ns | at least 0 |
-| hold slack, slow corner | 0.135 ns | at least 0 |
-| setup slack, fast corner | 1.616 ns | at least 0 |
-| hold slack, fast corner | 0.003 ns | at least 0 |
-| cell area without filler | 221286 um² | |
-| cells without filler | 18102 | |
+| setup slack, slow corner | 0.062 ns | at least 0 |
+| hold slack, slow corner | 0.222 ns | at least 0 |
+| setup slack, fast corner | 1.450 ns | at least 0 |
+| hold slack, fast corner | 0.063 ns | at least 0 |
+| cell area without filler | 69704 um² | 55000 um² (own row, missed) |
+| cells without filler | 6113 | 4000 (own row, missed) |
 
-The fast corner's hold slack is thin. The controller grew from 12852 to 18102 cells with the node blend, the calibration's gap search and the status; the design review's RV9 (not built yet) plans the lean controller.
+The slow corner's setup slack is set by the 13-bit ring counters at 2.5 ns. The flow's synthesis gives 66202 um², of which the table ROM takes about 18100 um² and the 300 flip-flops 14697 um², and the flow adds 129 clock buffers and 523 repair buffers. The controller before the narrow formats took 18102 cells and 221286 um². The design note on the controller's area records the attempts on the two missed rows.
 
 ## 5. Run time
 
-In that run detailed routing took 803 s of wall time and 2259 CPU seconds on three threads. This is far over the 6 CPU minutes budgeted for the flow (signoff/pending, cpu_budget). The bench's time-out is set to 45 minutes.
+In that run the flow took 884 CPU seconds on two threads, 702 of them in detailed routing, against the 6 CPU minutes budgeted (signoff/pending, cpu_budget). A run with the same settings and narrower table words took 573 CPU seconds (design note on the controller's area). The bench's time-out is 45 minutes.
 
 ## 6. Checks not run
 
