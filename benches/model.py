@@ -111,6 +111,27 @@ def jitter_shares(noise_v, periods, stages, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Ring ratios under mismatch
+# ----------------------------------------------------------------------------
+# Every run simulates 1.20 and 1.08 V at the corner's temperature, the points
+# of the rings bench's mismatch rows, so those rows read their figures here
+# and the rings bench keeps the range points alone.
+
+RATIO_VDDS = (1.20, 1.08)
+
+
+def ring_ratios(rows, vdd, temp):
+    """(smaller of the reference's period over R1's and over R2's, shortest period) at one point."""
+    found = [row for row in rows if abs(row["vdd"] - vdd) < 1e-6 and abs(row["temp"] - temp) < 1e-6]
+    if len(found) != 1:
+        raise model.ModelError(f"no single ring point at {vdd:.2f} V, {temp:g} C")
+    periods = [found[0][f"t_{ring}_ns"] for ring in model.RINGS]
+    if not all(period > 0.0 for period in periods):
+        raise model.ModelError(f"a period at {vdd:.2f} V, {temp:g} C is not positive")
+    return min(periods[0] / periods[1], periods[0] / periods[2]), min(periods)
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
@@ -182,6 +203,11 @@ def main(argv=None):
                                       standby_w + CONTROLLER.leakage_w)
 
         shortest, where = table.shortest()
+        ratio_lines = []
+        for vdd in RATIO_VDDS:
+            ratio, period = ring_ratios(rows, vdd, corner_temp)
+            tag = f"{vdd:.2f}".replace(".", "v")
+            ratio_lines += [f"ratio_min_{tag} = {ratio:.5f}", f"t_div_min_{tag}_ns = {period:.4f}"]
 
         # model-level mismatch draws, on the run without mismatch alone
         yield_lines = []
@@ -223,6 +249,7 @@ def main(argv=None):
         f"p_avg_uw = {p_avg * 1e6:.4f}",
         f"shortest divided period at {where[0]} V, {where[1]:g} C",
         f"t_div_min_ns = {shortest:.4f}",
+        *ratio_lines,
         *yield_lines,
     ]
     for line in lines:

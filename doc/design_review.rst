@@ -140,9 +140,10 @@ with their state in this design.
        clock period that the counters are timed for.
      - margin
      - The rings bench holds the shortest divided period against 2.5 ns
-       over supply and temperature at every corner, and with mismatch at
-       1.20 V. The model bench holds it over its grid, with mismatch, and
-       fails below the ring clock period of the controller's constraints.
+       over supply and temperature at every corner, and the model bench's
+       ring runs hold it with mismatch at 1.20 V. The model bench also
+       holds it over its grid, with mismatch, and fails below the ring
+       clock period of the controller's constraints.
      - Own rows ``divided_period_range``, ``divided_period_mismatch`` and
        ``divided_period_model``.
 
@@ -591,8 +592,9 @@ mode and are not built yet.
      - Ring runs halt once the last edge their rows read has come, the
        whole-circuit decks read and stop after the controller's worst-case
        cycle count, the own calibration row at 42 C runs on the rings alone
-       through the bit-exact arithmetic, the lean controller shortens the
-       flow, and signoff runs as many simulations as the CPU affinity
+       through the bit-exact arithmetic, the mismatch rows at 1.20 and
+       1.08 V read the model bench's ring runs of the same points, the lean
+       controller shortens the flow, and signoff runs as many simulations as the CPU affinity
        allows. Each cut is recorded with its figures before and after.
      - .ci/run's CPU line and one run pinned to two cores (CPU time
        description); design note on the CPU time of the benches.

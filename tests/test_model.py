@@ -59,6 +59,25 @@ def test_shortest_period_is_found_in_either_order():
     assert model.RingTable(rows).shortest()[0] == pytest.approx(2.4)
 
 
+def test_ring_ratios_of_known_periods_in_either_order():
+    rows = [{"vdd": 1.20, "temp": 27.0, "t_ref_ns": 10.0, "t_r1_ns": 5.0, "t_r2_ns": 4.0},
+            {"vdd": 1.08, "temp": 27.0, "t_ref_ns": 12.0, "t_r1_ns": 4.0, "t_r2_ns": 6.0}]
+    assert bench.ring_ratios(rows, 1.20, 27) == (pytest.approx(2.0), pytest.approx(4.0))
+    assert bench.ring_ratios(rows, 1.08, 27) == (pytest.approx(2.0), pytest.approx(4.0))
+    rows[1]["t_r1_ns"], rows[1]["t_r2_ns"] = 6.0, 4.0
+    assert bench.ring_ratios(rows, 1.08, 27) == (pytest.approx(2.0), pytest.approx(4.0))
+
+
+def test_ring_ratios_refuse_a_missing_point_or_period():
+    rows = [{"vdd": 1.20, "temp": 27.0, "t_ref_ns": 10.0, "t_r1_ns": 0.0, "t_r2_ns": 4.0}]
+    with pytest.raises(model.ModelError):
+        bench.ring_ratios(rows, 1.08, 27)
+    with pytest.raises(model.ModelError):
+        bench.ring_ratios(rows, 1.20, 0)
+    with pytest.raises(model.ModelError):
+        bench.ring_ratios(rows, 1.20, 27)
+
+
 def test_missing_or_garbled_table_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_table(tmp_path / "none.csv")

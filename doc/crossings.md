@@ -61,7 +61,7 @@ Every run meets the specification's 50 mV, and the process code stays that of th
 
 ## 5. Ring channel rows at the corners
 
-The divider and rings benches also hold the project's own rows at the specification's corners in CI. Their figures on the present core are given in the following table, from the clean-clone CI run of `signoff run signoff/railmeter.toml`, with the drawn rings extracted and the other blocks as schematics. The mismatch rows run 8 samples at 1.20 V.
+The divider and rings benches also hold the project's own rows at the specification's corners in CI. Their figures on the present core are given in the following table, from the clean-clone CI run of `signoff run signoff/railmeter.toml`, with the drawn rings extracted and the other blocks as schematics. The mismatch rows ran 8 samples at 1.20 V on the rings bench in that run; they now read the model bench's ring runs of the same points and samples (design note on the CPU time of the benches).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

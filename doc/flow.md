@@ -15,7 +15,7 @@ The controller has one system clock and three ring clocks, listed in the followi
 | r1_clk | r1_clk | 2.5 ns | divided R1 ring |
 | r2_clk | r2_clk | 2.5 ns | divided R2 ring |
 
-The ring clock period is that of the frequency plan (divided clocks at most 400 MHz). The rings bench reads the shortest divided period at 2.64 ns over supply and temperature (fast corner) and at 3.70 ns with mismatch at 1.20 V. Every clock carries 0.10 ns of setup and 0.05 ns of hold uncertainty for jitter and margin. The gated clock is clk itself, which the timer carries through the clock gate, and the gate's enable is checked against clk.
+The ring clock period is that of the frequency plan (divided clocks at most 400 MHz). The rings bench reads the shortest divided period at 2.64 ns over supply and temperature (fast corner), and the rings bench of an earlier CI run read 3.70 ns with mismatch at 1.20 V, a point that the model bench's ring runs now hold. Every clock carries 0.10 ns of setup and 0.05 ns of hold uncertainty for jitter and margin. The gated clock is clk itself, which the timer carries through the clock gate, and the gate's enable is checked against clk.
 
 The four clocks are asynchronous groups. Each crossing is a two-flop synchroniser (run, gate, the six started and stopped flags) or data that is static when it is read (the counts, copied after the stopped flags, and the window select, registered before run rises). The asynchronous clears enable (clk domain) and ring_en (ring domains) are false paths. Past the first stage of the enable synchroniser, every register that enable clears keeps its cleared value, and the clock gate stays shut, until the synchroniser has risen two clk edges after the release. ring_en is released while the dividers still hold the ring clocks low.
 

@@ -4,6 +4,10 @@ A CI run must fit a machine of two cores, so the benches were cut where they ran
 
 The table below gives each cut with its figures and CPU seconds before and after. Every figure comes from the extracted rings, with the other blocks as schematics, from `signoff sim` runs at tt on commit 6036e74 before and on the same commit with these changes after, and with the cycle file at 420 fast-calibration and 391 fast-conversion cycles. The runs shared the machine with other work, so the CPU seconds of two runs of the same deck differ by several percent, and the convert bench, which read the same codes as before, owes its lower figure to that load rather than to its cut. The convert row's before figures come from `signoff sim signoff/railmeter.toml convert --corner tt`, which the former `make convert` ran. That run still takes about 19 minutes, since its one ngspice run holds about 1100 CPU seconds of ring windows in a row.
 
+The model bench simulates 1.20 and 1.08 V at the corner's temperature in every run, with the same eight mismatch samples as the rings bench's rows at those points, so ring_ratio_mismatch, ring_ratio_mismatch_low and divided_period_mismatch now read the model bench's figures and the rings bench keeps the four range points, 12 runs in place of 60 over the three corners. The two readings of the same sample differ by up to 4e-4 of a ratio, because the model bench runs its nine points in one transient with the noise stages and the power-down circuits.
+
+A calibrate run at tt and 0 C was halted at chosen times and its CPU time read from the process's resource use: 1 s up to 0.4 us, 142 s from 0.4 to 1.0 us, 110 s from 1.0 to 1.5 us, 115 s from 1.5 to 2.0 us and 16 s from 2.0 to 10.3 us, so the ring window holds about 96% of a calibrate run and the controller's cycles after it cost little. Neither a looser relative tolerance nor a larger step cap was kept (last rows of the table): both moved periods or errors by more than the 1e-4 that the tables hold.
+
 | Cut | Command | Figures before | Figures after | CPU s before | CPU s after |
 |---|---|---|---|---|---|
 | model bench ring runs halt at their last edge | `signoff sim signoff/railmeter.toml model --corner tt --samples 0` | fine_err_max_mv 2.322, t_div_min_ns 3.2139, p_channels_uw 111.63 | largest change of a period over the nine points 6.5e-5 (R2 at 1.20 V, 85 C), fine_err_max_mv 2.322, t_div_min_ns 3.2138, p_channels_uw 111.15 | 138.4 | 73.9 |
@@ -14,3 +18,6 @@ The table below gives each cut with its figures and CPU seconds before and after
 | convert slots from the cycle counts, repeated ring point once, progress from the marks | `make convert` | err_max_mv 1.43, agree_max_mv 1.95, wall time 22 min 33 s | err_max_mv 1.43, agree_max_mv 1.95, wall time 18 min 46 s | 1263.5 | 1108.3 |
 | progress from halts every 20 ns, not kept | `make convert` | err_max_mv 1.43 | err_max_mv 2.89, the 1.32 V code one count lower | 1263.5 | 1196.2 |
 | noise stages left out of the model bench's transients, not kept | ngspice on two of the model bench's ring points at tt | | | 14.55 with them | 15.21 without |
+| mismatch rows at 1.20 and 1.08 V read the model bench's ring runs | `signoff sim signoff/railmeter.toml rings --corner tt` before; `signoff sim signoff/railmeter.toml model --corner tt` and the same rings command after | ratio_min 2.06379 and 2.03329, t_div_min_ns 4.2559 (rings bench, eight samples) | ratio_min_1v20 2.06298, ratio_min_1v08 2.03313, t_div_min_1v20_ns 4.258 (model bench, same eight samples, where the nine points share one transient) | rings 193 in all, 20 runs | rings 38 in all, 4 runs; model samples 58.8 to 62.9 and nominal 72.8, as before |
+| ngspice reltol 1e-3 in the model bench, not kept | `signoff sim signoff/railmeter.toml model --corner tt`, samples 1 to 3 | fine_err_max_mv 8.186 for sample 2 | fine_err_max_mv 7.749 for sample 2, other figures moved by up to 0.44 mV | 78.7, 71.0 and 69.1 | 71.4, 69.6 and 64.2 |
+| larger step cap on the ring runs, not kept | ngspice on one deck of three ring points, tt sample 1, extracted rings; cap 20 ps and reltol 1e-4 before | | R1 period +0.24% with a 50 ps cap (22.2 s), 100 ps 22.6 s; with reltol 1e-3, 20 ps moved periods by 1.6e-4 (20.2 s) and 50 ps moved R1 by +0.65% (12.5 s) | 24.1 | see figures |
