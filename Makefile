@@ -52,14 +52,16 @@ build/channels/sweep_%.csv: $(wildcard circuits/*.spice) sizing/sweep_channels.p
 
 # signoff sim shows a bench's output only once the bench ends, while the
 # run's command.log grows as it runs, so the bench's progress lines are
-# followed there until signoff exits.
+# followed there until signoff exits. The main job runs the three
+# conversions' decks and the rings alone side by side (CONVERT_JOBS).
 
+CONVERT_JOBS ?= 4
 CONVERT_OUT := build/signoff/railmeter.sim.convert
 CONVERT_LOG := $(CONVERT_OUT)/spec/convert/$(CORNER)/command.log
 
 convert: build
 	@rm -f $(CONVERT_LOG)
-	@signoff sim $(CONFIG) convert --corner $(CORNER) --out $(CONVERT_OUT) & sim=$$!; \
+	@CONVERT_JOBS=$(CONVERT_JOBS) signoff sim $(CONFIG) convert --corner $(CORNER) --out $(CONVERT_OUT) & sim=$$!; \
 	tail -F -s 2 --pid=$$sim $(CONVERT_LOG) 2>/dev/null | grep --line-buffered '^convert progress' & \
 	wait $$sim; status=$$?; wait; exit $$status
 

@@ -12,6 +12,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -27,7 +28,12 @@ ROOT = Path(__file__).resolve().parents[1]
 # Sequence
 # ----------------------------------------------------------------------------
 # One calibration at 1.20 V, then conversions at 1.32, 1.20 and 1.08 V, each
-# in a slot of its own. The rail moves with 100 ns edges while enable is low.
+# in a slot and a deck of its own. A conversion's deck starts with the trim
+# store holding the calibration's code (+railmeter_store), so the three
+# conversions can run side by side once the calibration has ended; the
+# rings are powered down between slots, so a slot starts from the same
+# state either way. CONVERT_JOBS sets how many decks run at once (1 unless
+# set, as signoff counts a bench run as one core; `make convert` sets 4).
 
 # Each slot holds the controller's worst-case cycle count of its kind from
 # benches/ctrl_cycles.inc (`make cycles`), counted from the clk edge after
@@ -84,6 +90,8 @@ def vmon_pwl(steps):
     for index in range(1, len(steps)):
         start = starts[index] - RELEASE_NS / 2
         points += [(start, steps[index - 1][0]), (start + EDGE_NS, steps[index][0])]
+    _, stop = slot_starts(steps)
+    points.append((stop, steps[-1][0]))
     return " ".join(f"{t}n {v}" for t, v in points)
 
 
@@ -156,12 +164,17 @@ def solver_settings():
     return SOLVERS[name]
 
 
-def write_deck(folder, model, steps):
+def write_deck(folder, model, steps, store=None):
+    """Deck of the slots in steps, in folder; store is the trim store's code at the start, or the wrapper's own."""
     reltol, step = solver_settings()
     _, stop = slot_starts(steps)
     lines, names = measures(steps)
     code_nodes = " ".join(f"c{bit}" for bit in range(wc.CODE_BITS))
-    deck = f"""* convert: whole circuit, fast calibration and three conversions
+    args = [str(model), f"+railmeter_log:{folder / 'windows.log'}"]
+    if store is not None:
+        args.append(f"+railmeter_store:{store}")
+    sim_args = " ".join(f'"{arg}"' for arg in args)
+    deck = f"""* convert: whole circuit, fast calibration or conversion
 .include {os.environ['SIGNOFF_HEADER']}
 .option reltol={reltol}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -169,7 +182,7 @@ def write_deck(folder, model, steps):
 .include {ROOT}/circuits/rm_rings.spice
 .include {ROOT}/benches/harness.spice
 
-.model railmeter_cosim d_cosim simulation="ivlng" sim_args=["{model}" "+railmeter_log:{folder / 'windows.log'}"]
+.model railmeter_cosim d_cosim simulation="ivlng" sim_args=[{sim_args}]
 
 vsource vsrc 0 pwl({vmon_pwl(steps)})
 rsource vsrc vmon {SOURCE_OHM}
@@ -210,8 +223,8 @@ quit
 RINGS_ALONE_STEP_PS = 50
 
 
-def agreement(folder, steps):
-    records = wc.parse_windows((folder / "windows.log").read_text(), len(steps))
+def rings_alone_periods(folder, steps):
+    """Divided periods of the rings alone at each slot's rail level, in slot order."""
     reltol, _ = solver_settings()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     # A rail level that comes twice is simulated once: each point starts
@@ -222,7 +235,10 @@ def agreement(folder, steps):
                                source_ohm=SOURCE_OHM)
     log = ring_runs.run(text, folder / "rings_alone", "rings")
     rows = dict(zip(points, ring_runs.rows_from_log(log, points)))
-    periods = [tuple(rows[(volts, temp)][f"t_{ring}_ns"] for ring in model.RINGS) for volts, _, _, _ in steps]
+    return [tuple(rows[(volts, temp)][f"t_{ring}_ns"] for ring in model.RINGS) for volts, _, _, _ in steps]
+
+
+def agreement(records, periods):
     tables = arith.load_package(ROOT / "rtl" / "rm_tables_pkg.sv")
     codes = model.replay(tables, records, periods, model.FAST)
     for record, (code, c1, c2, store) in zip(records, codes):
@@ -281,29 +297,18 @@ def progress_init(folder, environ=os.environ):
     return target
 
 
-def slot_of(steps, time_ns):
-    """Index of the slot that holds a simulated time."""
-    starts, _ = slot_starts(steps)
-    index = 0
-    while index + 1 < len(starts) and time_ns >= starts[index + 1]:
-        index += 1
-    return index
-
-
-def progress_line(steps, time_ns, elapsed_s):
-    if time_ns is None:
-        return f"convert progress: transient not started, {elapsed_s:.0f} s"
-    starts, stop = slot_starts(steps)
-    index = slot_of(steps, time_ns)
+def progress_line(steps, index, time_ns, elapsed_s):
+    """Progress of slot index's deck, which runs from 0 to the slot's length."""
     volts, cal, slot, _ = steps[index]
     kind = "calibration" if cal else "conversion"
-    return (f"convert progress: slot {index + 1} of {len(steps)} ({kind} at {volts:.2f} V), "
-            f"{time_ns / 1000:.2f} of {(starts[index] + slot) / 1000:.2f} us simulated "
-            f"(run ends at {stop / 1000:.2f} us), {elapsed_s:.0f} s")
+    head = f"convert progress: slot {index + 1} of {len(steps)} ({kind} at {volts:.2f} V), "
+    if time_ns is None:
+        return head + f"transient not started, {elapsed_s:.0f} s"
+    return head + f"{time_ns / 1000:.2f} of {slot / 1000:.2f} us simulated, {elapsed_s:.0f} s"
 
 
-def run_ngspice(deck, folder, steps):
-    """ngspice on the deck with progress lines; returns its exit code and log.
+def run_ngspice(deck, folder, steps, index):
+    """ngspice on slot index's deck with progress lines; returns its exit code and log.
 
     The log is stdout without the marks, followed by stderr.
     """
@@ -320,7 +325,7 @@ def run_ngspice(deck, folder, steps):
     printed = begin
     latest = None
     texts = {"out": b"", "err": b""}
-    print(progress_line(steps, latest, 0.0), flush=True)
+    print(progress_line(steps, index, latest, 0.0), flush=True)
     with subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE) as run:
         streams = {run.stdout.fileno(): "out", run.stderr.fileno(): "err"}
         while streams:
@@ -339,11 +344,45 @@ def run_ngspice(deck, folder, steps):
                         latest = max(latest or 0.0, float(marks[-1]) * 1e9)
             now = time.monotonic()
             if now - printed >= PROGRESS_S:
-                print(progress_line(steps, latest, now - begin), flush=True)
+                print(progress_line(steps, index, latest, now - begin), flush=True)
                 printed = now
         status = run.wait()
     log = _MARK.sub(b"", texts["out"]) + texts["err"]
     return status, log.decode(errors="replace")
+
+
+# ----------------------------------------------------------------------------
+# Slots
+# ----------------------------------------------------------------------------
+
+def convert_jobs(environ=os.environ):
+    text = environ.get("CONVERT_JOBS", "1")
+    if not text.isdigit() or int(text) < 1:
+        raise wc.MeasureError(f"CONVERT_JOBS {text!r} is not a positive whole number")
+    return int(text)
+
+
+def run_slot(folder, compiled, steps, index, store):
+    """Measures and window record of slot index, run in a deck of its own."""
+    slot_folder = folder / f"slot{index + 1}"
+    slot_folder.mkdir(parents=True, exist_ok=True)
+    deck, names = write_deck(slot_folder, compiled, [steps[index]], store)
+    status, log = run_ngspice(deck, slot_folder, steps, index)
+    (slot_folder / "convert.log").write_text(log)
+    if status != 0:
+        raise wc.MeasureError(f"ngspice failed with {status} in slot {index + 1}; see {slot_folder / 'convert.log'}")
+    found = wc.parse_measures(log, names)
+    records = wc.parse_windows((slot_folder / "windows.log").read_text(), 1)
+    records[0]["number"] = index + 1
+    return found, records[0]
+
+
+def slot_code(found, index):
+    """Code that slot index read, with its deck's slot numbered 1."""
+    supply = 1.2
+    if found["done1"] < 0.7 * supply:
+        raise wc.MeasureError(f"conversion {index + 1} gave no done")
+    return wc.bits_to_code([found[f"c1_{bit}"] for bit in range(wc.CODE_BITS)], supply)
 
 
 def main():
@@ -351,44 +390,55 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         steps = sequence_steps(wc.read_cycles(CYCLES))
+        jobs = convert_jobs()
     except wc.MeasureError as error:
         sys.exit(f"convert bench: {error}")
+    if not steps[0][1] or any(cal for _, cal, _, _ in steps[1:]):
+        sys.exit("convert bench: the sequence must open with its one calibration")
     compiled = compile_model(folder)
-    deck, names = write_deck(folder, compiled, steps)
 
-    status, log = run_ngspice(deck, folder, steps)
-    (folder / "convert.log").write_text(log)
-    if status != 0:
-        sys.exit(f"ngspice failed with {status}; see {folder / 'convert.log'}")
+    # The calibration first, the rings alone of the model agreement beside
+    # it, then the conversions with its code in the store.
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        calibration = pool.submit(run_slot, folder, compiled, steps, 0, None)
+        alone = pool.submit(rings_alone_periods, folder, steps)
+        try:
+            found, record = calibration.result()
+            store = slot_code(found, 0)
+        except wc.MeasureError as error:
+            sys.exit(f"convert bench: {error}")
+        # A calibration that timed out reads code 0 and leaves the store as
+        # it was; the bench stops there rather than convert on a default trim.
+        if store == 0:
+            sys.exit("convert bench: the calibration read code 0, a time-out")
+        position, offset = wc.split_calibration(store)
+        print(f"stored_position = {position}")
+        print(f"stored_coordinate = {wc.coordinate(position):.2f}")
+        print(f"stored_offset_lsb = {wc.offset_lsb(offset)}", flush=True)
+        conversions = [pool.submit(run_slot, folder, compiled, steps, index, store)
+                       for index in range(1, len(steps))]
+        records, errors = [record], []
+        for index, future in enumerate(conversions, start=1):
+            try:
+                found, record = future.result()
+                code = slot_code(found, index)
+            except wc.MeasureError as error:
+                sys.exit(f"convert bench: {error}")
+            records.append(record)
+            error = wc.error_mv(code, found["vavg1"])
+            errors.append(error)
+            label = f"{index + 1}_{steps[index][0]:.2f}".replace(".", "p")
+            print(f"code_{label} = {code}")
+            print(f"err_{label}_mv = {error:.2f}")
+        print(f"window times of every conversion in {folder}/slot*/windows.log")
+        _, largest = wc.worst(errors)
+        print(f"err_max_mv = {abs(largest):.2f}")
 
-    found = wc.parse_measures(log, names)
-    supply = 1.2
-    errors = []
-    for index, (volts, cal, _, _) in enumerate(steps):
-        slot = index + 1
-        if found[f"done{slot}"] < 0.7 * supply:
-            sys.exit(f"conversion {slot} gave no done")
-        code = wc.bits_to_code([found[f"c{slot}_{bit}"] for bit in range(wc.CODE_BITS)], supply)
-        if cal:
-            position, offset = wc.split_calibration(code)
-            print(f"stored_position = {position}")
-            print(f"stored_coordinate = {wc.coordinate(position):.2f}")
-            print(f"stored_offset_lsb = {wc.offset_lsb(offset)}")
-            continue
-        error = wc.error_mv(code, found[f"vavg{slot}"])
-        errors.append(error)
-        label = f"{slot}_{volts:.2f}".replace(".", "p")
-        print(f"code_{label} = {code}")
-        print(f"err_{label}_mv = {error:.2f}")
-    print(f"window times of every conversion in {folder / 'windows.log'}")
-    _, largest = wc.worst(errors)
-    print(f"err_max_mv = {abs(largest):.2f}")
-
-    print("convert progress: rings alone at the rail steps for the model agreement", flush=True)
-    try:
-        agree, where = agreement(folder, steps)
-    except (wc.MeasureError, model.ModelError, ring_runs.RunError) as error:
-        sys.exit(f"model agreement: {error}")
+        try:
+            periods = alone.result()
+            agree, where = agreement(records, periods)
+        except (wc.MeasureError, model.ModelError, ring_runs.RunError) as error:
+            sys.exit(f"model agreement: {error}")
     print(f"agree_worst_conversion = {where}")
     print(f"agree_max_mv = {abs(agree):.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -603,8 +603,10 @@ mode and are not built yet.
      - margin
      - The convert bench prints a progress line every 20 s from ngspice's
        reference marks, and the make target follows the run's log, since
-       ``signoff sim`` shows a bench's output only at its end. The run still
-       takes 18 min 46 s, against 10 minutes.
+       ``signoff sim`` shows a bench's output only at its end. The
+       calibration and each conversion run in decks of their own, the
+       conversions side by side from the calibration's stored code. The run
+       still takes 13 min 56 s on 8 cores, against 10 minutes.
      - Running ``make convert`` at tt; the wall-time target stands in
        signoff/pending.
    * - FR2

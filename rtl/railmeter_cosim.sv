@@ -38,10 +38,18 @@ module railmeter_cosim (
   // bus on the first clk edge that sees done after a calibration and is not
   // cleared by enable.
   // A calibration that timed out leaves the store as it was.
+  // +railmeter_store:CODE starts the store with a calibration's code, as
+  // though that calibration had run before, so that a conversion can run in
+  // a deck of its own.
   logic [4:0]  store_proc   = 5'd16;
   logic [9:0]  store_offset = 10'd0;
   logic        done_seen    = 1'b0;
   logic [2:0]  status;
+  integer      store_preset;
+
+  initial
+    if ($value$plusargs("railmeter_store:%d", store_preset))
+      {store_proc, store_offset} = store_preset[14:0];
 
   always @(posedge clk) begin
     done_seen <= done;

@@ -198,11 +198,45 @@ def test_convert_slots_need_both_fast_counts():
 
 def test_progress_names_the_slot_and_its_end():
     steps = convert.sequence_steps({"cycles_fast_calibration": 420, "cycles_fast_conversion": 391})
-    line = convert.progress_line(steps, 12000.0, 41.0)
-    assert line.startswith("convert progress: slot 2 of 4 (conversion at 1.32 V), 12.00 of 19.14 us")
-    assert "run ends at 37.70 us" in line
-    assert "slot 1 of 4 (calibration at 1.20 V)" in convert.progress_line(steps, 0.0, 1.0)
-    assert "not started" in convert.progress_line(steps, None, 1.0)
+    line = convert.progress_line(steps, 1, 2400.0, 41.0)
+    assert line.startswith("convert progress: slot 2 of 4 (conversion at 1.32 V), 2.40 of 9.28 us simulated")
+    assert line.endswith(", 41 s")
+    assert "slot 1 of 4 (calibration at 1.20 V), 0.00 of 9.86 us" in convert.progress_line(steps, 0, 0.0, 1.0)
+    assert "slot 4 of 4 (conversion at 1.08 V), transient not started" in convert.progress_line(steps, 3, None, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Decks of their own
+# ----------------------------------------------------------------------------
+
+def test_conversion_deck_starts_with_the_stored_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.lib")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    steps = convert.sequence_steps({"cycles_fast_calibration": 420, "cycles_fast_conversion": 391})
+    deck, names = convert.write_deck(tmp_path, "model.vvp", [steps[1]], 12345)
+    text = deck.read_text()
+    assert '"+railmeter_store:12345"' in text
+    assert "vsource vsrc 0 pwl(0.0n 1.32 9280.0n 1.32)" in text
+    assert "tran 1n 9280.0n" in text
+    assert "done1" in names and "c1_14" in names and "done2" not in names
+    calibration, _ = convert.write_deck(tmp_path, "model.vvp", [steps[0]])
+    assert "railmeter_store" not in calibration.read_text()
+
+
+def test_convert_jobs_must_be_a_positive_whole_number():
+    assert convert.convert_jobs({}) == 1
+    assert convert.convert_jobs({"CONVERT_JOBS": "4"}) == 4
+    for text in ("0", "-1", "two", ""):
+        with pytest.raises(wc.MeasureError):
+            convert.convert_jobs({"CONVERT_JOBS": text})
+
+
+def test_slot_code_reads_the_bits_and_refuses_a_missing_done():
+    found = {"done1": 1.2, **{f"c1_{bit}": (1.2 if bit in (0, 3) else 0.0) for bit in range(wc.CODE_BITS)}}
+    assert convert.slot_code(found, 1) == 9
+    found["done1"] = 0.1
+    with pytest.raises(wc.MeasureError, match="conversion 2"):
+        convert.slot_code(found, 1)
 
 
 def test_progress_marks_are_read_and_left_out_of_the_log():

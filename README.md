@@ -51,7 +51,7 @@ The run of commit ceadeac took 2950 s of wall time and 16027 CPU seconds on 8 co
 
 ## 3. Use
 
-Two commands do all set-up and work. The first runs the main job, the whole-circuit bench at the typical corner, which prints a progress line every 20 s and then its codes, its errors and the model's agreement with them (about 19 minutes on 8 cores). The second runs the tests and the whole sign-off.
+Two commands do all set-up and work. The first runs the main job, the whole-circuit bench at the typical corner, which prints a progress line every 20 s and then its codes, its errors and the model's agreement with them (about 14 minutes on 8 cores, with the three conversions side by side). The second runs the tests and the whole sign-off.
 
 ```
 make convert
