@@ -613,7 +613,10 @@ mode and are not built yet.
      - The CPU budget did not add up across the next pieces of work.
      - blocks
      - The runs of this turn are cut to leave the allowances for the ring
-       resize and the tracking mode; faults stay on short rows.
+       resize and the tracking mode; faults stay on short rows. The
+       clean-clone CI run of commit 636d8ec, pinned to two cores, took
+       10030 CPU s and 86.7 minutes, 30 s over the 10000 CPU s that the
+       budget keeps, which stays open in signoff/pending.
      - .ci/run's CPU line, recorded in the CPU time description.
    * - FR3
      - Longer conversions would overrun the decks' fixed read times (the

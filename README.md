@@ -25,29 +25,31 @@ The analog channels and the controller share the monitored rail, as shown below.
 
 ## 2. Results
 
-The drawn core rm_rings holds the three rings. Every bench simulates their capacitance-only extractions, while the headers, buffers, dividers and kit cells stay schematics with junction areas and estimated wire loads. The datasheet (doc/datasheet.md, section 3) lists every row with its limit, worst figure, corner and source. The table below gives the main figures of the clean-clone CI run of commit ceadeac, and of the runs named in the datasheet where that run gave none.
+The drawn core rm_rings holds the three rings. Every bench simulates their capacitance-only extractions, while the headers, buffers, dividers and kit cells stay schematics with junction areas and estimated wire loads. The datasheet (doc/datasheet.md, section 3) lists every row with its limit, worst figure, corner and source. The table below gives the main figures of the clean-clone CI run of commit 636d8ec (empty HOME, pinned to two cores), which exited with 0.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 1.43 mV | 1.40 mV | 3.59 mV | convert, extracted rings |
+| whole-circuit error, fast calibration then 1.32, 1.20, 1.08 V | 50 mV | 2.89 mV | 1.40 mV | 3.59 mV | convert, extracted rings |
 | model against the whole circuit, same sequence | 10 mV | 1.95 mV | 0.00 mV | 1.34 mV | convert, model and extracted rings |
-| rounded process coordinate from calibration at 1.20 V, 0, 42 and 85 C | exact | 2 | 0 | 4 | calibrate, extracted rings |
-| fine-window error, one fine trim, samples 1 to 8 (outside the fit) | 30 mV | 8.19 mV | 14.28 mV | 14.29 mV | model |
-| fine-window error, 3 sigma of 1000 model-level draws | 30 mV | 35.31 mV, missed | 27.69 mV | 43.03 mV, missed | model |
-| fast-window error, one fine trim, 8 mismatch samples | 50 mV | 9.88 mV | 15.80 mV | 15.61 mV | model |
+| rounded process coordinate from calibration at 1.20 V, 0 and 85 C (42 C on the rings alone) | exact | 2 | 0 | 4 | calibrate and ring_process, extracted rings |
+| fine-window error, one fine trim, samples 1 to 8 (outside the fit) | 30 mV | 8.19 mV | 14.28 mV | 14.23 mV | model |
+| fine-window error, 3 sigma of 1000 model-level draws | 30 mV | 35.31 mV, missed | 27.69 mV | 43.09 mV, missed | model |
+| fast-window error, one fine trim, 8 mismatch samples | 50 mV | 9.94 mV | 15.04 mV | 15.61 mV | model |
 | start-up to full swing, 1.08 / 1.32 V | 20 ns | 8.79 / 6.61 ns | 9.34 / 6.69 ns | 8.89 / 7.05 ns | startup, extracted rings |
 | first divided edge, 100 ns against 10 us off, 1.08 / 1.32 V | 5% | 0.90 / 1.02% | 0.84 / 1.30% | 0.84 / 0.55% | startup, extracted rings |
 | R1 period shift with its rppd body couplings restored | 1% | 0.56% | 0.62% | 0.54% | split_leg, extracted R1 |
-| smallest ring ratio with mismatch, 1.20 / 1.08 V | 1.5 | 2.064 / 2.033 | 1.701 / 1.554 | 2.698 / 2.662 | rings, extracted rings |
+| smallest ring ratio with mismatch, 1.20 / 1.08 V | 1.5 | 2.063 / 2.033 | 1.701 / 1.554 | 2.695 / 2.661 | model (ring runs), extracted rings |
 | active power, fine window, 1.20 V, 27 C | 400 uW | 111.7 uW | | | power, extracted rings |
 | standby current, 1.32 V, 85 C, nominal / 8 samples | 500 nA | | | 107.6 / 110.8 nA | standby, extracted rings |
 | population of process draws, fine error | 30 mV | 44.01 mV, missed | | | population, model arithmetic on extracted ring runs |
-| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | rtl (Icarus, 91 model vectors) |
-| controller routing violations; slack slow setup/hold, fast setup/hold | 0; 0 ns | 0; 0.344, 0.135, 1.616, 0.003 ns | | | flow (kit's OpenROAD flow) |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | rtl (Icarus, model vectors) |
+| worst-case clk cycles, fast / fine conversion | 391 / 1063 | 322 / 1044 | | | rtl (Icarus) |
+| controller routing violations; slack slow setup/hold, fast setup/hold | 0; 0 ns | 0; 0.103, 0.220, 1.474, 0.050 ns | | | flow (kit's OpenROAD flow) |
+| controller cells and cell area without filler | 4000; 55000 um² | 6069, 68020 um², missed | | | flow (kit's OpenROAD flow) |
 
-The process code is now a coordinate with two fraction bits between eight ordered table nodes, the offset covers -500 to +499 mV in steps of 16 LSB, and a 3-bit status flags a calibration held at a limit, a code held at a limit and a time-out. The fine-window row is met at every corner on samples 1 to 8, which the tables' fit leaves out. Three own rows stand open in signoff/pending with their figures: the model-level 3-sigma fine error (ring mismatch moves a part along the process coordinate by up to a node), and the population's fine and fast-trim rows at the passive crossing tt_res_bcs, which the coordinate serves as a training member rather than with tables of its own (design note on the fine error under mismatch). The channels now have a defined power-down state: each headed rail is pulled to VSS while off, and every start begins from one held state. The drawn core measures 71.46 by 22.79 um, 1628.6 um², passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/rings.toml`). All five planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on, one R1 resistor shorted in the layout, R1's legs in ring order, one rail pull-down left out) and the layout fault (reference ring drawn without its substrate tie) were caught in that run.
+The process code is a coordinate with two fraction bits between eight ordered table nodes, the offset covers -500 to +499 mV in steps of 16 LSB, and a 3-bit status flags a calibration held at a limit, a code held at a limit and a time-out. The fine-window row is met at every corner on samples 1 to 8, which the tables' fit leaves out. The own rows that stand open in signoff/pending with their figures are the model-level 3-sigma fine error (ring mismatch moves a part along the process coordinate by up to a node), the population's fine and fast-trim rows at the passive crossing tt_res_bcs, which the coordinate serves as a training member rather than with tables of its own (design note on the fine error under mismatch), and the controller's cells and area, which its table ROM, flip-flops and clock tree hold above their targets (design note on the controller's area). The channels have a defined power-down state: each headed rail is pulled to VSS while off, and every start begins from one held state. The drawn core measures 71.46 by 22.79 um, 1628.6 um², passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/rings.toml`). All six planted faults of the monitor's configuration (reference counter stopping at N-1, header gate tied on, one R1 resistor shorted in the layout, R1's legs in ring order, one rail pull-down left out, the sequencer reading the previous table entry for one field) and the layout fault (reference ring drawn without its substrate tie) were caught in that run.
 
-The run of commit ceadeac took 2950 s of wall time and 16027 CPU seconds on 8 cores and ended on SIGNOFF FAIL: the convert bench at ff_hot passed its 30-minute time-out, and the controller's flow stopped in detailed placement of an antenna diode, for which the fill placed ahead of routing left no site. The convert runs took 1660 and 1511 CPU seconds at tt and ss_cold, the nine calibrate runs 368 to 518, the model runs 117 to 191 and the population bench 619. The clean-clone CI run of commit 955a5d8, with the flow's fill after routing and a 45-minute convert time-out, took 2955 s of wall time and 16749 CPU seconds and exited with 0, on SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the monitor, whose failing items are the three open rows above; every figure of the table above came out the same in it, with convert at ff_hot 3.59 mV (1764 CPU seconds) and the flow at 0 violations and the slacks given (2979 CPU seconds).
+The run took 5200 s of wall time (86.7 minutes) and 10030 CPU seconds on two cores, within the 100 minutes and 11500 CPU seconds that CI keeps; the convert bench took 1189 to 1504 CPU seconds a corner and the flow 998 (CPU time description, section 3). The CPU target of 10000 s and the flow's 6 CPU-minutes stand open in signoff/pending.
 
 ## 3. Use
 

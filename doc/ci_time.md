@@ -20,3 +20,21 @@ The following table gives each bench's runs and CPU seconds from the clean-clone
 | faults (rppd_short 134, no_rail_pulldown 55, the others 20) | 12 | 209 | |
 | divider, power, startup, standby, split_leg, rtl | 23 | 181 | |
 | rings_core (drawn core) | 3 | 12 | 4 |
+
+## 3. After the cuts
+
+The following table gives the same figures from the clean-clone CI run of commit 636d8ec (empty HOME), pinned to two cores with `taskset -c 0,1 bash .ci/run`. Two single-core ring studies ran on other cores of the machine during it. The run took 5200 s of wall time (86.7 minutes) and 10030 CPU seconds as .ci/run printed them, and exited with 0 on SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the monitor, whose failing items are all on the pending list. The CPU seconds of the benches add up to 9866; pytest, the builds, the extractions and signoff itself take the rest.
+
+| Bench | Runs | CPU s | CPU s a run |
+|---|---|---|---|
+| convert (tt, ss_cold, ff_hot) | 3 | 4006 | 1313, 1189 and 1504 |
+| calibrate, 0 and 85 C | 6 | 1987 | 299 to 376 |
+| model | 27 | 1984 | 63 to 92 |
+| flow | 1 | 998 | |
+| population | 1 | 397 | |
+| faults (six planted faults, their reruns) | 13 | 151 | |
+| rings (range points) | 12 | 146 | 8 to 16 |
+| divider, power, startup, standby, split_leg, rtl | 23 | 174 | |
+| ring_process (process code at 42 C, rings alone) | 3 | 24 | 7 to 9 |
+
+The run meets the 100 minutes and the 11500 CPU seconds, and passes the 10000 CPU seconds that the budget keeps for the rows still to come by 30 s, so that target stays open in signoff/pending. The convert bench holds 40% of the time in four ring windows a corner, each about as long as a calibrate run, and the flow bench takes 998 CPU s against its own 6 CPU-minutes. The cuts and the attempts that were not kept are given in the design note on the CPU time of the benches.

@@ -45,41 +45,41 @@ The controller's own ports and number formats are given in the controller descri
 
 ## 3. Electrical characteristics
 
-The figures below come from one run of .ci/run on a clean clone of commit ceadeac (empty HOME), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so. In that run the convert bench at ff_hot ran past its time-out and the controller's flow stopped in detailed placement of an antenna diode; those figures come from the runs named in their rows, on commit 97a1ebc, which differs from ceadeac in the flow's fill step, the convert bench's time-out and a shared CSV reader of the model, with the same circuits and tables. The clean-clone CI run of commit 955a5d8 then gave the same figures for every row of both tables, those of ff_hot convert and of the flow included. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
+The figures below come from one run of .ci/run on a clean clone of commit 636d8ec (empty HOME, pinned to two cores), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so, and exited with 0. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
 
 The rows of the specification are listed in the following table.
 
 | Parameter | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
-| whole circuit, fast calibration at 1.20 V then conversions at 1.32, 1.20, 1.08 V, error | at most 50 mV | 3.59 mV | ff_hot (tt 1.43, ss_cold 1.40) | extracted, convert (ff_hot: `signoff sim signoff/railmeter.toml convert --corner ff_hot`) |
+| whole circuit, fast calibration at 1.20 V then conversions at 1.32, 1.20, 1.08 V, error | at most 50 mV | 3.59 mV | ff_hot (tt 2.89, ss_cold 1.40) | extracted, convert |
 | rounded process coordinate from a fast calibration at 1.20 V, 0 and 85 C | 0, 2, 4 at ss, tt, ff | 0, 2, 4 | every corner | extracted, calibrate |
 | enable to full swing, slowest ring, 1.08 and 1.32 V | at most 20 ns | 9.34 ns | ss_cold, 1.08 V | extracted, startup |
 | active power of the channels, fine window, 1.20 V, 27 C | at most 400 uW | 111.7 uW | tt | extracted, power |
 | standby current of the channels, 1.32 V, 85 C | at most 500 nA | 107.6 nA | ff_hot | extracted, standby |
-| fine-window error after one fine trim, 1.08 to 1.32 V, 0 to 85 C, with mismatch | at most 30 mV | 14.29 mV | ff_hot sample 2 (ss_cold 14.28, tt 8.19) | model, model |
-| fast-window error after one fine trim, same conditions | at most 50 mV | 15.80 mV | ss_cold sample 7 (ff_hot 15.61, tt 9.88) | model, model |
+| fine-window error after one fine trim, 1.08 to 1.32 V, 0 to 85 C, with mismatch | at most 30 mV | 14.28 mV | ss_cold sample 7 (ff_hot 14.23, tt 8.19) | model, model |
+| fast-window error after one fine trim, same conditions | at most 50 mV | 15.61 mV | ff_hot sample 2 (ss_cold 15.04, tt 9.94) | model, model |
 | model against the whole circuit, fast-window codes of the same sequence | at most 10 mV | 1.95 mV | tt (ss_cold 0.00, ff_hot 1.34) | model and extracted, convert |
-| fine-window error, stretch | at most 16 mV | 14.29 mV | ff_hot sample 2 | model, model |
+| fine-window error, stretch | at most 16 mV | 14.28 mV | ss_cold sample 7 | model, model |
 | average power, one fine conversion a millisecond, 1.20 V, 27 C, stretch | at most 1 uW | 19.9 uW, missed | tt | model, model |
 | controller bench failures against the model's vectors | 0 | 0 | | Icarus, rtl |
 | unknown output bits after reset | 0 | 0 | | Icarus, rtl |
-| routing and antenna violations of the controller | 0 | 0 | | OpenROAD flow, `make flow` |
-| setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.344 and 0.135 ns | | OpenROAD flow, `make flow` |
-| setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.616 and 0.003 ns | | OpenROAD flow, `make flow` |
+| routing and antenna violations of the controller | 0 | 0 | | OpenROAD flow, flow |
+| setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.103 and 0.220 ns | | OpenROAD flow, flow |
+| setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.474 and 0.050 ns | | OpenROAD flow, flow |
 
-The fine-window rows judge mismatch samples 1 to 8, which the tables' fit leaves out (it takes samples 9 to 24 as members). Samples 17 to 24 read up to 37.2 mV fine at ff_hot when they were outside an earlier fit, and the model-level Monte Carlo below reads 43.0 mV at three sigma there, so the row's margin holds for these eight samples and not for a yield statement (design note on the fine error under mismatch). Average power is dominated by the controller: 18.7 uW at tt is the model bench's estimate from the kit's typical Liberty (17.3 nJ a fine conversion from a count of flip-flop clocks and cell leakage of an earlier synthesis, not a power report of the routed controller; design review, RV7, not built yet), against 111.6 uW of the channels for about 11.3 us and 2.5 nW of their standby.
+The fine-window rows judge mismatch samples 1 to 8, which the tables' fit leaves out (it takes samples 9 to 24 as members). Samples 17 to 24 read up to 37.2 mV fine at ff_hot when they were outside an earlier fit, and the model-level Monte Carlo below reads 43.1 mV at three sigma there, so the row's margin holds for these eight samples and not for a yield statement (design note on the fine error under mismatch). Average power is dominated by the controller: 18.7 uW at tt is the model bench's estimate from the kit's typical Liberty (17.3 nJ a fine conversion from a count of flip-flop clocks and cell leakage of an earlier synthesis, not a power report of the routed controller; design review, RV7, not built yet), against 111.2 uW of the channels for about 11.3 us and 2.5 nW of their standby.
 
 The project's own rows are listed in the following table.
 
 | Parameter | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
-| fine error at tt without mismatch (target of the planted rppd short) | at most 30 mV | 2.32 mV | tt | model, model |
-| fine error, one-sided 3 sigma of 1000 model-level mismatch draws | at most 30 mV | 43.03 mV, missed | ff_hot (tt 35.31, ss_cold 27.69) | model, model |
+| fine error at tt without mismatch (target of the planted rppd short) | at most 30 mV | 1.52 mV | tt | model, model |
+| fine error, one-sided 3 sigma of 1000 model-level mismatch draws | at most 30 mV | 43.09 mV, missed | ff_hot (tt 35.31, ss_cold 27.69) | model, model |
 | shortest divided ring period over the model's grid, with mismatch | at least 2.5 ns | 2.611 ns | ff_hot sample 4 | model, model |
 | shortest divided ring period, 1.08 and 1.32 V, 0 and 85 C | at least 2.5 ns | 2.645 ns | ff_hot, 1.32 V, 0 C | extracted, rings |
-| shortest divided ring period, 1.20 V, with mismatch | at least 2.5 ns | 3.70 ns | ff_hot sample 4 | extracted, rings |
-| smaller of R1 and R2 against the reference, 1.20 V, with mismatch | at least 1.5 | 1.701 | ss_cold sample 7 | extracted, rings |
-| the same at 1.08 V | at least 1.5 | 1.554 | ss_cold sample 2 | extracted, rings |
+| shortest divided ring period, 1.20 V, with mismatch | at least 2.5 ns | 3.70 ns | ff_hot sample 4 | extracted, model bench's ring runs |
+| smaller of R1 and R2 against the reference, 1.20 V, with mismatch | at least 1.5 | 1.701 | ss_cold sample 7 | extracted, model bench's ring runs |
+| the same at 1.08 V | at least 1.5 | 1.554 | ss_cold sample 2 | extracted, model bench's ring runs |
 | R1's divided period with its rppd bodies split and their couplings kept, shift | at most 1% | 0.62% | ss_cold (tt 0.56, ff_hot 0.54) | extracted R1, split_leg |
 | first divided edge after 100 ns against 10 us off, share of a divided period | at most 5% | 1.30% | ss_cold, 1.32 V | extracted, startup |
 | headed rails 2 ns before a restart | at most 50 mV | 0.021 mV | ff_hot, 1.08 V | extracted, startup |
@@ -87,10 +87,14 @@ The project's own rows are listed in the following table.
 | divided clock level against its rail | at most 30 mV | 2.36 mV | ff_hot | extracted, divider |
 | rounded process coordinate from a fast calibration at 42 C | exact | 0, 2, 4 | every corner | extracted, calibrate |
 | fine error over the test population of process draws, trims at 0 and 85 C | at most 30 mV | 44.01 mV, missed | tt_res_bcs | model arithmetic on extracted ring runs, population |
-| fast error over the same parts, fine trim | at most 50 mV | 42.43 mV | tt_res_bcs | same |
+| fast error over the same parts, fine trim | at most 50 mV | 42.49 mV | tt_res_bcs | same |
 | fast error over the same parts, fast trim | at most 50 mV | 57.08 mV, missed | tt_res_bcs | same |
+| cells of railmeter_ctrl without filler after the kit's OpenROAD flow | at most 4000 | 6069, missed | | OpenROAD flow, flow |
+| cell area of the same | at most 55000 um² | 68020 um², missed | | OpenROAD flow, flow |
+| worst-case clk cycles at 50 MHz, enable to done, fast conversion | at most 391 | 322 | | Icarus, rtl |
+| the same, fine conversion | at most 1063 | 1044 | | Icarus, rtl |
 
-The three missed own rows stand open in signoff/pending. The passive crossing tt_res_bcs is now a training member of the process coordinate, not a code with its own tables, and its coordinate moves by 0.75 of a node between trims at 0 and 85 C; the other five test parts read at most 22.45 mV fine. The model-level Monte Carlo shows that ring mismatch moves a part along the same coordinate by up to a node. Both point to the rings, not the arithmetic (design note on the fine error under mismatch, attempt 3).
+The five missed own rows stand open in signoff/pending. The controller's cells and area are held above their targets by its table ROM of 128 words of 91 bits, its 300 flip-flops and its clock tree (design note on the controller's area). The passive crossing tt_res_bcs is now a training member of the process coordinate, not a code with its own tables, and its coordinate moves by 0.75 of a node between trims at 0 and 85 C; the other five test parts read at most 22.45 mV fine. The model-level Monte Carlo shows that ring mismatch moves a part along the same coordinate by up to a node. Both point to the rings, not the arithmetic (design note on the fine error under mismatch, attempt 3).
 
 The model estimates the period jitter of the divided clocks from .noise of one stage of each ring held at its switching point, at 1.20 V: 2.7 ps for the reference, 1.9 ps for R1 and 2.0 ps for R2 at tt (an estimate; ngspice's devices make no noise in a transient). R1's rppd resistor contributes 0.31 mV rms at its stage's node. Over a fine window this moves a count by about 0.02, far below the quantisation.
 
@@ -136,11 +140,11 @@ The calibration result is one 15-bit word, {position, offset}, to be kept in fus
 
 flow/railmeter_ctrl.sdc constrains the controller. clk is 20 ns. ref_clk, r1_clk and r2_clk are the divided ring clocks, constrained at 2.5 ns (400 MHz), which every divided ring period over the specification's range must exceed (section 3, rows on the shortest divided period). The four clocks are asynchronous groups: flags cross through two-flop synchronisers, and the counts are copied only after the flags show them static. enable and ring_en are asynchronous clears and are false paths. Both Liberty corners (1.08 V, 125 C and 1.32 V, -40 C) are timed with a 5% derate, one corner at a time. They span the VMON range, so the controller may share the monitored rail.
 
-The kit's stock OpenROAD flow routes railmeter_ctrl with no violation, in 221286 um² of cells (18102 cells), with 0.344 ns of setup and 0.135 ns of hold slack at the slow Liberty corner and 1.616 and 0.003 ns at the fast one (`make flow` on commit 97a1ebc, three threads; flow description, section 4).
+The kit's stock OpenROAD flow routes railmeter_ctrl with no violation, in 68020 um² of cells (6069 cells without filler), with 0.103 ns of setup and 0.220 ns of hold slack at the slow Liberty corner and 1.474 and 0.050 ns at the fast one (flow bench of the clean-clone CI run of commit 636d8ec, two threads; flow description, section 4).
 
 ### 5.3 Supply
 
-VMON is both the monitored rail and the supply of the channels. The channels draw about 98 uW at 1.20 V, 27 C, typical, while a window is open, with edges at up to 400 MHz from three rings. The measurement is of the rail at the monitor's own pins, averaged over the window (about 11 us fine, 1.4 us fast at typical), so the monitor should sit where the droop is to be measured, with its own VMON and VSS straps to the grid. The source impedance of the rail is part of the reading: the whole-circuit benches drive VMON through 5 Ohm.
+VMON is both the monitored rail and the supply of the channels. The channels draw about 112 uW at 1.20 V, 27 C, typical (power bench), while a window is open, with edges at up to 400 MHz from three rings. The measurement is of the rail at the monitor's own pins, averaged over the window (about 11 us fine, 1.4 us fast at typical), so the monitor should sit where the droop is to be measured, with its own VMON and VSS straps to the grid. The source impedance of the rail is part of the reading: the whole-circuit benches drive VMON through 5 Ohm.
 
 ### 5.4 Placement
 

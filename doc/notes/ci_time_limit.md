@@ -11,3 +11,5 @@ The clean-clone CI run of commit 18eac65 then took 1033 s of wall time and 5198 
 A mismatch run at ss_cold then stopped at reltol=1e-3 (design note on the whole-circuit run stopped under one mismatch draw), so the convert deck runs at reltol=5e-4 since commit 25b3e9c. Its clean-clone CI run took 1066 s of wall time and 4988 CPU seconds and exited with 0; the convert runs took 782 to 1028 CPU seconds (limit 1800 s of wall time) and read 3.15, 2.63 and 7.29 mV, and the calibrate runs took 196 to 260 s (limit 600 s).
 
 With the defined power-down state (more devices in the buffers, dividers and headers, two delay cells and a NAND3), the clean-clone CI run of commit ceadeac took 2950 s of wall time and 16027 CPU seconds; its convert runs took 1660 and 1511 CPU seconds at tt and ss_cold, and the one at ff_hot had not finished after 30 minutes and gave no value. A profile of an 80 ns channel deck at tt (no controller) read about 19 to 22 CPU s against 15.5 s with the former buffer, divider output and no delay cells, runs in parallel, so the power-down circuits cost about a quarter of each time point there. Alone on the machine, `signoff sim signoff/railmeter.toml convert --corner ff_hot` on commit 97a1ebc took 1749 CPU seconds and 29 minutes of wall time (3.59 mV). The convert bench's time-out is now 45 minutes, which signoff accepts, and the CPU budget stays open in signoff/pending.
+
+The clean-clone CI run of commit 955a5d8, with the flow's fill after routing and a 45-minute convert time-out, took 2955 s of wall time and 16749 CPU seconds on 8 cores and exited with 0; convert at ff_hot took 1764 CPU seconds (3.59 mV) and the flow of the former controller 2979. The cuts that brought a whole run onto two cores are given in the design note on the CPU time of the benches and in the CPU time description.
