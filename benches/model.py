@@ -177,7 +177,9 @@ def main(argv=None):
         tables = arith.load_package(args.package)
         clock_ns = ring_clock_period_ns(args.sdc)
         rows, standby_a, (noise_v, resistor_v) = simulate(folder, corner_temp)
-        model.write_table(rows, folder / "ring_table.csv", "divided ring periods of the model bench, ns")
+        digests = model.ring_digests(os.environ["SIGNOFF_NETLIST"])
+        model.write_table(rows, folder / "ring_table.csv",
+                          f"divided ring periods of the model bench, ns\n{model.digest_line(digests)}")
         table = model.RingTable(rows)
 
         # jitter at 1.20 V
@@ -215,6 +217,7 @@ def main(argv=None):
             corner = os.environ.get("SIGNOFF_CORNER")
             if not corner:
                 raise model.ModelError("SIGNOFF_CORNER must name the corner of the spreads")
+            model.same_rings(args.spread, digests)
             spread = model.read_spread(args.spread, corner)
             worst = model.monte_carlo(tables, table, spread, args.draws, MC_SEED, MC_VDDS, MC_TEMPS,
                                       MC_CAL_TEMPS, jitter)
@@ -247,6 +250,7 @@ def main(argv=None):
         f"p_controller_uw = {(controller_j * RATE_HZ + CONTROLLER.leakage_w) * 1e6:.3f}",
         f"p_standby_nw = {standby_w * 1e9:.2f}",
         f"p_avg_uw = {p_avg * 1e6:.4f}",
+        *[f"t_{ring}_1v20_ns = {period:.5f}" for ring, period in zip(model.RINGS, periods)],
         f"shortest divided period at {where[0]} V, {where[1]:g} C",
         f"t_div_min_ns = {shortest:.4f}",
         *ratio_lines,

@@ -112,7 +112,7 @@ def evaluate_part(convert, rows, cal_temps, phases):
     """
     grid = part_grid(rows)
     result = {name: 0.0 for name in WINDOWS}
-    result.update({"codes": [], "fast_codes": [], "worst": {}})
+    result.update({"codes": [], "fast_codes": [], "worst": {}, "m_change": m_change(grid)})
     for cal_temp in cal_temps:
         near = [k for k in grid if abs(k[0] - VOLT_REF) < 0.001 and abs(k[1] - cal_temp) < 1e-6]
         if not near:
@@ -132,6 +132,20 @@ def evaluate_part(convert, rows, cal_temps, phases):
                     result[name] = error
                     result["worst"][name] = (vdd, temp, cal_temp, proc)
     return result
+
+
+def m_change(grid):
+    """Change of M = 1 - T_r1/T_r2 at 1.20 V from the coldest to the hottest point of a part."""
+    at_trim = sorted((temp, row) for (vdd, temp), row in grid.items() if abs(vdd - VOLT_REF) < 0.001)
+    if len(at_trim) < 2:
+        raise BenchError("a part needs two temperatures at 1.20 V for M's change")
+    (_, cold), (_, hot) = at_trim[0], at_trim[-1]
+    return (1.0 - hot["t_r1_ns"] / hot["t_r2_ns"]) - (1.0 - cold["t_r1_ns"] / cold["t_r2_ns"])
+
+
+def drift(result):
+    """Coordinate of the hottest fine trim less that of the coldest, in nodes."""
+    return coordinate(result["codes"][-1]) - coordinate(result["codes"][0])
 
 
 def coordinate(position):
@@ -199,7 +213,15 @@ def report(results, groups):
         fast_codes = " ".join(f"{coordinate(position):+.2f}" for position in result["fast_codes"])
         lines.append(f"part {name} ({groups.get(name, 'sweep')}): coordinates {codes} (fast trim {fast_codes}), "
                      f"fine {result['fine']:+.2f} mV, fast {result['fast']:+.2f} mV, "
-                     f"fast trim {result['fast_trim']:+.2f} mV")
+                     f"fast trim {result['fast_trim']:+.2f} mV, M change {result['m_change']:+.4f}, "
+                     f"drift {drift(result):+.2f} node")
+    changes = {name: result["m_change"] for name, result in results.items()}
+    low, high = min(changes, key=changes.get), max(changes, key=changes.get)
+    moved = max(results, key=lambda name: abs(drift(results[name])))
+    lines += [f"M change from {changes[low]:+.4f} ({low}) to {changes[high]:+.4f} ({high}), "
+              f"largest drift {drift(results[moved]):+.2f} node ({moved})",
+              f"m_change_spread = {changes[high] - changes[low]:.4f}",
+              f"drift_max_nodes = {abs(drift(results[moved])):.2f}"]
     for window in WINDOWS:
         name, error = worst_of(results, window)
         vdd, temp, cal_temp, proc = results[name]["worst"][window]

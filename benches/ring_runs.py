@@ -62,13 +62,14 @@ def stop_ns(vdd):
 def stage_devices(ring, circuits=ROOT / "circuits"):
     """Device lines of a ring's first stage and its stage count, from the ring's netlist.
 
-    Returns (inverter lines, resistor line or None, output net, input net,
-    far net of the resistor, stages).
+    A stage may hold parallel gates (xn1, xn1b, ... and xp1, xp1b, ...).
+    Returns (nmos lines, pmos lines, resistor line or None, output net,
+    input net, stages).
     """
     path = Path(circuits) / f"{RINGS[ring]}.spice"
     if not path.is_file():
         raise RunError(f"ring netlist {path} not found")
-    lines = {}
+    nmos, pmos, resistor = [], [], None
     stages = 0
     for line in path.read_text().splitlines():
         words = line.split()
@@ -76,15 +77,20 @@ def stage_devices(ring, circuits=ROOT / "circuits"):
             continue
         if re.fullmatch(r"xn\d+", words[0]):
             stages += 1
-        if words[0] in ("xn1", "xp1", "xr1"):
-            lines[words[0]] = words
-    if "xn1" not in lines or "xp1" not in lines or stages < 3:
+        if re.fullmatch(r"xn1[a-z]?", words[0]):
+            nmos.append(words)
+        elif re.fullmatch(r"xp1[a-z]?", words[0]):
+            pmos.append(words)
+        elif words[0] == "xr1":
+            resistor = words
+    if not nmos or not pmos or stages < 3:
         raise RunError(f"{path} has no first stage xn1, xp1 of a ring")
-    output, gate = lines["xn1"][1], lines["xn1"][2]
-    resistor = lines.get("xr1")
+    output, gate = nmos[0][1], nmos[0][2]
+    if any(words[1:3] != [output, gate] for words in nmos + pmos):
+        raise RunError(f"{path}: the first stage's gates do not share their output and input")
     if resistor and resistor[1] != output:
         raise RunError(f"{path}: xr1 does not start at the first stage's output")
-    return lines["xn1"], lines["xp1"], resistor, output, gate, stages
+    return nmos, pmos, resistor, output, gate, stages
 
 
 def noise_stage_lines(ring, circuits=ROOT / "circuits"):
@@ -104,12 +110,14 @@ def noise_stage_lines(ring, circuits=ROOT / "circuits"):
     def placed(words, name, renamed):
         return " ".join([name] + [renamed.get(word, word) for word in words[1:5]] + words[5:])
 
-    lines = [placed(nmos, f"xnoise_{ring}_n", nets), placed(pmos, f"xnoise_{ring}_p", nets)]
+    def stage(prefix, renamed):
+        return [placed(words, f"{prefix}_{ring}_{words[0][1:]}", renamed) for words in nmos + pmos]
+
+    lines = stage("xnoise", nets)
     if resistor:
         lines.append(" ".join([f"xnoise_{ring}_r", drain, node] + ["0"] + resistor[4:]))
     load = {"vdd": "vstage", "vss": "0", gate: node, output: f"{ring}_load"}
-    lines += [placed(nmos, f"xload_{ring}_n", load), placed(pmos, f"xload_{ring}_p", load),
-              f"inoise_{ring} 0 {node} dc 0 ac 1"]
+    lines += stage("xload", load) + [f"inoise_{ring} 0 {node} dc 0 ac 1"]
     return lines
 
 

@@ -59,10 +59,19 @@ FS_PER_NS     = 1_000_000
 VOLT_REF      = arith.CODE_REF / (1 << arith.CODE_FRAC)
 STORE_START   = (2 + arith.NODE_BIAS) << (arith.FRACTION_BITS + arith.OFFSET_BITS)
 TRIM_ROUNDING = 1 << (arith.OFFSET_SHIFT - 1)
-# Ring clocks 1 to 5 times faster than the reference: the low end of the
-# code is reached only near a count ratio of 5 (M near 0.8).
+# Ring clocks 1 to 5 times faster than the reference. The tables of R1's
+# 1.2/2.4 um inverters reach neither end of the code's saturation there: a
+# calibration whose offset is held at its high end (a part that reads
+# 500 mV low) needs R2 below the reference's frequency (476 offset steps at
+# most above a ratio of 1), and a code held at 1 after the lowest offset
+# needs R1 and R2 far apart (the lowest reading at a ratio of 5 is 9929
+# LSB, above the offset's 8192, and it falls below 8192 only with R1 near
+# 12 times and R2 near a quarter of the reference's frequency). Those two steps alone search from RATIO_FLOOR and up to
+# RATIO_CEILING; the counts stay within the 13-bit counters.
 RATIO_LOW     = 1.0
 RATIO_HIGH    = 5.0
+RATIO_FLOOR   = 0.25
+RATIO_CEILING = 12.0
 
 PRE_NONE, PRE_ABORT, PRE_COMPLETE, PRE_ABORT_STOPPED = range(4)
 
@@ -110,7 +119,7 @@ def target_counts(point, window):
 def ring_periods(c1, c2, window):
     """Reference, R1 and R2 periods in fs, even, giving exactly c1 and c2."""
     for count in (c1, c2):
-        if not RATIO_LOW * window <= count <= RATIO_HIGH * window:
+        if not RATIO_FLOOR * window <= count <= RATIO_CEILING * window:
             return None
     step = 2
     for count in (c1, c2):
@@ -127,7 +136,7 @@ def ring_periods(c1, c2, window):
 def slow_periods(c1, c2, window):
     """Reference, R1 and R2 periods in fs as ring_periods gives, the reference at 16 ns or just above."""
     for count in (c1, c2):
-        if not RATIO_LOW * window <= count <= RATIO_HIGH * window:
+        if not RATIO_FLOOR * window <= count <= RATIO_CEILING * window:
             return None
     step = 2
     for count in (c1, c2):
@@ -256,13 +265,21 @@ def edge_pair(tables, node, low_bin, window):
     return None if off_node(found) else pair
 
 
-def extreme_counts(tables, window, rank, cal=0, position=0):
-    """Count pair with exact ring periods that ranks first by rank(result), over the bench's count range."""
+def flagged(result):
+    """A calibration held at an end: past an end node, or its offset held."""
+    return bool(result.status & arith.STATUS_CALIBRATION)
+
+
+def extreme_counts(tables, window, rank, cal=0, position=0, low=RATIO_LOW, high=RATIO_HIGH):
+    """Count pair with exact ring periods that ranks first by rank(result), over the bench's count range.
+
+    low and high move the range's ends, down to RATIO_FLOOR and up to RATIO_CEILING.
+    """
     def ranked(c1, c2):
         return rank(arith.evaluate(tables, c1, c2, window, cal, position, 0))
 
     step = max(1, window // 16)
-    grid = range(int(RATIO_LOW * window) + 2, int(RATIO_HIGH * window) - 1, step)
+    grid = range(int(max(low, RATIO_FLOOR) * window) + 2, int(min(high, RATIO_CEILING) * window) - 1, step)
     best = min(((c1, c2) for c1 in grid for c2 in grid), key=lambda pair: ranked(*pair))
     return near_counts(*best, window, reach=2, score=ranked)
 
@@ -333,15 +350,18 @@ def plan_ctrl_steps(tables):
 
     steps += [
         Step("sat_calibrate_offset_high", "SAT", cal=1,
-             counts=extreme_counts(tables, FAST, raw_of, cal=1)),
+             counts=extreme_counts(tables, FAST, raw_of, cal=1, low=RATIO_FLOOR)),
         Step("sat_calibrate_offset_low", "SAT", cal=1,
              counts=extreme_counts(tables, FAST, lambda result: -result.raw, cal=1)),
         Step("sat_calibrate_below_node_0", "SAT", cal=1,
-             counts=extreme_counts(tables, FAST, lambda result: (result.position, abs(result.raw - 19661)), cal=1)),
+             counts=extreme_counts(tables, FAST, lambda result: (result.position, not flagged(result),
+                                                                 abs(result.raw - 19661)), cal=1)),
         Step("sat_calibrate_past_node_7", "SAT", cal=1,
-             counts=extreme_counts(tables, FAST, lambda result: (-result.position, abs(result.raw - 19661)), cal=1)),
+             counts=extreme_counts(tables, FAST, lambda result: (-result.position, not flagged(result),
+                                                                 abs(result.raw - 19661)), cal=1)),
         Step("sat_code_low", "SAT", proc=arith.POSITION_MAX, offset=-512,
-             counts=extreme_counts(tables, FAST, raw_of, position=arith.POSITION_MAX)),
+             counts=extreme_counts(tables, FAST, raw_of, position=arith.POSITION_MAX, low=RATIO_FLOOR,
+                                   high=RATIO_CEILING)),
         Step("sat_code_high", "SAT", proc=0, offset=511,
              counts=extreme_counts(tables, FAST, lambda result: -result.raw, position=0)),
     ]

@@ -478,8 +478,12 @@ cover is not built yet say so; they stand in signoff/pending.
      - Two rings run near a 2:1 frequency ratio and no bench can show
        injection pulling.
      - margin
-     - Not built yet.
-     - Not built yet; listed in signoff/pending.
+     - Partly built: a short bench runs the channels on the macro's
+       expected supply and ground impedance at the points nearest 2:1
+       (L5). The temperature sweep through the crossing on the drawn
+       macro is not built yet.
+     - Own rows ``pulling_r1`` and ``pulling_r2``; the sweep is listed in
+       signoff/pending.
    * - RV11
      - A held-out process extreme needed an offset of -212 to -249 mV and
        was saturated silently at -125 mV, reading up to 125 mV off with
@@ -572,9 +576,8 @@ The clean-clone CI run of the process coordinate and the power-down state
 was measured against a machine of two cores, the main job was run as a new
 user would, and the changed plan was read by hand calculation on the landed
 netlists, RTL and benches. The rows below cover the findings on CI time, the
-controller and the main job. M2, M4, FR1, FR4, FR5 and the lesser
-observations L1 to L3 and L5 belong to the ring resize and the tracking
-mode and are not built yet.
+controller, the main job and the ring resize. FR4 belongs to the tracking
+mode and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -644,3 +647,91 @@ mode and are not built yet.
      - Kept at 13 bits.
      - COUNT_BITS of the package, which load_package compares with the
        arithmetic; no bench step saturates a counter.
+   * - M2
+     - The model-level Monte Carlo read 35.3 / 27.7 / 43.0 mV at three
+       sigma (tt / ss_cold / ff_hot) against 30 mV; R1's spread (1.21 to
+       1.47% over 24 samples) came from the thresholds of its 0.30/0.60 um
+       inverters.
+     - degrades
+     - R1's inverters at 1.2/2.4 um, four times the gate area, with the
+       resistors set to the drawn period (75.5 um in five legs); the
+       tables refitted on the new extraction. R2 is kept after three
+       recorded attempts (design note on the ring resize). ``make
+       ring-spread``: R1 0.43 / 0.44 / 0.41%, R2 0.85 / 0.96 / 0.77% at
+       1.20 V, 27 C.
+     - ``model_fine_error_3sigma``: 6.11 / 8.93 / 11.03 mV (model bench
+       at each corner, refitted tables); own row ``r1_period_spread``;
+       the R2 target of 0.50% stays in signoff/pending.
+   * - M4
+     - Global-process draws off the node line read up to 41 mV fine; the
+       error followed the drift of a part's coordinate between trims at 0
+       and 85 C, which comes from the spread of M's change over 0 to 85 C
+       (0.085 at ss to 0.151 at ff).
+     - degrades
+     - The population bench and the sweep report print M's change at
+       1.20 V from 0 to 85 C and the coordinate's drift of each part. On
+       the committed tables before the resize, tt, ss, ff and tt_res_wcs
+       read 0.126, 0.085, 0.151 and 0.134, drifts 0 to 0.25 node; after
+       it, the training sweep of 17 parts reads 0.096 (ss) to 0.153 (ff),
+       a spread of 0.057, and drifts up to 0.75 node (draw_4), since R1's
+       resize does not touch M's temperature slope. Neither target (the
+       spread halved, every drift within a quarter node) is met.
+     - Population rows; the sweep report (``benches/population.py
+       --sweep``); both targets listed in signoff/pending.
+   * - FR1
+     - A slower reference would break start-up within 20 ns, the
+       slowest-period budget and the CPU budget.
+     - blocks
+     - The reference and every bench's stop time are unchanged; R1 holds
+       its drawn period (5.12 against 5.15 ns divided at tt, 1.20 V,
+       27 C).
+     - Start-up row (9.54 ns worst, ss_cold, 1.08 V), ring-ratio rows.
+   * - FR5
+     - The three-sigma row read the committed spread file, which nothing
+       in CI ties to the rings, so R1 taken back to its old sizes would
+       pass.
+     - blocks
+     - Own row ``r1_period_spread`` (8 samples of the rings bench at tt,
+       1.20 V, 27 C, at most 1.0%; 0.36% on the drawn ring); the spread
+       file records a digest of each ring's netlist and the model bench
+       refuses a file whose rings differ from those it simulates.
+     - Planted fault ``r1_narrow_inverters`` (1.07% on a patched copy);
+       tests ``test_spread_file_records_its_rings_and_refuses_others``
+       and ``test_spread_generator_refuses_samples_of_other_rings``.
+   * - L1
+     - Halving a spread at the worst corner was estimated to take about
+       five times the gate area.
+     - margin
+     - Four times on R1 gave 0.41 to 0.44% against 1.21 to 1.47%, more
+       than halved, since the wider gates also load each node more and
+       the resistor part of the delay grows.
+     - ``make ring-spread`` (model/ring_spread.csv).
+   * - L2
+     - A wider channel drops more across its header, which no row
+       measured.
+     - margin
+     - Own row ``header_drop`` at every corner, the largest of VMON less
+       each headed rail over the power bench's window; the 30 um header
+       read 20.6 mV at ff_hot with the old R1, so the header is 60 um.
+       12.6 mV worst after the resize; standby 177 nA at ff_hot.
+     - Own row ``header_drop``; ``standby_current`` and
+       ``standby_current_mismatch``.
+   * - L3
+     - Wider R2 devices at the same length make R2 faster than the 2.5 ns
+       ring clock at ff, 1.32 V, 0 C.
+     - margin
+     - R2 is not resized; the multi-finger attempt ran 2.251 ns there and
+       was not kept (design note on the ring resize).
+     - ``divided_period_range``, ``divided_period_model`` and
+       ``divided_period_mismatch``.
+   * - L5
+     - R1 and R2 both cross 2:1 against the reference, and no bench ran
+       the rings on a shared supply and ground impedance.
+     - margin
+     - benches/pulling.sp runs the three channels on 5 ohm and 1 nH in
+       VMON and VSS against ideal rails at the same mean pin voltage,
+       before the refit, at the points where each ring comes nearest 2:1:
+       0.63 count for R1 (tt, 1.32 V, 27 C) and 0.26 for R2 (ss_cold,
+       1.08 V, 85 C); all 15 points of the three corners read at most
+       0.63 count.
+     - Own rows ``pulling_r1`` and ``pulling_r2``, at most 1 count.

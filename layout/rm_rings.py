@@ -37,15 +37,15 @@ PSD_OVER   = 0.40   # pSD beyond pmos Activ (pSD.i1)
 WIRE       = 0.20   # routing width on M1 to M3
 CUT        = 0.19   # via cut
 PAD        = (0.21, 0.31)  # via landing: 0.01 side and 0.06 end enclosure
-M2_MIN_LENGTH = 0.70  # a pad-wide Metal2 stub above the 0.144 um2 of M2.d
 CONT_W     = 0.16
 POLY_PAD   = 0.30   # contact plus 0.07 poly enclosure
 RES_PITCH  = 1.40   # rppd rows: SalBlock and EXTBlock space of 0.42
-R1_LEGS    = 6      # legs of one R1 resistor
-RES_LEG    = 12.50  # a sixth of R1's 75 um resistor
+R1_LEGS    = 5      # legs of one R1 resistor
+RES_LEG    = 15.10  # a fifth of R1's 75.5 um resistor
 GROUP_GAP  = 3.00   # leg pitch between resistor groups and to the dummies
 R1_END_GAP = 1.10   # R1 row: room for the last output's drop before the dummy
 TRACKS     = (-0.30, -1.40)  # R1 outputs b2 and b1 on Metal3 below the vss rail
+FAR_DROP   = 0.70   # R1 output drop to its far head: half a leg pitch, nearer its own leg
 LEG_TOP    = -1.55  # heads under the output channel, bodies below its low track
 LEAF_GAP   = 1.80   # between leaves: separate wells on separate supplies
 BUS_Y      = -1.50  # stop bus below the REF and R2 rows
@@ -112,12 +112,22 @@ def gate_contact(cell, poly, y):
     return x
 
 
+def join_gates(cell, polys, y):
+    """Every finger of a device extended to a poly bar at height y."""
+    for poly in polys:
+        box(cell, POLY, poly.left, y, poly.right, poly.bottom if y < poly.bottom else poly.top)
+    box(cell, POLY, polys[0].left, y - POLY_PAD / 2, polys[-1].right, y + POLY_PAD / 2)
+
+
 # ----------------------------------------------------------------------------
 # One ring row: hold, dummy, stages, dummy, between a vss and a vdd rail
 # ----------------------------------------------------------------------------
 
-def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, end_gap=None):
+def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, end_gap=None,
+             hold=None, dummy=None):
+    """Multi-finger devices alternate source and drain strips, source first."""
     n_name, p_name = ("nmosHV", "pmosHV") if hv else ("nmos", "pmos")
+    dummy_n, dummy_p = dummy or (nmos, pmos)
     probe = place(cell, n_name, nmos, 0, 0, insert=False)
     n_height = probe[ACTIV][-1].height()
     y_n = PTAP_W + N_ABOVE
@@ -128,12 +138,13 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, e
     y_pmos = y_p + TRACK
 
     x = start
-    hold = place(cell, "nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"}, x, y_n)
+    hold = place(cell, "nmos", hold or {"w": "0.15u", "l": "0.13u", "ng": "1"}, x, y_n)
     x = hold[ACTIV][-1].right + HOLD_GAP
     columns = []
     for index in range(stages + 2):
-        n = place(cell, n_name, nmos, x, y_n)
-        p = place(cell, p_name, pmos, x, y_pmos)
+        outer = index in (0, stages + 1)
+        n = place(cell, n_name, dummy_n if outer else nmos, x, y_n)
+        p = place(cell, p_name, dummy_p if outer else pmos, x, y_pmos)
         columns.append((n, p))
         step = gap if end_gap is None or 0 < index < stages else end_gap
         x = max(n[ACTIV][-1].right, p[ACTIV][-1].right) + step
@@ -168,32 +179,44 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, e
         for m1 in p[M1]:
             up(m1, y_v + NTAP_W / 2)
         for device, y in ((n, y_g), (p, y_p)):
-            poly = device[POLY][0]
-            box(cell, POLY, poly.left, poly.top if device is n else y, poly.right,
-                y if device is n else poly.bottom)
-            pad = gate_contact(cell, poly, y)
+            join_gates(cell, device[POLY], y)
+            pad = gate_contact(cell, device[POLY][0], y)
             source = device[M1][0]
             box(cell, M1, source.left, min(y, source.bottom), source.right, max(y, source.top))
             hwire(cell, M1, source.left, pad, y)
 
-    # stages: sources to rails, drains bridged at y_d, gates joined
+    # stages: sources to rails, drains bridged at y_d, gates joined; the
+    # fingers of a multi-finger device meet on a poly bar at y_g (nmos) or
+    # y_p (pmos), and the first fingers join the two bars
     stage_list = columns[1:-1]
     for n, p in stage_list:
-        down(n[M1][0], PTAP_W / 2)
-        up(p[M1][0], y_v + NTAP_W / 2)
-        up(n[M1][1], y_d + WIRE / 2)
-        down(p[M1][1], y_d - WIRE / 2)
-        hwire(cell, M1, min(n[M1][1].left, p[M1][1].left), max(n[M1][1].right, p[M1][1].right), y_d)
+        for m1 in n[M1][0::2]:
+            down(m1, PTAP_W / 2)
+        for m1 in p[M1][0::2]:
+            up(m1, y_v + NTAP_W / 2)
+        for m1 in n[M1][1::2]:
+            up(m1, y_d + WIRE / 2)
+        for m1 in p[M1][1::2]:
+            down(m1, y_d - WIRE / 2)
+        drains = n[M1][1::2] + p[M1][1::2]
+        bridge_right = max(m1.right for m1 in drains)
+        if len(n[POLY]) > 1:
+            # the next stage's input leaves from the gap, past no gate of this
+            # one; the last stage's bridge reaches its gap too, to load alike
+            bridge_right = max(n[ACTIV][-1].right, p[ACTIV][-1].right) + gap / 2 + WIRE / 2
+            join_gates(cell, n[POLY], y_g)
+            join_gates(cell, p[POLY], y_p)
+        hwire(cell, M1, min(m1.left for m1 in drains), bridge_right, y_d)
         left_x = max(n[POLY][0].left, p[POLY][0].left)
         right_x = min(n[POLY][0].right, p[POLY][0].right)
         box(cell, POLY, left_x, n[POLY][0].top, right_x, p[POLY][0].bottom)
 
-    # hold: source to vss, drain up to the tap drop, gate is stop
-    down(hold[M1][0], PTAP_W / 2)
+    # hold: sources to vss, drain up to the tap drop, gate is stop
+    for m1 in hold[M1][0::2]:
+        down(m1, PTAP_W / 2)
     up(hold[M1][1], y_r)
-    hold_poly = hold[POLY][0]
-    box(cell, POLY, hold_poly.left, hold_poly.top, hold_poly.right, y_g)
-    stop_x = gate_contact(cell, hold_poly, y_g)
+    join_gates(cell, hold[POLY], y_g)
+    stop_x = gate_contact(cell, hold[POLY][0], y_g)
     box(cell, M1, 0.2, y_g - POLY_PAD / 2, stop_x, y_g + POLY_PAD / 2)
     pin(cell, M1, 0.2, y_g - POLY_PAD / 2, 0.5, y_g + POLY_PAD / 2, "stop")
 
@@ -211,7 +234,7 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, e
     pin(cell, M1, 0.2, y_v, 1.0, y_v + NTAP_W, "vdd")
 
     return {"stages": stage_list, "y_g": y_g, "y_r": y_r, "y_d": y_d, "y_p": y_p, "y_v": y_v,
-            "y_tap": y_tap, "width": x_end, "stop_x": STOP_X}
+            "y_tap": y_tap, "width": x_end, "stop_x": STOP_X, "gap": gap}
 
 
 def inverter_chain(cell, row):
@@ -223,6 +246,11 @@ def inverter_chain(cell, row):
         if index == 0:
             via(cell, 1, pad, y_r)
             vwire(cell, M2, pad, y_r, row["y_tap"])
+        elif len(n[POLY]) > 1:
+            # down from the previous stage's drain bridge in the gap between them
+            x = n[ACTIV][-1].left - row["gap"] / 2
+            vwire(cell, M1, x, y_g - WIRE / 2, row["y_d"] + WIRE / 2)
+            hwire(cell, M1, x - WIRE / 2, pad, y_g)
         else:
             hwire(cell, M1, stages[index - 1][0][M1][1].left, pad, y_g)
 
@@ -250,28 +278,31 @@ def ring_r2(layout):
 def ring_r1(layout):
     """Inverters above three groups of short rppd legs, a dummy leg at each end.
 
-    Each 75 um resistor is six legs in series, strapped alternately at the
-    far and near ends, so both of its ends lie beside the inverters. The
-    extraction leaves every leg body on a floating net, so a coupling between
-    bodies loads nothing in the benches; the array is therefore drawn so that
-    little such coupling exists. The six legs of one resistor sit side by
-    side and swing nearly in phase. The groups follow the ring in the order
-    b1..a2, tap..a1, b2..a3, so each group edge faces a node about 70 degrees
-    away rather than an inverter's own output, and the groups and dummies lie
-    a group gap apart. Each group ends below the gate that it drives, so the
-    slow gate nodes carry only a short drop; b2 and b1 reach their group on
-    two Metal3 tracks below the vss rail and tap from the tap line.
+    Each 75.5 um resistor is five legs in series, strapped alternately at the
+    near and far ends. The extraction leaves every leg body on a floating
+    net, so a coupling between bodies loads nothing in the benches; the array
+    is therefore drawn so that little such coupling exists. The five legs of
+    one resistor sit side by side and swing nearly in phase. The groups
+    follow the ring in the order b1..a2, tap..a1, b2..a3, so each group edge
+    faces a node about 70 degrees away rather than an inverter's own output,
+    and the groups and dummies lie a group gap apart. Each group ends below
+    the gate that it drives, so the slow gate nodes carry only a short drop.
+    An odd number of legs puts the other end, the driven one, at the far end:
+    b2 and b1 run on two Metal3 tracks below the vss rail and tap from the
+    tap line, and each drops on Metal2 beside its own first leg to its far
+    head, nearer that leg than the previous group's last one.
     """
     cell = layout.create_cell("rm_ring_r1")
     pitch = (R1_LEGS - 1) * RES_PITCH + GROUP_GAP
     first_gate = GROUP_GAP + (R1_LEGS - 1) * RES_PITCH + 0.8   # dummy leg 0.35 in
-    probe = place(cell, "nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}, 0, 0, insert=False)
+    probe = place(cell, "nmos", {"w": "1.2u", "l": "0.13u", "ng": "1"}, 0, 0, insert=False)
     gate_offset = probe[POLY][0].left - 0.06 - CONT_W / 2
     column = probe[ACTIV][-1].width()
     hold_to_gate = column + HOLD_GAP + column + R1_END_GAP + gate_offset   # hold as wide
-    row = ring_row(cell, {"w": "0.3u", "l": "0.13u", "ng": "1"},
-                   {"w": "0.6u", "l": "0.13u", "ng": "1"}, 3, False,
-                   gap=pitch - column, start=first_gate - hold_to_gate, end_gap=R1_END_GAP)
+    row = ring_row(cell, {"w": "1.2u", "l": "0.13u", "ng": "1"},
+                   {"w": "2.4u", "l": "0.13u", "ng": "1"}, 3, False,
+                   gap=pitch - column, start=first_gate - hold_to_gate, end_gap=R1_END_GAP,
+                   hold={"w": "0.6u", "l": "0.13u", "ng": "1"})
     stages, y_g = row["stages"], row["y_g"]
     gates = [gate_contact(cell, n[POLY][0], y_g) for n, _ in stages]
 
@@ -290,10 +321,10 @@ def ring_r1(layout):
         near, far = heads[x]
         box(cell, M1, near.left, far.bottom, near.right, PTAP_W / 2)
 
-    # series straps: far ends of legs 1-2, 3-4, 5-6, near ends of 2-3, 4-5
+    # series straps: near ends of legs 1-2, 3-4, far ends of 2-3, 4-5
     for group in groups:
         for index in range(R1_LEGS - 1):
-            end = 1 if index % 2 == 0 else 0
+            end = 0 if index % 2 == 0 else 1
             left, right = heads[group[index]][end], heads[group[index + 1]][end]
             box(cell, M1, left.left, left.bottom, right.right, left.top)
 
@@ -305,13 +336,16 @@ def ring_r1(layout):
         via(cell, 1, gate, y_head)
 
     # outputs b2 and b1 drop beside their gate and run below the rail, b2
-    # high and b1 low, apart; tap drops from the tap line above the row
+    # high and b1 low, apart; tap comes from the tap line above the row. Each
+    # then drops beside the first leg of its group to that leg's far head.
     for source, target, track in ((0, 2, TRACKS[0]), (1, 0, TRACKS[1]), (2, 1, None)):
         x_leg = groups[target][0]
-        y_head = heads[x_leg][0].center().y
-        via(cell, 1, x_leg, y_head)
+        x_far = x_leg - FAR_DROP
+        far = heads[x_leg][1]
+        box(cell, M1, x_far, far.bottom, far.right, far.top)
+        via(cell, 1, x_far, far.center().y, False, True)
+        vwire(cell, M2, x_far, far.center().y, row["y_tap"] if track is None else track)
         if track is None:
-            vwire(cell, M2, x_leg, y_head, row["y_tap"])
             continue
         drain = stages[source][0][M1][1]
         x_drop = gates[source] + RES_PITCH
@@ -319,11 +353,8 @@ def ring_r1(layout):
         via(cell, 1, x_drop, y_g, False, True)
         vwire(cell, M2, x_drop, track, y_g)
         via(cell, 2, x_drop, track, True, False)
-        hwire(cell, M3, min(x_drop, x_leg) - 0.155, max(x_drop, x_leg) + 0.155, track)
-        via(cell, 2, x_leg, track, True, False)
-        low, high = min(track, y_head) - PAD[1] / 2, max(track, y_head) + PAD[1] / 2
-        grow = max(0.0, M2_MIN_LENGTH - (high - low)) / 2   # pads merged, no notch
-        box(cell, M2, x_leg - PAD[0] / 2, low - grow, x_leg + PAD[0] / 2, high + grow)
+        hwire(cell, M3, min(x_drop, x_far) - 0.155, max(x_drop, x_far) + 0.155, track)
+        via(cell, 2, x_far, track, True, False)
 
     row["width"] = width
     return cell, row

@@ -15,10 +15,14 @@ SPREAD_JOBS    ?= 4
 # ----------------------------------------------------------------------------
 # Each corner's samples are run by the model bench itself, so the spreads
 # come from the same ring runs as its rows. A run that fails leaves its
-# sample out, and the generator then refuses the count.
+# sample out, and the generator then refuses the count. The corner's run
+# without mismatch reads the spread file that this target rewrites and
+# refuses it once the rings have changed, so signoff's exit status is not
+# the target's: the generator's count of samples is.
 
 ring-spread: build
 	$(foreach corner,$(SPREAD_CORNERS),signoff sim $(CONFIG) model --corner $(corner) \
-	    --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/spread/$(corner) > build/spread_$(corner).log 2>&1;)
+	    --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/spread/$(corner) > build/spread_$(corner).log 2>&1 \
+	    || echo "ring-spread: signoff sim model --corner $(corner) exited with $$?, see build/spread_$(corner).log";)
 	$(PYTHON) model/rm_spread.py --out model/ring_spread.csv --samples $(SPREAD_SAMPLES) \
 	    $(foreach corner,$(SPREAD_CORNERS),$(corner)=build/spread/$(corner))

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import csv
+import hashlib
 import math
 import random
 from dataclasses import dataclass
@@ -111,7 +112,8 @@ def write_table(rows, path, comment):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as out:
-        out.write(f"# {comment}\n")
+        for line in comment.splitlines():
+            out.write(f"# {line}\n")
         writer = csv.DictWriter(out, fieldnames=COLUMNS, extrasaction="ignore")
         writer.writeheader()
         for row in rows:
@@ -337,6 +339,72 @@ def spread_rows(corner, tables):
             row[f"s_{name}"] = math.sqrt(variance) / mean
         rows.append(row)
     return rows
+
+
+# The spreads belong to the rings they were simulated on: each ring's
+# subcircuit in the netlist of a run is digested (comment and blank lines
+# dropped, white space folded), the model bench writes the digests above its
+# ring table, the spread file records them, and the model bench refuses a
+# spread file whose rings differ from the ones it simulates.
+
+RING_CELLS  = tuple(f"rm_ring_{ring}" for ring in RINGS)
+RINGS_LABEL = "rings:"
+
+
+def ring_digests(netlist):
+    """SHA-256 of each ring's subcircuit text in a netlist file."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ModelError(f"netlist {path} not found")
+    bodies, current = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] in RING_CELLS:
+            if words[1] in bodies:
+                raise ModelError(f"{path} defines {words[1]} twice")
+            current = words[1]
+            bodies[current] = []
+        if current:
+            bodies[current].append(" ".join(words))
+            if head == ".ends":
+                current = None
+    if current:
+        raise ModelError(f"{path}: {current} has no .ends")
+    missing = [cell for cell in RING_CELLS if cell not in bodies]
+    if missing:
+        raise ModelError(f"{path} lacks {', '.join(missing)}")
+    return {cell: hashlib.sha256("\n".join(bodies[cell]).encode()).hexdigest() for cell in RING_CELLS}
+
+
+def digest_line(digests):
+    return " ".join([RINGS_LABEL] + [f"{cell}={digests[cell]}" for cell in RING_CELLS])
+
+
+def read_digests(path):
+    """Ring digests from the comment lines of a ring table or a spread file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} not found")
+    found = [line[1:].split() for line in path.read_text().splitlines()
+             if line.startswith("#") and line[1:].split()[:1] == [RINGS_LABEL]]
+    if len(found) != 1:
+        raise ModelError(f"{path} holds {len(found)} lines of ring digests, one expected")
+    digests = dict(item.partition("=")[::2] for item in found[0][1:])
+    if sorted(digests) != sorted(RING_CELLS) or not all(len(value) == 64 for value in digests.values()):
+        raise ModelError(f"{path}: ring digests not readable")
+    return digests
+
+
+def same_rings(spread_path, digests):
+    """Refuse a spread file whose rings are not the ones simulated now."""
+    recorded = read_digests(spread_path)
+    changed = [cell for cell in RING_CELLS if recorded[cell] != digests[cell]]
+    if changed:
+        raise ModelError(f"{spread_path} came from other rings ({', '.join(changed)} changed); "
+                         f"run make ring-spread")
 
 
 def write_spread(rows, path, comment):

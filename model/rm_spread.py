@@ -23,7 +23,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True, help="samples expected at every corner")
     parser.add_argument("runs", nargs="+", metavar="CORNER=FOLDER", help="model bench runs of a corner")
     args = parser.parse_args(argv)
-    rows, sources = [], []
+    rows, sources, digests = [], [], None
     try:
         for item in args.runs:
             corner, _, folder = item.partition("=")
@@ -33,6 +33,11 @@ def main(argv=None):
             if len(tables) != args.samples:
                 raise model.ModelError(f"{len(tables)} mismatch samples of {corner} in {folder}, "
                                        f"{args.samples} expected")
+            for path in paths:
+                found = model.read_digests(path)
+                digests = digests or found
+                if found != digests:
+                    raise model.ModelError(f"{path} came from other rings than the samples before it")
             rows += model.spread_rows(corner, tables)
             sources.append(f"{corner}: {len(tables)} samples in {folder}")
     except model.ModelError as error:
@@ -44,6 +49,7 @@ def main(argv=None):
         "from the model bench's ring runs of the extracted rings,",
         "mismatch samples 1 to N of signoff's default seed:",
         *sources,
+        model.digest_line(digests),
     ])
     model.write_spread(rows, args.out, comment)
     print(f"wrote {args.out}: {len(rows)} points")

@@ -2,6 +2,7 @@
 # test_channel_benches.py    measurements of the divider and rings benches
 # ============================================================================
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -125,3 +126,116 @@ def test_rings_stuck_clock_fails(tmp_path):
     log = run_bench(tmp_path, "rings.sp", [clock("ref_clk", 0, 1.2, 10), clock("r1_clk", 0, 1.2, 4),
                                            "v_r2 r2_clk 0 0"])
     assert not re.search(rf"^ratio_min = {NUMBER}\s*$", log, re.M)
+
+
+# ----------------------------------------------------------------------------
+# Pulling through the shared rails
+# ----------------------------------------------------------------------------
+# The pins sit 5 mV below the source while zr is 5 ohm (the shared run) and
+# at the source less the deck's drop after it sets zr to 1 nOhm (the ideal
+# run). The reference runs at 10 ns. A ring whose period follows the pin
+# voltage alone must read no change once the drop is handed on; a ring
+# pulled by a share s of its frequency in the shared run reads its count
+# times s. Counts are 1024 times the period ratio: 2048 for a 5 ns R1 and
+# 2549.33 for R2 at 4 ns times 1.2 V over the 1.195 V pins.
+
+def pulled_clock(node, period, pull, on="1"):
+    """A clock of period (an expression in ns) that runs faster by pull while zr is 5 ohm."""
+    span = f"({period}) * 1n / (1 + {pull} * zr / 5)"
+    return f"v_{node} {node} 0 pulse(0 {{1.2 * ({on})}} 3n 50p 50p {{0.5 * {span} - 50p}} {{{span}}})"
+
+
+def pulling_sources(r1_pull, r2_pull, r2_on="1"):
+    return [".param zr = 5", ".param zl = 1n", ".param drop = 0",
+            ".param vpin = {vdd - drop - 1e-3 * zr}",
+            "v_vmon vmon 0 {vpin}", "v_vss vss 0 0",
+            clock("ref_clk", 0, 1.2, 10),
+            pulled_clock("r1_clk", "5", r1_pull),
+            pulled_clock("r2_clk", "4 * 1.2 / vpin", r2_pull, r2_on)]
+
+
+def test_pulling_known_change(tmp_path):
+    log = run_bench(tmp_path, "pulling.sp", pulling_sources(1e-3, 0))
+    assert figure(log, "r1_count_ideal") == pytest.approx(2048, abs=0.01)
+    assert figure(log, "r1_count_change") == pytest.approx(2.048, abs=0.01)
+    assert figure(log, "r2_count_ideal") == pytest.approx(2549.33, abs=0.01)
+    assert figure(log, "r2_count_change") == pytest.approx(0, abs=0.01)
+    assert figure(log, "count_change_max") == pytest.approx(2.048, abs=0.01)
+    assert figure(log, "rail_drop_mv") == pytest.approx(5, abs=0.001)
+    assert figure(log, "ideal_drop_mv") == pytest.approx(5, abs=0.001)
+
+
+def test_pulling_worst_in_either_order(tmp_path):
+    log = run_bench(tmp_path, "pulling.sp", pulling_sources(0.5e-3, -1.5e-3))
+    assert figure(log, "r1_count_change") == pytest.approx(1.024, abs=0.01)
+    assert figure(log, "r2_count_change") == pytest.approx(-3.824, abs=0.01)
+    assert figure(log, "count_change_max") == pytest.approx(3.824, abs=0.01)
+
+
+def test_pulling_stuck_clock_fails(tmp_path):
+    sources = pulling_sources(1e-3, 0)[:-1] + ["v_r2_clk r2_clk 0 0"]
+    log = run_bench(tmp_path, "pulling.sp", sources)
+    assert not re.search(rf"^count_change_max = {NUMBER}\s*$", log, re.M)
+
+
+def test_pulling_clock_stopped_on_ideal_rails_fails(tmp_path):
+    log = run_bench(tmp_path, "pulling.sp", pulling_sources(1e-3, 0, r2_on="zr > 1"))
+    assert not re.search(rf"^count_change_max = {NUMBER}\s*$", log, re.M)
+    assert not re.search(rf"^r2_count_change = {NUMBER}\s*$", log, re.M)
+
+
+# ----------------------------------------------------------------------------
+# Power, channel shares and header drops
+# ----------------------------------------------------------------------------
+# The shares read the headers' channel currents, so these decks hold three
+# real headers of the kit's typical section, switched on and loaded by
+# resistors: each share is VMON times the load's current, and the drop is
+# what that current costs in the header.
+
+def kit_run(tmp_path, loads, clock_line=None):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {kit / 'osdi' / name}\n"
+                                                 for name in ("psp103.osdi", "r3_cmc.osdi")))
+    names = ("ref", "r1", "r2")
+    sources = [f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_tt",
+               f".include {ROOT / 'circuits' / 'rm_header.spice'}",
+               ".subckt headers vmon",
+               *[f"xhead_{name} vmon 0 0 v{name} rm_header" for name in names],
+               *[f"rload_{name} v{name} 0 {ohm}" for name, ohm in zip(names, loads)],
+               ".ends",
+               "xdut vmon headers",
+               "vsource vmon 0 1.2", clock_line or clock("ref_clk", 0, 1.2, 10)]
+    return run_bench(tmp_path, "power.sp", sources)
+
+
+def expected_share_uw(log, name, ohm):
+    rail = 1.2 - figure(log, f"header_drop_{name}_mv") / 1000
+    return 1.2 * rail / ohm * 1e6
+
+
+def test_channel_shares_and_drops_of_known_loads(tmp_path):
+    loads = (10e3, 20e3, 40e3)
+    log = kit_run(tmp_path, loads)
+    shares = [figure(log, f"p_{name}_uw") for name in ("ref", "r1", "r2")]
+    for share, name, ohm in zip(shares, ("ref", "r1", "r2"), loads):
+        assert share == pytest.approx(expected_share_uw(log, name, ohm), rel=2e-3)
+    assert shares[0] == pytest.approx(144, rel=0.02)
+    assert figure(log, "p_active_uw") == pytest.approx(sum(shares), rel=2e-3)
+    # the drop follows the current through equal headers
+    drops = [figure(log, f"header_drop_{name}_mv") for name in ("ref", "r1", "r2")]
+    assert 0 < drops[2] < drops[1] < drops[0] < 20
+    assert drops[0] / drops[1] == pytest.approx(2, rel=0.05)
+    assert figure(log, "header_drop_max_mv") == pytest.approx(drops[0], abs=1e-3)
+
+
+def test_header_drop_worst_in_either_order(tmp_path):
+    log = kit_run(tmp_path, (40e3, 20e3, 10e3))
+    drops = [figure(log, f"header_drop_{name}_mv") for name in ("ref", "r1", "r2")]
+    assert drops[2] > drops[1] > drops[0]
+    assert figure(log, "header_drop_max_mv") == pytest.approx(drops[2], abs=1e-3)
+
+
+def test_power_stuck_reference_clock_fails(tmp_path):
+    log = kit_run(tmp_path, (10e3, 20e3, 40e3), "v_ref_clk ref_clk 0 0")
+    for name in ("header_drop_max_mv", "p_active_uw", "p_r1_uw"):
+        assert not re.search(rf"^{name} = {NUMBER}\s*$", log, re.M)

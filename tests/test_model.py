@@ -2,6 +2,7 @@
 # test_model.py    behavioural model and its benches
 # ============================================================================
 
+import hashlib
 import random
 import sys
 from pathlib import Path
@@ -350,17 +351,103 @@ def test_mismatch_run_is_told_by_the_header(tmp_path):
         bench.mismatch_run(tmp_path / "missing.spice")
 
 
+def write_samples(folder, digests, count=3):
+    for sample in range(1, count + 1):
+        model.write_table([dict(row, t_r1_ns=row["t_r1_ns"] * (1 + 0.01 * sample)) for row in TYPICAL_ROWS],
+                          folder / "spec" / "model" / f"tt_sample_{sample}" / "ring_table.csv",
+                          f"sample\n{model.digest_line(digests)}")
+
+
 def test_spread_generator_refuses_a_short_count(tmp_path):
     import rm_spread
-    for sample in (1, 2, 3):
-        folder = tmp_path / "runs" / "spec" / "model" / f"tt_sample_{sample}"
-        model.write_table([dict(row, t_r1_ns=row["t_r1_ns"] * (1 + 0.01 * sample)) for row in TYPICAL_ROWS],
-                          folder / "ring_table.csv", "sample")
+    write_samples(tmp_path / "runs", RING_DIGESTS)
     out = tmp_path / "spread.csv"
     assert rm_spread.main(["--out", str(out), "--samples", "4", f"tt={tmp_path / 'runs'}"]) == 2
     assert not out.exists()
     assert rm_spread.main(["--out", str(out), "--samples", "3", f"tt={tmp_path / 'runs'}"]) == 0
     assert model.read_spread(out, "tt").sigmas(1.20, 27)[1] == pytest.approx(0.01 / 1.02, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Ring digests: a spread file belongs to the rings it was simulated on
+# ----------------------------------------------------------------------------
+
+RING_NETLIST = """* cells of a bench
+* rm_ring_ref, extracted
+.subckt rm_ring_ref vdd vss stop tap
+X0 tap a vss vss sg13_lv_nmos w=0.5u l=1u
+.ends
+.subckt rm_ring_r1 vdd vss stop tap
+X0 tap a vss vss sg13_lv_nmos w=1.2u l=0.13u
+.ends
+.subckt rm_ring_r2 vdd vss stop tap
+X0 tap a vss vss sg13_hv_nmos w=1u l=0.64u
+.ends
+.subckt rm_header vmon vss gate vout
+.ends
+"""
+RING_DIGESTS = {cell: format(index, "064x") for index, cell in enumerate(model.RING_CELLS)}
+
+
+def test_ring_digest_of_a_known_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_NETLIST)
+    digests = model.ring_digests(path)
+    expected = hashlib.sha256(b".subckt rm_ring_r1 vdd vss stop tap\n"
+                              b"X0 tap a vss vss sg13_lv_nmos w=1.2u l=0.13u\n.ends").hexdigest()
+    assert digests["rm_ring_r1"] == expected
+    # comments and spacing do not count, a device size does, and only in its ring
+    path.write_text(RING_NETLIST.replace("X0 tap a vss vss sg13_lv_nmos w=1.2u", "* note\nX0  tap a vss vss "
+                                         "sg13_lv_nmos   w=1.2u"))
+    assert model.ring_digests(path) == digests
+    path.write_text(RING_NETLIST.replace("w=1.2u", "w=0.3u"))
+    changed = model.ring_digests(path)
+    assert [cell for cell in model.RING_CELLS if changed[cell] != digests[cell]] == ["rm_ring_r1"]
+
+
+def test_ring_digest_refuses_a_missing_or_open_ring(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(RING_NETLIST.replace("rm_ring_r2", "rm_other"))
+    with pytest.raises(model.ModelError):
+        model.ring_digests(path)
+    path.write_text(RING_NETLIST.rsplit(".ends", 2)[0])
+    with pytest.raises(model.ModelError):
+        model.ring_digests(path)
+    with pytest.raises(model.ModelError):
+        model.ring_digests(tmp_path / "missing.spice")
+
+
+def test_spread_file_records_its_rings_and_refuses_others(tmp_path):
+    import rm_spread
+    write_samples(tmp_path / "runs", RING_DIGESTS)
+    out = tmp_path / "spread.csv"
+    assert rm_spread.main(["--out", str(out), "--samples", "3", f"tt={tmp_path / 'runs'}"]) == 0
+    assert model.read_digests(out) == RING_DIGESTS
+    model.same_rings(out, RING_DIGESTS)
+    other = dict(RING_DIGESTS, rm_ring_r2="f" * 64)
+    with pytest.raises(model.ModelError, match="rm_ring_r2"):
+        model.same_rings(out, other)
+    # a spread file without digests, or with a garbled one, is refused
+    bare = tmp_path / "bare.csv"
+    bare.write_text("\n".join(line for line in out.read_text().splitlines() if "rings:" not in line) + "\n")
+    with pytest.raises(model.ModelError):
+        model.same_rings(bare, RING_DIGESTS)
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text(out.read_text().replace("rm_ring_r1=", "rm_ring_r1:"))
+    with pytest.raises(model.ModelError):
+        model.same_rings(garbled, RING_DIGESTS)
+
+
+def test_spread_generator_refuses_samples_of_other_rings(tmp_path):
+    import rm_spread
+    write_samples(tmp_path / "runs", RING_DIGESTS)
+    odd = tmp_path / "runs" / "spec" / "model" / "tt_sample_2" / "ring_table.csv"
+    odd.write_text(odd.read_text().replace(RING_DIGESTS["rm_ring_r1"], "e" * 64))
+    out = tmp_path / "spread.csv"
+    assert rm_spread.main(["--out", str(out), "--samples", "3", f"tt={tmp_path / 'runs'}"]) == 2
+    assert not out.exists()
+    odd.write_text("\n".join(line for line in odd.read_text().splitlines() if "rings:" not in line) + "\n")
+    assert rm_spread.main(["--out", str(out), "--samples", "3", f"tt={tmp_path / 'runs'}"]) == 2
 
 
 # ----------------------------------------------------------------------------
@@ -454,9 +541,40 @@ def test_ring_log_out_of_order_or_garbled_fails():
 def test_noise_stage_is_taken_from_the_ring_netlists():
     nmos, pmos, resistor, output, gate, stages = ring_runs.stage_devices("r1")
     assert stages == 3 and resistor is not None and resistor[1] == output
+    assert len(nmos) == len(pmos) == 1
     assert ring_runs.stage_devices("ref")[-1] == 5
     lines = ring_runs.noise_stage_lines("r1")
     assert any(line.startswith("xnoise_r1_r r1_out r1_node 0 rppd") for line in lines)
+
+
+PARALLEL_RING = """.subckt rm_ring_r2 vdd vss stop tap
+xn1  n1  tap vss vss sg13_hv_nmos w=1.00u l=0.64u
+xn1b n1  tap vss vss sg13_hv_nmos w=1.00u l=0.64u
+xp1  n1  tap vdd vdd sg13_hv_pmos w=2.00u l=0.46u
+xp1b n1  tap vdd vdd sg13_hv_pmos w=2.00u l=0.46u
+xp1c n1  tap vdd vdd sg13_hv_pmos w=2.00u l=0.46u
+xn2  n2  n1  vss vss sg13_hv_nmos w=1.00u l=0.64u
+xp2  n2  n1  vdd vdd sg13_hv_pmos w=2.00u l=0.46u
+xn3  tap n2  vss vss sg13_hv_nmos w=1.00u l=0.64u
+xp3  tap n2  vdd vdd sg13_hv_pmos w=2.00u l=0.46u
+.ends
+"""
+
+
+def test_noise_stage_holds_every_parallel_gate(tmp_path):
+    (tmp_path / "rm_ring_r2.spice").write_text(PARALLEL_RING)
+    nmos, pmos, resistor, output, gate, stages = ring_runs.stage_devices("r2", tmp_path)
+    assert (len(nmos), len(pmos), resistor, output, gate, stages) == (2, 3, None, "n1", "tap", 3)
+    lines = ring_runs.noise_stage_lines("r2", tmp_path)
+    noise = [line for line in lines if line.startswith("xnoise_r2_")]
+    load = [line for line in lines if line.startswith("xload_r2_")]
+    assert len(noise) == len(load) == 5
+    assert "xnoise_r2_p1c r2_node r2_node vstage vstage sg13_hv_pmos w=2.00u l=0.46u" in noise
+    assert "xload_r2_n1b r2_load r2_node 0 0 sg13_hv_nmos w=1.00u l=0.64u" in load
+    # a parallel gate on another output is refused
+    (tmp_path / "rm_ring_r2.spice").write_text(PARALLEL_RING.replace("xp1c n1  tap", "xp1c n2  tap"))
+    with pytest.raises(ring_runs.RunError):
+        ring_runs.stage_devices("r2", tmp_path)
 
 
 WINDOWS = ("conversion 1 start 400.189 end 9509.999 cal 1 range 1 proc 2 offset 0 "

@@ -123,6 +123,39 @@ def test_report_prints_each_figure():
     assert float(figures["fast_trim_err_draws_mv"]) == pytest.approx(6.1, abs=8.0)
 
 
+def test_m_change_and_drift_of_known_parts():
+    # M = 1 - (3 + T/100) / (2 V scale): -0.3542 from 0 to 85 C at scale 1, -0.3220 at 1.1
+    results = bench.evaluate(fake_convert, {"one": fake_rows("one"), "two": fake_rows("two", 1.1)}, [0, 85])
+    assert results["one"]["m_change"] == pytest.approx(-0.85 / 2.4, rel=1e-9)
+    assert results["two"]["m_change"] == pytest.approx(-0.85 / 2.64, rel=1e-9)
+    figures = dict(line.split(" = ") for line in bench.report(results, {}) if " = " in line)
+    assert float(figures["m_change_spread"]) == pytest.approx(0.85 / 2.4 - 0.85 / 2.64, abs=1e-4)
+    assert float(figures["drift_max_nodes"]) == 0.0
+
+
+def hot_moving_convert(c1, c2, window, cal, proc, offset):
+    """The stand-in, with a hot trim one node (four quarters) above the cold one."""
+    code = fake_convert(c1, c2, window, cal, proc, offset)
+    hot = (c2 / window - 3.0) * 100.0 > 50.0
+    return code + ((4 << arith.OFFSET_BITS) if cal and hot else 0)
+
+
+def test_largest_drift_in_either_order():
+    parts = {"still": fake_rows("still"), "moving": fake_rows("moving")}
+    for order in (("still", "moving"), ("moving", "still")):
+        convert = {"still": fake_convert, "moving": hot_moving_convert}
+        results = {name: bench.evaluate(convert[name], {name: parts[name]}, [0, 85])[name] for name in order}
+        assert bench.drift(results["moving"]) == pytest.approx(1.0)
+        figures = dict(line.split(" = ") for line in bench.report(results, {}) if " = " in line)
+        assert float(figures["drift_max_nodes"]) == pytest.approx(1.0)
+
+
+def test_m_change_needs_two_temperatures_at_the_trim_supply():
+    rows = [row for row in fake_rows() if row["temp"] == 0]
+    with pytest.raises(bench.BenchError):
+        bench.evaluate_part(fake_convert, rows, [0], bench.phase_stream(1))
+
+
 def test_point_without_the_trim_supply_fails():
     rows = [row for row in fake_rows() if row["vdd"] != 1.20]
     with pytest.raises(bench.BenchError):

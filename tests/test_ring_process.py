@@ -14,11 +14,11 @@ import ring_process as bench   # noqa: E402
 
 # Divided periods (reference, R1, R2) in ns of the rings alone at 1.20 V,
 # 42 C, at each corner (`signoff sim signoff/railmeter.toml ring_process`,
-# extracted rings)
+# extracted rings with R1's 1.2/2.4 um inverters)
 PERIODS = {
-    "ss_cold": (12.2181, 6.2196, 5.5556),
-    "tt":      (11.2578, 5.1512, 4.4127),
-    "ff_hot":  (10.4182, 4.2760, 3.5687),
+    "ss_cold": (12.1987, 5.9211, 5.5372),
+    "tt":      (11.2416, 5.1091, 4.3980),
+    "ff_hot":  (10.4046, 4.4635, 3.5569),
 }
 
 
@@ -27,8 +27,8 @@ PERIODS = {
 # ----------------------------------------------------------------------------
 
 def test_counts_of_a_fast_window_from_the_periods():
-    # 128 * 11.2578 / 5.1512 = 279.74 and 128 * 11.2578 / 4.4127 = 326.56
-    assert bench.window_counts(PERIODS["tt"]) == (280, 327)
+    # 128 * 11.2416 / 5.1091 = 281.64 and 128 * 11.2416 / 4.3980 = 327.18
+    assert bench.window_counts(PERIODS["tt"]) == (282, 327)
 
 
 def test_counts_follow_the_phase_and_the_window():

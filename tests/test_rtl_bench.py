@@ -297,8 +297,10 @@ def test_bin_of_known_temperatures():
 
 
 def test_ring_periods_refuse_ratios_out_of_range():
-    assert rtl.ring_periods(127, 300, 128) is None
-    assert rtl.ring_periods(300, 641, 128) is None
+    # a quarter to twelve times the reference's frequency, the end steps' range
+    assert rtl.ring_periods(31, 300, 128) is None
+    assert rtl.ring_periods(300, 1537, 128) is None
+    assert rtl.ring_periods(32, 1536, 128) is not None
     assert rtl.ring_periods(128, 640, 128) is not None
 
 

@@ -263,7 +263,7 @@ def test_garbled_vector_file_fails(tmp_path, text):
 
 
 def test_counts_without_exact_periods_fail(tmp_path):
-    text = HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,100,319,,4,0\n"
+    text = HEADER + "a_cal,tt,128,1,0,0,0,1.20,27,30,319,,4,0\n"
     with pytest.raises(rtl.BenchError):
         rtl.vector_steps(rtl.read_vectors(small_file(tmp_path, text)))
 

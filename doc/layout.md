@@ -6,7 +6,7 @@ rm_rings holds the three ring oscillators of the monitor as three leaf cells pla
 
 Each leaf is one row. From the bottom up it holds a vss rail on a ptap1 substrate tie, the nmos devices, a routing channel, the pmos devices in one NWell, and a vdd rail on an ntap1 well tie. The start-up hold sits at the left end with the stop pin, then come a dummy inverter, the ring stages and a second dummy inverter. The tap runs on Metal2 above the vdd rail, clear of the stage inputs. In rm_rings the leaves are placed REF, R2, R1 from the left, their vss rails are joined in Metal1, and stop reaches the three hold gates on a Metal3 bus above the rows.
 
-R1's resistors hang below its row as eighteen straight rppd legs of 12.5 um, six for each 75 um resistor, joined head to head by short Metal1 straps, which LVS merges back into one resistor each. The six legs of one resistor lie side by side at 1.4 um pitch, so that each leg's close neighbours are legs of the same resistor, which swing nearly in phase with it. The three groups follow the order b1..a2, tap..a1, b2..a3 and stand 3.0 um apart (2.5 um between bodies), so a group edge faces a node about 70 degrees of the ring's cycle away, never an inverter's own output (design note on R1's resistor bodies coupled to legs of opposite phase). A dummy leg on each side, 3.0 um from the groups, is shorted to vss at both ends, and a second vss rail with its own substrate tie runs below the legs. No grounded metal runs beside a leg: the extraction drops every coupling from a resistor body, to a shield as much as to a neighbour (signoff/pending, r1_body_couplings), so a shield would load the ring unseen. The outputs b1 and b2 run on two Metal3 tracks 1.1 um apart below the vss rail, and tap drops from the tap line above the row (design note on R1's output tracks). The space below REF and R2 is left free for the channels' headers, buffers and dividers at the next level.
+R1's resistors hang below its row as fifteen straight rppd legs of 15.1 um, five for each 75.5 um resistor, joined head to head by short Metal1 straps, which LVS merges back into one resistor each. The five legs of one resistor lie side by side at 1.4 um pitch, so that each leg's close neighbours are legs of the same resistor, which swing nearly in phase with it. The three groups follow the order b1..a2, tap..a1, b2..a3 and stand 3.0 um apart (2.5 um between bodies), so a group edge faces a node about 70 degrees of the ring's cycle away, never an inverter's own output (design note on R1's resistor bodies coupled to legs of opposite phase). A dummy leg on each side, 3.0 um from the groups, is shorted to vss at both ends, and a second vss rail with its own substrate tie runs below the legs. No grounded metal runs beside a leg: the extraction drops every coupling from a resistor body, to a shield as much as to a neighbour (signoff/pending, r1_body_couplings), so a shield would load the ring unseen. Each group ends below the gate that it drives; with an odd number of legs the driven end of each resistor lies at the far end of its first leg. The outputs b1 and b2 run on two Metal3 tracks 1.1 um apart below the vss rail, and tap comes from the tap line above the row (design note on R1's output tracks); each then drops on Metal2 0.7 um left of its group's first leg, beside the leg that carries its own phase, to that leg's far head. The space below REF and R2 is left free for the channels' headers, buffers and dividers at the next level.
 
 The core is packed to the rules: the leaves stand 1.8 um apart, the smallest gap that keeps the buried-layer rule NBL.b between their well ties, and only R1 is raised so that its top meets R2's (design note on the rule failures while packing the ring core).
 
@@ -16,16 +16,16 @@ The cells measure as follows (area from the sign-off run, sizes from the script)
 |---|---|---|---|
 | rm_ring_ref | 20.23 x 8.76 | 177.2 | 5 lv inverters, L = 1 um, 2 dummy inverters, hold |
 | rm_ring_r2 | 13.33 x 10.26 | 136.8 | 3 hv inverters, 2 hv dummy inverters, lv hold |
-| rm_ring_r1 | 34.46 x 22.79 | 785.3 | 3 lv inverters, 2 dummy inverters, hold, 18 + 2 rppd legs |
-| rm_rings | 71.46 x 22.79 | 1628.6 | the three leaves, vss join and stop bus |
+| rm_ring_r1 | 30.20 x 28.09 | 848.3 | 3 lv inverters of 1.2/2.4 um, 2 dummy inverters, hold, 15 + 2 rppd legs |
+| rm_rings | 67.20 x 28.09 | 1887.6 | the three leaves, vss join and stop bus |
 
-The core's bounding box is 1628.6 um² against the plan's 1800 um². The three leaves' boxes cover 67.5% of it against the plan's 60%; the same measure gave 38.3% for the earlier core of 3278.7 um², the figure that the plan's table records. The union of the device PCells alone, dummies included and ties and wiring not, covers 345.5 um² (21.2%). The script prints all three figures (`make layout`).
+The core's bounding box is 1887.6 um², above the plan's 1800 um², since R1's four-times-wider inverters and longer legs make it 5.3 um taller (1628.6 um² before the resize). The three leaves' boxes cover 61.6% of it against the plan's 60% (67.5% before); the same measure gave 38.3% for the earlier core of 3278.7 um², the figure that the plan's table records. The union of the device PCells alone, dummies included and ties and wiring not, covers 365.1 um² (19.3%). The script prints all three figures (`make layout`).
 
 doc/rm_rings_layout.png shows the core. It is generated by layout/rm_rings_png.py (`make layout-png`).
 
 ## 2. Ties, dummies and matching
 
-Every leaf ties its own substrate and wells, so each leaf passes DRC and LVS alone. The substrate tie runs under the whole vss rail, and the worst distance from N+ Activ outside NWell to a substrate tie is 1.50 um in REF, 2.00 um in R2 and 1.30 um in R1, against the 20 um of LU.b. The well tie runs under the whole vdd rail.
+Every leaf ties its own substrate and wells, so each leaf passes DRC and LVS alone. The substrate tie runs under the whole vss rail, and the worst distance from N+ Activ outside NWell to a substrate tie is 1.50 um in REF, 2.00 um in R2 and 2.20 um in R1 (the core's worst, `make check-rules`), against the 20 um of LU.b. The well tie runs under the whole vdd rail.
 
 Every terminal of a dummy device is on its rail (nmos gate, source, drain and bulk on vss, pmos on vdd), and both ends of a dummy resistor are on vss, so LVS drops them. The dummies give the outer ring stages and the outer resistor legs the same neighbours as the inner ones. The stages of one ring have equal pitch and orientation and are wired alike, so that their delays match. Only the first stage of REF and R2 differs, as it takes its input from the tap line.
 
@@ -44,19 +44,19 @@ rm_rings labels vref, vr1 and vr2 on the leaves' vdd rails, vss on the joined ra
 
 ## 4. Verification
 
-`signoff run signoff/rings.toml --out build/layout/signoff-rings -j 2` checks DRC in the kit's deck, LVS, capacitance-only extraction, the core's own row and the planted fault. Its run on the present core ended on SIGNOFF PASS in 7.4 s of wall time and 27 CPU seconds (`signoff run signoff/rings.toml`). signoff runs no antenna rules on drawn cells, and the density rules were not run because the core is not a finished tile.
+`signoff run signoff/rings.toml --out build/layout/signoff-rings -j 2` checks DRC in the kit's deck, LVS, capacitance-only extraction, the core's own row and the planted fault. Its run on the present core ended on SIGNOFF PASS in 36 s of wall time on a loaded machine and 31 CPU seconds (`signoff run signoff/rings.toml -j 2`). signoff runs no antenna rules on drawn cells, and the density rules were not run because the core is not a finished tile.
 
-The row below judges the drawn core alone. benches/rings_core.sp runs the three extracted leaves from the supply, each tap loaded by a channel buffer, and prints the smaller of T_ref/T_R1 and T_ref/T_R2. The following table gives it at the three corners, extracted and schematic, from `signoff sim signoff/rings.toml rings_core --corner C` with and without `--schematic` on the present core (R1 of 75 um resistors in eighteen legs).
+The row below judges the drawn core alone. benches/rings_core.sp runs the three extracted leaves from the supply, each tap loaded by a channel buffer, and prints the smaller of T_ref/T_R1 and T_ref/T_R2. The following table gives it at the three corners, extracted and schematic, from `signoff sim signoff/rings.toml rings_core --corner C` with and without `--schematic` on the present core (R1 of 1.2/2.4 um inverters and 75.5 um resistors in fifteen legs).
 
 | Corner | T_ref (ns) | T_R1 (ns) | T_R2 (ns) | ratio_min, extracted | ratio_min, schematic |
 |---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 5.39 | 2.57 | 2.15 | 2.09 | 2.45 |
-| ss_cold, 1.08 V, 0 C | 6.38 | 3.68 | 4.00 | 1.59 | 1.58 |
-| ff_hot, 1.32 V, 85 C | 5.26 | 1.97 | 1.52 | 2.67 | 3.35 |
+| tt, 1.20 V, 27 C | 5.39 | 2.56 | 2.15 | 2.11 | 2.33 |
+| ss_cold, 1.08 V, 0 C | 6.38 | 3.39 | 4.00 | 1.59 | 1.58 |
+| ff_hot, 1.32 V, 85 C | 5.26 | 2.15 | 1.52 | 2.44 | 2.68 |
 
-The limit is 1.5. R1 is the ring most moved by the drawing, 44% slower at tt than its schematic (1.78 ns), because each resistor carries five straps and ten head resistances along its length and each gate node the wiring of its output track, behind 39 kOhm (design notes on the folded straps and the output tracks). The schematic figures are taken with no wire estimates in the ring leaves. At ss_cold R2 sets the ratio in both. The row is judged without mismatch; the monitor's rings rows judge it with eight mismatch samples at 1.20 and 1.08 V (README).
+The limit is 1.5. R1 is the ring most moved by the drawing, 17% slower at tt than its schematic (2.19 ns), because each resistor carries four straps and ten head resistances along its length and each gate node the wiring of its output track, behind 39 kOhm (design notes on the folded straps and the output tracks). The schematic figures are taken with no wire estimates in the ring leaves. At ss_cold R2 sets the ratio in both. The row is judged without mismatch; the monitor's rings rows judge it with eight mismatch samples at 1.20 and 1.08 V (README).
 
-The extraction leaves each rppd body on a net of its own, tied off by 1e15 ohm, so couplings from a body load nothing (signoff/pending, r1_body_couplings). benches/split_leg.py stands in for them: it takes the extracted R1, splits each leg at its body net, joins the body to the two halves and keeps the extraction's body couplings, and prints the shift of R1's divided period against the extraction as simulated. `signoff sim signoff/railmeter.toml split_leg --corner C` gave +0.56% at tt, +0.62% at ss_cold and +0.54% at ff_hot against the own row's 1%. The planted fault tests/faults/r1_leg_order.patch wires the groups in ring order, which puts each stage's input leg one group gap from its own output leg; on a patched copy the same command read 1.06% at tt.
+The extraction leaves each rppd body on a net of its own, tied off by 1e15 ohm, so couplings from a body load nothing (signoff/pending, r1_body_couplings). benches/split_leg.py stands in for them: it takes the extracted R1, splits each leg at its body net, joins the body to the two halves and keeps the extraction's body couplings, and prints the shift of R1's divided period against the extraction as simulated. `signoff sim signoff/railmeter.toml split_leg --corner C` gave +0.78% at tt, +0.77% at ss_cold and +0.84% at ff_hot against the own row's 1% (+0.56, +0.62 and +0.54% with the 0.30/0.60 um inverters and six legs of 12.5 um). The planted fault tests/faults/r1_leg_order.patch wires the groups in ring order, which puts each stage's input leg one group gap from its own output's drop and leg; on a patched copy the same command read 1.32% at tt.
 
 The monitor's configuration gives the three leaves their layout, so its benches run the extracted rings with the rest of each circuit schematic; the README gives their figures from CI.
 
