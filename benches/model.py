@@ -153,6 +153,27 @@ def simulate(folder, corner_temp):
     return rows, ring_runs.standby_from_log(log), ring_runs.noise_from_log(log)
 
 
+def draw_lines(spread, digests, draws):
+    """Figure lines of the model-level draws, or none and the reason.
+
+    A spread file of other rings gives no figure, so its row reads nothing
+    and fails, while the bench's other figures stand: a ring fault aimed at
+    another row of this bench still reads that row. A missing or garbled
+    spread file stops the bench.
+    """
+    try:
+        model.same_rings(spread, digests)
+    except model.StaleSpreadError as error:
+        return [], str(error)
+    worst = draws(spread)
+    return [
+        f"mc_draws = {len(worst)}",
+        f"mc_fine_mean_mv = {sum(worst) / len(worst):.3f}",
+        f"mc_fine_max_mv = {max(worst):.3f}",
+        f"fine_err_3sigma_mv = {model.upper_quantile(worst):.3f}",
+    ], ""
+
+
 def mismatch_run(header):
     """True when the corner's header loads the kit's mismatch sections."""
     path = Path(header)
@@ -217,16 +238,11 @@ def main(argv=None):
             corner = os.environ.get("SIGNOFF_CORNER")
             if not corner:
                 raise model.ModelError("SIGNOFF_CORNER must name the corner of the spreads")
-            model.same_rings(args.spread, digests)
-            spread = model.read_spread(args.spread, corner)
-            worst = model.monte_carlo(tables, table, spread, args.draws, MC_SEED, MC_VDDS, MC_TEMPS,
-                                      MC_CAL_TEMPS, jitter)
-            yield_lines = [
-                f"mc_draws = {len(worst)}",
-                f"mc_fine_mean_mv = {sum(worst) / len(worst):.3f}",
-                f"mc_fine_max_mv = {max(worst):.3f}",
-                f"fine_err_3sigma_mv = {model.upper_quantile(worst):.3f}",
-            ]
+            yield_lines, refusal = draw_lines(args.spread, digests, lambda spread: model.monte_carlo(
+                tables, table, model.read_spread(spread, corner), args.draws, MC_SEED, MC_VDDS, MC_TEMPS,
+                MC_CAL_TEMPS, jitter))
+            if refusal:
+                print(f"model bench: {refusal}; no three-sigma figure", file=sys.stderr)
     except (model.ModelError, arith.ArithError, MeasureError, ring_runs.RunError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 2

@@ -398,13 +398,17 @@ def read_digests(path):
     return digests
 
 
+class StaleSpreadError(ModelError):
+    """A readable spread file whose rings differ from the ones simulated now."""
+
+
 def same_rings(spread_path, digests):
     """Refuse a spread file whose rings are not the ones simulated now."""
     recorded = read_digests(spread_path)
     changed = [cell for cell in RING_CELLS if recorded[cell] != digests[cell]]
     if changed:
-        raise ModelError(f"{spread_path} came from other rings ({', '.join(changed)} changed); "
-                         f"run make ring-spread")
+        raise StaleSpreadError(f"{spread_path} came from other rings ({', '.join(changed)} changed); "
+                               f"run make ring-spread")
 
 
 def write_spread(rows, path, comment):

@@ -425,7 +425,7 @@ def test_spread_file_records_its_rings_and_refuses_others(tmp_path):
     assert model.read_digests(out) == RING_DIGESTS
     model.same_rings(out, RING_DIGESTS)
     other = dict(RING_DIGESTS, rm_ring_r2="f" * 64)
-    with pytest.raises(model.ModelError, match="rm_ring_r2"):
+    with pytest.raises(model.StaleSpreadError, match="rm_ring_r2"):
         model.same_rings(out, other)
     # a spread file without digests, or with a garbled one, is refused
     bare = tmp_path / "bare.csv"
@@ -436,6 +436,24 @@ def test_spread_file_records_its_rings_and_refuses_others(tmp_path):
     garbled.write_text(out.read_text().replace("rm_ring_r1=", "rm_ring_r1:"))
     with pytest.raises(model.ModelError):
         model.same_rings(garbled, RING_DIGESTS)
+
+
+def test_draws_of_other_rings_give_no_figure_and_a_bad_file_stops(tmp_path):
+    import rm_spread
+    write_samples(tmp_path / "runs", RING_DIGESTS)
+    out = tmp_path / "spread.csv"
+    assert rm_spread.main(["--out", str(out), "--samples", "3", f"tt={tmp_path / 'runs'}"]) == 0
+    lines, refusal = bench.draw_lines(out, RING_DIGESTS, lambda spread: [1.0, 2.0, 3.0, 10.0])
+    assert refusal == "" and "mc_fine_max_mv = 10.000" in lines and "mc_draws = 4" in lines
+    assert any(line.startswith("fine_err_3sigma_mv = ") for line in lines)
+    lines, refusal = bench.draw_lines(out, dict(RING_DIGESTS, rm_ring_r1="d" * 64), lambda spread: [1.0])
+    assert lines == [] and "rm_ring_r1" in refusal
+    bare = tmp_path / "bare.csv"
+    bare.write_text("\n".join(line for line in out.read_text().splitlines() if "rings:" not in line) + "\n")
+    with pytest.raises(model.ModelError):
+        bench.draw_lines(bare, RING_DIGESTS, lambda spread: [1.0])
+    with pytest.raises(model.ModelError):
+        bench.draw_lines(tmp_path / "missing.csv", RING_DIGESTS, lambda spread: [1.0])
 
 
 def test_spread_generator_refuses_samples_of_other_rings(tmp_path):

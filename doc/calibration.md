@@ -174,39 +174,38 @@ The committed tables place their members as follows (package banner of rtl/rm_ta
 
 | Members | Count | Coordinate |
 |---|---|---|
-| mismatch samples of ss_cold | 16 | -1.46 to +0.44 |
-| mismatch samples of tt | 16 | +1.09 to +2.33 |
-| mismatch samples of ff_hot | 16 | +3.03 to +4.40 |
-| global draws 1 to 10 | 10 | -1.51 to +4.24 |
-| passive crossings | 2 | +0.45 to +2.85 |
-| midway points | 2 | +0.96 to +2.96 |
+| mismatch samples of ss_cold | 16 | -0.39 to +0.42 |
+| mismatch samples of tt | 16 | +1.62 to +2.38 |
+| mismatch samples of ff_hot | 16 | +3.61 to +4.38 |
+| global draws 1 to 10 | 10 | -0.40 to +3.64 |
+| passive crossings | 2 | +0.80 to +2.89 |
+| midway points | 2 | +0.97 to +3.03 |
 
-The mismatch of one corner spreads its samples over 1.2 to 1.9 nodes, wider than the step from ss to the midway point. tt_res_bcs alone moves by 0.84 of a node between trims at 0 and 85 C (+0.45 to +1.29).
+With R1's 1.2/2.4 um inverters the mismatch of one corner spreads its samples over about 0.8 of a node (1.2 to 1.9 nodes with the 0.30/0.60 um ones), less than the step from ss to the midway point. draw_4 moves by 0.63 of a node between trims at 0 and 85 C (-0.40 to +0.23) and tt_res_bcs by 0.45 (+0.80 to +1.25; 0.84 before the resize).
 
-The same run printed a worst V(M) fit residual of +0.265 mV (node 6, bin 15) and a worst R1(V) residual of -0.00552 (node 2, bin 15), slopes from -0.8267 to -0.4199 V per unit M, and ss, tt and ff at coordinates 0, 2 and 4 when trimmed at 0, 42 and 85 C.
+The same run printed a worst V(M) fit residual of +0.257 mV (node 2, bin 6) and a worst R1(V) residual of +0.00714 (node 7, bin 15), slopes from -0.6054 to -0.3908 V per unit M, and ss, tt and ff at coordinates 0, 2 and 4 when trimmed at 0, 42 and 85 C.
 
 ## 7. Model-level Monte Carlo
 
 ### 7.1 Ring spreads
 
-model/ring_spread.csv holds the relative standard deviation of each ring's divided period (reference, R1 and R2) under mismatch. It has one row per corner (tt, ss_cold, ff_hot), supply (1.08, 1.20 and 1.32 V) and temperature (0, 27 and 85 C). `make ring-spread` writes it with model/rm_spread.py from 24 mismatch samples per corner, samples 1 to 24 of signoff's default seed, each a model-bench run of the extracted rings. The generator refuses a corner whose sample count differs from the one asked.
+model/ring_spread.csv holds the relative standard deviation of each ring's divided period (reference, R1 and R2) under mismatch. It has one row per corner (tt, ss_cold, ff_hot), supply (1.08, 1.20 and 1.32 V) and temperature (0, 27 and 85 C). `make ring-spread` writes it with model/rm_spread.py from 24 mismatch samples per corner, samples 1 to 24 of signoff's default seed, each a model-bench run of the extracted rings. The generator refuses a corner whose sample count differs from the one asked, and samples whose ring tables name other ring netlists than the others. Each ring table of the model bench records a SHA-256 digest of each ring's subcircuit in the netlist that it simulated (comment and blank lines dropped, white space folded); the spread file records them, and the model bench refuses a spread file whose digests differ from those of the rings it simulates, so a changed ring needs `make ring-spread` before the three-sigma row can run. The corner's run without mismatch inside `make ring-spread` reads the old file and refuses it once the rings have changed; the target then goes on, and the generator's count of samples decides.
 
 In the committed file:
 
-- the three spreads fall as the supply rises, at every corner and temperature;
-- R1's spread falls from 0 to 85 C at every supply, while R2's and the reference's change less with temperature;
-- R1's spread is larger than R2's at every corner, supply and temperature;
-- the reference's spread is several times smaller than either ring's.
+- the three spreads fall as the supply rises, and from 0 to 85 C, at every corner;
+- R2's spread is larger than R1's at every corner, supply and temperature;
+- the reference's spread is 1.9 to 2.4 times smaller than R1's.
 
 At 1.20 V and 27 C the committed file holds (relative standard deviation of the divided period, 24 samples):
 
 | Corner | reference | R1 | R2 |
 |---|---|---|---|
-| tt | 0.20% | 1.36% | 1.00% |
-| ss_cold | 0.21% | 1.47% | 1.07% |
-| ff_hot | 0.19% | 1.21% | 0.94% |
+| tt | 0.20% | 0.43% | 0.85% |
+| ss_cold | 0.21% | 0.44% | 0.96% |
+| ff_hot | 0.19% | 0.41% | 0.77% |
 
-R1's spread runs from 0.95% (ff_hot, 1.32 V, 85 C) to 1.81% (ss_cold, 1.08 V, 0 C), R2's from 0.83% to 1.39%.
+R1's spread runs from 0.36% (ss_cold, 1.32 V, 85 C) to 0.53% (tt, 1.08 V, 0 C), R2's from 0.61% to 1.34%. Before R1's resize, the file of the 0.30/0.60 um inverters held 1.36 / 1.47 / 1.21% for R1 and 1.00 / 1.07 / 0.94% for R2 at 1.20 V and 27 C (design note on the ring resize).
 
 Between its grid points the spread is interpolated bilinearly in supply and temperature. Beyond the grid it is held at the grid's edge.
 
@@ -230,7 +229,7 @@ A draw takes one standard normal variate z for each of the three rings and scale
 
 The bench prints mc_draws, the mean and largest of the 1000 figures, and fine_err_3sigma_mv. That last figure is the 0.99865 quantile of the 1000 figures (one-sided 3 sigma of a normal), taken linearly between order statistics, which places it between the third-largest and second-largest draw. The row model_fine_error_3sigma holds it to 30 mV at tt, ss_cold and ff_hot.
 
-The model bench read, over 1000 draws (clean-clone CI run of commit 955a5d8): tt mean 6.21 mV, 3 sigma 35.31 mV, largest 43.34 mV; ss_cold 6.55, 27.69 and 29.53 mV; ff_hot 7.29, 43.03 and 46.70 mV. The row's 30 mV is missed at tt and ff_hot and stands in signoff/pending.
+The model bench read, over 1000 draws, 3 sigma 6.11 / 8.93 / 11.03 mV and largest 6.48 / 11.59 / 11.12 mV at tt / ss_cold / ff_hot (`signoff sim signoff/railmeter.toml model --corner C --samples 0`, commit fb73838, extracted rings with R1's 1.2/2.4 um inverters and the tables refitted on them). Before R1's resize it read 35.31 / 27.69 / 43.03 mV at three sigma (clean-clone CI run of commit 955a5d8), missed at tt and ff_hot.
 
 The spreads come from samples 1 to 24, of which samples 9 to 24 are also training members of the committed tables (section 6.1); the draws themselves are the Monte Carlo's own.
 

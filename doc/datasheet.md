@@ -152,7 +152,7 @@ The drawn core keeps the three rings side by side in one orientation so that the
 
 ## 6. Layout
 
-The drawn core rm_rings is shown below. It measures 71.46 by 22.79 um (1628.6 um²), with the three rings side by side, and passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/rings.toml`). layout/rm_rings.py places the kit's PCells, with dummy stages at both ends of each ring and substrate ties within 2 um of every N+ area. R1's three resistors are six legs of 12.5 um each, folded; the legs of one resistor lie side by side, so that close neighbours swing in phase, and the groups of other phase and the dummy legs are spaced 3.0 um apart, with no grounded metal beside a leg (design note on R1's leg order). The layout description gives the floorplan and the matching in full.
+The drawn core rm_rings is shown below. It measures 67.20 by 28.09 um (1887.6 um²), with the three rings side by side, and passes the kit's DRC deck with no error and matches its schematic in LVS (`signoff run signoff/rings.toml`). layout/rm_rings.py places the kit's PCells, with dummy stages at both ends of each ring and substrate ties within 2 um of every N+ area. R1's inverters are 1.2/2.4 um, four times the gate area of the first drawing, for half the period spread, and its three resistors are five legs of 15.1 um each, folded; the legs of one resistor lie side by side, so that close neighbours swing in phase, and the groups of other phase and the dummy legs are spaced 3.0 um apart, with no grounded metal beside a leg (design note on R1's leg order). The layout description gives the floorplan and the matching in full.
 
 ![rm_rings](rm_rings_layout.png)
 

@@ -43,3 +43,9 @@ One calibration point cannot tell a part's process from its rings' mismatch. Wit
 The same limit shows in the population bench's rows, which the code-based tables met (19.27 mV fine, clean-clone CI run of commit 8d3fc8e): the passive crossing tt_res_bcs, which had a code and tables of its own, is now a training member, and its coordinate drifts from +1.25 to +0.50 between trims at 0 and 85 C, so it reads 44.01 mV fine and 57.08 mV after a fast trim (`signoff sim signoff/railmeter.toml population`, committed tables; the first fit read 45.8 mV on the training sweep's copy of the part). Weighting the sweep parts four or sixteen times the mismatch samples in the node fit, and pinning node 3 to tt_res_bcs, were tried; the generator refused every such fit with the smoothing of 1 or 3 (nodes 0 and 1 out of order), and with a smoothing of 10 and weight 4 tt_res_bcs read 55.8 mV. Both population rows stay open in signoff/pending.
 
 The row fine_error (samples 1 to 8) is met at every corner. The own row model_fine_error_3sigma stays open in signoff/pending with its best figure, and so does the held-apart sweep against its 20 mV target. The next step is in the rings, as the plan has it for this case: a smaller process spread of M's temperature slope (R1's and R2's temperature coefficients made to track across process), and smaller ring mismatch (larger R1 and R2 devices), measured first on short schematic runs of the population, then drawn and refitted.
+
+## After R1's resize
+
+R1's inverters went to 1.2/2.4 um (design note on the ring resize), and the training sweep, the ring spreads and the tables were rerun on the new extraction (`make -j3 population`, `make ring-spread` and `make tables`, all with RING_NETLISTS=build/extracted). The mismatch samples of one corner now spread over about 0.8 of a node, and the three-sigma figure of the model bench reads 6.11 / 8.93 / 11.03 mV at tt / ss_cold / ff_hot against 35.31 / 27.69 / 43.03 mV before (`signoff sim signoff/railmeter.toml model --corner C --samples 0`, commit fb73838), so the row model_fine_error_3sigma is met at every corner.
+
+The resize leaves R2, which sets M's temperature slope, as it was, and the drift along the coordinate stays. Measured with `benches/population.py --sweep`, which prints M's change at 1.20 V from 0 to 85 C and each part's drift between its coldest and hottest trim: before the resize, on the committed tables of that time, tt, ss, ff and tt_res_wcs read 0.126, 0.085, 0.151 and 0.134, with drifts of 0 to 0.25 node (the training sweep of the old rings, those four parts); after it, the 17 training parts read 0.096 (ss) to 0.153 (ff) and drift by up to 0.75 node (draw_4, +0.25 to -0.50 over trims at 0, 28, 57 and 85 C). tt_res_bcs drifts from +1.25 to +0.75 between trims at 0 and 85 C (from +1.25 to +0.50 before) and reads 30.65 mV fine in the population bench (44.01 mV before), 0.65 mV over the row's 30 mV; the other five test parts read at most 18.91 mV.

@@ -22,7 +22,9 @@ Each attempt was judged on the 0.50% target, the ring clock's 2.5 ns at ff, 1.32
 2. The same gates drawn as multi-finger PCells: the extraction keeps every finger as an instance of its own (24 nmos and 36 pmos), so the CPU time is that of attempt 1, and the drawn fingers share their diffusions, so the drawn ring ran 18% faster than its schematic and its divided period fell to 2.251 ns at ff, 1.32 V, 0 C (model bench, extracted rings), below the 2.5 ns ring clock.
 3. One wide gate a device, 8.0/0.64 um nmos and 24/0.46 um pmos, as many instances as before: 0.66% at tt over 24 samples (rings bench, schematic R2), since the single length and width draws of each wide gate are not averaged, and a divided period of 4.86 ns against 4.32 ns.
 
-R2 therefore keeps its 1.0/0.54 and 2.0/0.50 um devices; its 24-sample spread stays in signoff/pending against 0.50%. A resize that meets it needs a few separate gates a device with longer channels, at a CPU cost that the budget must give first.
+R2 therefore keeps its 1.0/0.54 and 2.0/0.50 um devices; its 24-sample spread stays in signoff/pending against 0.50%.
+
+A later study looked for a resize within 12 transistors and 60 uW, on R2 as a schematic written one instance a finger with the shared diffusions of a drawn multi-finger device (rings bench, 24 samples at tt, 1.20 V, 27 C; power bench at tt; `signoff sim signoff/railmeter.toml rings --corner tt --samples 24 --at vdd=1.2 --at temp=27` with R2's layout key left out). Today's sizes read 1.09% on that schematic. One nmos of 2.5/0.62 um and two pmos fingers of 2.5/0.50 um a stage read 0.615%, 4.36 ns at tt, 2.737 ns at ff, 1.32 V, 0 C, 59.6 uW and about 11 CPU s a ring run; with 4.0 um fingers, 0.513%, 81.5 uW. Switching on the mismatch of one device kind at a time showed that the pmos's 3 nm length term, drawn once an instance, sets a floor that only more pmos fingers lower, and a longer pmos slows the ring about as L squared. By an extrapolation that was not simulated, 0.50% with margin costs R2 about 110 to 130 uW against 36 uW today, or more instances than twelve: a choice for the CPU and power budgets before the next resize. Neither variant was drawn.
 
 ## What CI sees
 
