@@ -619,7 +619,9 @@ mode and is not built yet.
        resize and the tracking mode; faults stay on short rows. The
        clean-clone CI run of commit 636d8ec, pinned to two cores, took
        10030 CPU s and 86.7 minutes, 30 s over the 10000 CPU s that the
-       budget keeps, which stays open in signoff/pending.
+       budget keeps, which stays open in signoff/pending. After R1's
+       resize the 8-core run of commit 891dfd2 took 11778 CPU s against
+       10300, also open (CPU time description, section 4).
      - .ci/run's CPU line, recorded in the CPU time description.
    * - FR3
      - Longer conversions would overrun the decks' fixed read times (the
@@ -659,9 +661,9 @@ mode and is not built yet.
        recorded attempts (design note on the ring resize). ``make
        ring-spread``: R1 0.43 / 0.44 / 0.41%, R2 0.85 / 0.96 / 0.77% at
        1.20 V, 27 C.
-     - ``model_fine_error_3sigma``: 6.11 / 8.93 / 11.03 mV (model bench
-       at each corner, refitted tables); own row ``r1_period_spread``;
-       the R2 target of 0.50% stays in signoff/pending.
+     - ``model_fine_error_3sigma``: 6.11 / 8.93 / 11.03 mV (clean-clone
+       CI run of commit 891dfd2); own row ``r1_period_spread``; the R2
+       target of 0.50% stays in signoff/pending.
    * - M4
      - Global-process draws off the node line read up to 41 mV fine; the
        error followed the drift of a part's coordinate between trims at 0

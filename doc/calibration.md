@@ -243,10 +243,10 @@ The terms of the error after one trim at 1.20 V are listed in the following tabl
 |---|---|---|
 | fit within a bin | one parabola of V against M and one R1 line per node and bin | +0.265 mV worst (node 6, bin 15; `make tables`) |
 | temperature interpolation | straight line between two bins at the residual's zero | not measured on the present tables; the trims of the rows are at 0, 42 and 85 C and, in the model bench, every 5 C |
-| process between nodes | a member's dM/dT differs from the blend of its two nodes; the position is rounded to a quarter of a node | 44.01 mV (tt_res_bcs, population bench, clean-clone CI run of commit 955a5d8); 44.01 mV (draw_205, held-apart sweep); both parts drift along the coordinate with the trim temperature |
-| quantisation of the conversion | counts of the window | the quantisation-free run reads 1.65 to 1.88 mV against 2.27 to 2.43 mV bit-exact without mismatch (model bench, clean-clone CI run of commit 955a5d8) |
+| process between nodes | a member's dM/dT differs from the blend of its two nodes; the position is rounded to a quarter of a node | 30.65 mV (tt_res_bcs, population bench, clean-clone CI run of commit 891dfd2); 11.22 mV (draw_201, held-apart sweep on the tables of R1's resize); both parts drift along the coordinate with the trim temperature |
+| quantisation of the conversion | counts of the window | the quantisation-free run reads 0.72 / 1.11 / 2.15 mV against 0.95 / 1.78 / 2.39 mV bit-exact without mismatch or jitter at ss_cold / tt / ff_hot (model bench, commit fb73838) |
 | quantisation of the trim | offset rounded to 16 LSBs; counts of the trim window | at most 8 LSBs (0.488 mV) from the offset rounding, plus a count term not separated from the other terms here |
-| mismatch and jitter | local ring spread after the one-point trim; period jitter | 35.31 / 27.69 / 43.03 mV at tt / ss_cold / ff_hot, 3 sigma of 1000 draws (clean-clone CI run of commit 955a5d8) |
+| mismatch and jitter | local ring spread after the one-point trim; period jitter | 6.11 / 8.93 / 11.03 mV at tt / ss_cold / ff_hot, 3 sigma of 1000 draws (clean-clone CI run of commit 891dfd2; 35.31 / 27.69 / 43.03 mV before R1's resize) |
 
 The trim removes exactly the node blend and bin choice that a later conversion makes at the trim point. The quarter-node rounding of the position is common to the trim and to every conversion after it, so at 1.20 V and the trim temperature it leaves only the offset rounding. Away from that point it is part of the process term.
 
@@ -256,14 +256,14 @@ The rows that judge the calibration are listed in the following table. The limit
 
 | Row or run | Bench | Parts and points | Limit | Figure |
 |---|---|---|---|---|
-| population_fine_error | `python3 benches/population.py --rings build/extracted` | test draws 101 and 102, both passive crossings and both midway points; 1.08, 1.20 and 1.32 V; 0 and 85 C; fine trims at 1.20 V at 0 and 85 C; fine conversions | 30 mV | 44.01 mV at tt_res_bcs, missed (clean-clone CI run of commit 955a5d8) |
-| population_fast_error | same | same, fine trims, fast conversions | 50 mV | 42.43 mV at tt_res_bcs (clean-clone CI run of commit 955a5d8) |
-| population_fast_trim_error | same | same, fast trims, fast conversions | 50 mV | 57.08 mV at tt_res_bcs, missed (clean-clone CI run of commit 955a5d8) |
-| process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot at 0 and 85 C (clean-clone CI run of commit 955a5d8) |
+| population_fine_error | `python3 benches/population.py --rings build/extracted` | test draws 101 and 102, both passive crossings and both midway points; 1.08, 1.20 and 1.32 V; 0 and 85 C; fine trims at 1.20 V at 0 and 85 C; fine conversions | 30 mV | 30.65 mV at tt_res_bcs, missed (clean-clone CI run of commit 891dfd2; 44.01 mV before R1's resize) |
+| population_fast_error | same | same, fine trims, fast conversions | 50 mV | 30.77 mV at tt_res_bcs (clean-clone CI run of commit 891dfd2) |
+| population_fast_trim_error | same | same, fast trims, fast conversions | 50 mV | 34.07 mV at tt_res_bcs (clean-clone CI run of commit 891dfd2; 57.08 mV before R1's resize) |
+| process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot at 0 and 85 C (clean-clone CI run of commit 891dfd2) |
 | process_code_42c | `python3 benches/ring_process.py`, the rings alone through the bit-exact arithmetic with the committed tables, one fast window at a fixed start phase | 1.20 V at 42 C | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot (`signoff sim signoff/railmeter.toml ring_process`, extracted rings, design note on the CPU time of the benches) |
-| model_fine_error_typical | model bench | tt without mismatch; fine trims at 1.20 V every 5 C and at 27 C; conversions on a 10 mV by 5 C grid | 30 mV | 2.32 mV (clean-clone CI run of commit 955a5d8) |
-| model_fine_error_3sigma | model bench, Monte Carlo of section 7 | tt, ss_cold and ff_hot | 30 mV | 35.31 / 27.69 / 43.03 mV, missed at tt and ff_hot (clean-clone CI run of commit 955a5d8) |
-| held-apart sweep (no row) | `make -j3 held-apart RING_NETLISTS=build/extracted` | draws 201 to 208; 1.08, 1.20 and 1.32 V; 0, 42.5 and 85 C; trims at all three temperatures | none | 44.01 / 45.48 / 42.67 mV, draw_205; the other seven draws at most 18.97 mV fine (`make -j3 held-apart RING_NETLISTS=build/extracted` sweep, judged with the committed tables) |
+| model_fine_error_typical | model bench | tt without mismatch; fine trims at 1.20 V every 5 C and at 27 C; conversions on a 10 mV by 5 C grid | 30 mV | 1.86 mV (clean-clone CI run of commit 891dfd2) |
+| model_fine_error_3sigma | model bench, Monte Carlo of section 7 | tt, ss_cold and ff_hot | 30 mV | 6.11 / 8.93 / 11.03 mV (clean-clone CI run of commit 891dfd2) |
+| held-apart sweep (no row) | `make -j3 held-apart RING_NETLISTS=build/extracted` | draws 201 to 208; 1.08, 1.20 and 1.32 V; 0, 42.5 and 85 C; trims at all three temperatures | none | 11.22 / 10.49 / 12.75 mV fine / fast / fast trim, draw_201; every draw within 20 mV fine (`make -j4 held-apart RING_NETLISTS=build/extracted` on the rings of R1's resize, judged with the committed tables; 44.01 mV at draw_205 before) |
 
 The population bench draws its counter phases from a fixed seed and converts through the bit-exact arithmetic with the committed tables. It also prints the coordinate of every trim. Of its six test parts, the crossings and midway points are training members, so their figures check the fit rather than generalisation. The two test draws and the held-apart draws lie outside the training population.
 

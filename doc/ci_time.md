@@ -38,3 +38,24 @@ The following table gives the same figures from the clean-clone CI run of commit
 | ring_process (process code at 42 C, rings alone) | 3 | 24 | 7 to 9 |
 
 The run meets the 100 minutes and the 11500 CPU seconds, and passes the 10000 CPU seconds that the budget keeps for the rows still to come by 30 s, so that target stays open in signoff/pending. The convert bench holds 40% of the time in four ring windows a corner, each about as long as a calibrate run, and the flow bench takes 998 CPU s against its own 6 CPU-minutes. The cuts and the attempts that were not kept are given in the design note on the CPU time of the benches.
+
+## 4. After R1's resize
+
+R1's inverters went to 1.2/2.4 um and the header to 60 um (design note on the ring resize), and the change added the rows r1_period_spread (8 ring runs at tt), header_drop (two more power runs), pulling_r1 and pulling_r2 (two runs of two transients each) and the planted fault r1_narrow_inverters. The clean-clone CI run of commit 891dfd2 on 8 cores (empty HOME) took 2013 s of wall time and 11778 CPU seconds as .ci/run printed them and exited with 0. The same code pinned to two cores (clean-clone run of commit fb73838, whose only difference made the planted rppd fault read nothing and fail the run) took 6024 s and 11457 CPU seconds, while other simulations ran on the machine's other six cores; every figure of the two runs is the same. The benches' CPU seconds of the 8-core run:
+
+| Bench | Runs | CPU s | Before (commit 636d8ec) |
+|---|---|---|---|
+| convert (tt, ss_cold, ff_hot) | 3 | 4693 | 4006 |
+| model | 27 | 2410 | 1984 |
+| calibrate, 0 and 85 C | 6 | 2272 | 1987 |
+| flow | 1 | 840 | 998 |
+| population | 1 | 420 | 397 |
+| faults (seven planted faults, their reruns) | 21 | 294 | 151 |
+| rings (range points and 8 spread samples) | 20 | 228 | 146 |
+| power (tt twice, ss_cold, ff_hot) | 4 | 159 | in the line below |
+| pulling | 2 | 67 | new |
+| divider, startup, standby, split_leg, rtl | 22 | 159 | 174 with power |
+| ring_process | 3 | 23 | 24 |
+
+The whole-circuit and ring decks take 14 to 21% more CPU than before at the same runs, from the resized channels alone, since the rows added run other benches; the new rows and the fault add about 400 CPU s. The run misses the 10300 CPU seconds that the budget keeps after this change (10000 and 300) and, on 8 cores, the 11500 CPU seconds of CI; pinned to two cores with the machine loaded it took 100.4 minutes against 100. All three stand open in signoff/pending; the cut that the next change needs is in the convert, calibrate and model decks, which hold 81% of the time.
+

@@ -45,58 +45,61 @@ The controller's own ports and number formats are given in the controller descri
 
 ## 3. Electrical characteristics
 
-The figures below come from one run of .ci/run on a clean clone of commit 636d8ec (empty HOME, pinned to two cores), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so, and exited with 0. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
+The figures below come from one run of .ci/run on a clean clone of commit 891dfd2 (empty HOME, on 8 cores), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so, and exited with 0. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
 
 The rows of the specification are listed in the following table.
 
 | Parameter | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
-| whole circuit, fast calibration at 1.20 V then conversions at 1.32, 1.20, 1.08 V, error | at most 50 mV | 3.59 mV | ff_hot (tt 2.89, ss_cold 1.40) | extracted, convert |
+| whole circuit, fast calibration at 1.20 V then conversions at 1.32, 1.20, 1.08 V, error | at most 50 mV | 2.27 mV | ff_hot (tt 0.75, ss_cold 1.60) | extracted, convert |
 | rounded process coordinate from a fast calibration at 1.20 V, 0 and 85 C | 0, 2, 4 at ss, tt, ff | 0, 2, 4 | every corner | extracted, calibrate |
-| enable to full swing, slowest ring, 1.08 and 1.32 V | at most 20 ns | 9.34 ns | ss_cold, 1.08 V | extracted, startup |
-| active power of the channels, fine window, 1.20 V, 27 C | at most 400 uW | 111.7 uW | tt | extracted, power |
-| standby current of the channels, 1.32 V, 85 C | at most 500 nA | 107.6 nA | ff_hot | extracted, standby |
-| fine-window error after one fine trim, 1.08 to 1.32 V, 0 to 85 C, with mismatch | at most 30 mV | 14.28 mV | ss_cold sample 7 (ff_hot 14.23, tt 8.19) | model, model |
-| fast-window error after one fine trim, same conditions | at most 50 mV | 15.61 mV | ff_hot sample 2 (ss_cold 15.04, tt 9.94) | model, model |
-| model against the whole circuit, fast-window codes of the same sequence | at most 10 mV | 1.95 mV | tt (ss_cold 0.00, ff_hot 1.34) | model and extracted, convert |
-| fine-window error, stretch | at most 16 mV | 14.28 mV | ss_cold sample 7 | model, model |
-| average power, one fine conversion a millisecond, 1.20 V, 27 C, stretch | at most 1 uW | 19.9 uW, missed | tt | model, model |
+| enable to full swing, slowest ring, 1.08 and 1.32 V | at most 20 ns | 9.54 ns | ss_cold, 1.08 V | extracted, startup |
+| active power of the channels, fine window, 1.20 V, 27 C | at most 400 uW | 131.1 uW (REF 35.3, R1 60.2, R2 35.6) | tt | extracted, power |
+| standby current of the channels, 1.32 V, 85 C | at most 500 nA | 177.0 nA | ff_hot | extracted, standby |
+| fine-window error after one fine trim, 1.08 to 1.32 V, 0 to 85 C, with mismatch | at most 30 mV | 7.87 mV | ss_cold sample 1 (ff_hot 6.66, tt 3.61) | model, model |
+| fast-window error after one fine trim, same conditions | at most 50 mV | 9.16 mV | ss_cold sample 1 (ff_hot 8.55, tt 6.60) | model, model |
+| model against the whole circuit, fast-window codes of the same sequence | at most 10 mV | 1.16 mV | ff_hot (ss_cold 0.00, tt 0.98) | model and extracted, convert |
+| fine-window error, stretch | at most 16 mV | 7.87 mV | ss_cold sample 1 | model, model |
+| average power, one fine conversion a millisecond, 1.20 V, 27 C, stretch | at most 1 uW | 20.1 uW, missed | tt | model, model |
 | controller bench failures against the model's vectors | 0 | 0 | | Icarus, rtl |
 | unknown output bits after reset | 0 | 0 | | Icarus, rtl |
 | routing and antenna violations of the controller | 0 | 0 | | OpenROAD flow, flow |
-| setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.103 and 0.220 ns | | OpenROAD flow, flow |
-| setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.474 and 0.050 ns | | OpenROAD flow, flow |
+| setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.148 and 0.222 ns | | OpenROAD flow, flow |
+| setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.475 and 0.064 ns | | OpenROAD flow, flow |
 
-The fine-window rows judge mismatch samples 1 to 8, which the tables' fit leaves out (it takes samples 9 to 24 as members). Samples 17 to 24 read up to 37.2 mV fine at ff_hot when they were outside an earlier fit, and the model-level Monte Carlo below reads 43.1 mV at three sigma there, so the row's margin holds for these eight samples and not for a yield statement (design note on the fine error under mismatch). Average power is dominated by the controller: 18.7 uW at tt is the model bench's estimate from the kit's typical Liberty (17.3 nJ a fine conversion from a count of flip-flop clocks and cell leakage of an earlier synthesis, not a power report of the routed controller; design review, RV7, not built yet), against 111.2 uW of the channels for about 11.3 us and 2.5 nW of their standby.
+The fine-window rows judge mismatch samples 1 to 8, which the tables' fit leaves out (it takes samples 9 to 24 as members); the model-level Monte Carlo below reads at most 11.03 mV at three sigma, so since R1's resize the row's margin holds for a yield statement of the model as well (design note on the ring resize). Average power is dominated by the controller: 18.7 uW at tt is the model bench's estimate from the kit's typical Liberty (17.3 nJ a fine conversion from a count of flip-flop clocks and cell leakage of an earlier synthesis, not a power report of the routed controller; design review, RV7, not built yet), against 130.6 uW of the channels for about 11.4 us and 3.8 nW of their standby. The channels take 1.48 nJ a fine conversion and 0.22 nJ a fast one at tt, 1.20 V, 27 C, against 1.26 and 0.19 nJ before R1's resize (the model bench's channel power times its on-time of 11.36 and 1.69 us; 111.2 uW before, clean-clone CI run of commit 636d8ec).
 
 The project's own rows are listed in the following table.
 
 | Parameter | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
-| fine error at tt without mismatch (target of the planted rppd short) | at most 30 mV | 1.52 mV | tt | model, model |
-| fine error, one-sided 3 sigma of 1000 model-level mismatch draws | at most 30 mV | 43.09 mV, missed | ff_hot (tt 35.31, ss_cold 27.69) | model, model |
-| shortest divided ring period over the model's grid, with mismatch | at least 2.5 ns | 2.611 ns | ff_hot sample 4 | model, model |
-| shortest divided ring period, 1.08 and 1.32 V, 0 and 85 C | at least 2.5 ns | 2.645 ns | ff_hot, 1.32 V, 0 C | extracted, rings |
-| shortest divided ring period, 1.20 V, with mismatch | at least 2.5 ns | 3.70 ns | ff_hot sample 4 | extracted, model bench's ring runs |
-| smaller of R1 and R2 against the reference, 1.20 V, with mismatch | at least 1.5 | 1.701 | ss_cold sample 7 | extracted, model bench's ring runs |
-| the same at 1.08 V | at least 1.5 | 1.554 | ss_cold sample 2 | extracted, model bench's ring runs |
-| R1's divided period with its rppd bodies split and their couplings kept, shift | at most 1% | 0.62% | ss_cold (tt 0.56, ff_hot 0.54) | extracted R1, split_leg |
-| first divided edge after 100 ns against 10 us off, share of a divided period | at most 5% | 1.30% | ss_cold, 1.32 V | extracted, startup |
-| headed rails 2 ns before a restart | at most 50 mV | 0.021 mV | ff_hot, 1.08 V | extracted, startup |
-| standby current with mismatch, operating point without uic | at most 500 nA | 110.8 nA | ff_hot sample 6 | extracted, standby |
-| divided clock level against its rail | at most 30 mV | 2.36 mV | ff_hot | extracted, divider |
+| fine error at tt without mismatch (target of the planted rppd short) | at most 30 mV | 1.86 mV | tt | model, model |
+| fine error, one-sided 3 sigma of 1000 model-level mismatch draws | at most 30 mV | 11.03 mV | ff_hot (tt 6.11, ss_cold 8.93) | model, model |
+| shortest divided ring period over the model's grid, with mismatch | at least 2.5 ns | 2.607 ns | ff_hot sample 1 | model, model |
+| shortest divided ring period, 1.08 and 1.32 V, 0 and 85 C | at least 2.5 ns | 2.635 ns | ff_hot, 1.32 V, 0 C | extracted, rings |
+| shortest divided ring period, 1.20 V, with mismatch | at least 2.5 ns | 3.70 ns | ff_hot sample 1 | extracted, model bench's ring runs |
+| smaller of R1 and R2 against the reference, 1.20 V, with mismatch | at least 1.5 | 1.789 | ss_cold sample 7 | extracted, model bench's ring runs |
+| the same at 1.08 V | at least 1.5 | 1.567 | ss_cold sample 4 | extracted, model bench's ring runs |
+| R1's divided-period spread, 1.20 V, 27 C, 8 samples (sigma over mean) | at most 1.0% | 0.36% | tt | extracted, rings |
+| R1's divided period with its rppd bodies split and their couplings kept, shift | at most 1% | 0.84% | ff_hot (tt 0.78, ss_cold 0.77) | extracted R1, split_leg |
+| R1's or R2's fine-window count on shared 5 ohm and 1 nH rails against ideal rails, where each comes nearest 2:1 | at most 1 count | 0.63 | tt, 1.32 V, 27 C (R1; R2 0.26 at ss_cold, 1.08 V, 85 C) | extracted, pulling |
+| largest header drop, VMON less a headed rail | at most 20 mV | 12.59 mV | ff_hot (tt 8.38, ss_cold 5.44) | extracted, power |
+| first divided edge after 100 ns against 10 us off, share of a divided period | at most 5% | 2.50% | ss_cold, 1.32 V | extracted, startup |
+| headed rails 2 ns before a restart | at most 50 mV | 0.039 mV | ff_hot, 1.08 V | extracted, startup |
+| standby current with mismatch, operating point without uic | at most 500 nA | 179.4 nA | ff_hot sample 6 | extracted, standby |
+| divided clock level against its rail | at most 30 mV | 1.76 mV | ss_cold | extracted, divider |
 | rounded process coordinate from a fast calibration at 42 C | exact | 0, 2, 4 | every corner | extracted, calibrate |
-| fine error over the test population of process draws, trims at 0 and 85 C | at most 30 mV | 44.01 mV, missed | tt_res_bcs | model arithmetic on extracted ring runs, population |
-| fast error over the same parts, fine trim | at most 50 mV | 42.49 mV | tt_res_bcs | same |
-| fast error over the same parts, fast trim | at most 50 mV | 57.08 mV, missed | tt_res_bcs | same |
-| cells of railmeter_ctrl without filler after the kit's OpenROAD flow | at most 4000 | 6069, missed | | OpenROAD flow, flow |
-| cell area of the same | at most 55000 um² | 68020 um², missed | | OpenROAD flow, flow |
-| worst-case clk cycles at 50 MHz, enable to done, fast conversion | at most 391 | 322 | | Icarus, rtl |
-| the same, fine conversion | at most 1063 | 1044 | | Icarus, rtl |
+| fine error over the test population of process draws, trims at 0 and 85 C | at most 30 mV | 30.65 mV, missed | tt_res_bcs | model arithmetic on extracted ring runs, population |
+| fast error over the same parts, fine trim | at most 50 mV | 30.77 mV | tt_res_bcs | same |
+| fast error over the same parts, fast trim | at most 50 mV | 34.07 mV | tt_res_bcs | same |
+| cells of railmeter_ctrl without filler after the kit's OpenROAD flow | at most 4000 | 6176, missed | | OpenROAD flow, flow |
+| cell area of the same | at most 55000 um² | 68813 um², missed | | OpenROAD flow, flow |
+| worst-case clk cycles at 50 MHz, enable to done, fast conversion | at most 391 | 323 | | Icarus, rtl |
+| the same, fine conversion | at most 1063 | 1057 | | Icarus, rtl |
 
-The five missed own rows stand open in signoff/pending. The controller's cells and area are held above their targets by its table ROM of 128 words of 91 bits, its 300 flip-flops and its clock tree (design note on the controller's area). The passive crossing tt_res_bcs is now a training member of the process coordinate, not a code with its own tables, and its coordinate moves by 0.75 of a node between trims at 0 and 85 C; the other five test parts read at most 22.45 mV fine. The model-level Monte Carlo shows that ring mismatch moves a part along the same coordinate by up to a node. Both point to the rings, not the arithmetic (design note on the fine error under mismatch, attempt 3).
+The three missed own rows stand open in signoff/pending. The controller's cells and area are held above their targets by its table ROM of 128 words of 91 bits, its 300 flip-flops and its clock tree (design note on the controller's area). The passive crossing tt_res_bcs is a training member of the process coordinate, not a code with its own tables, and its coordinate moves by half a node between trims at 0 and 85 C; the other five test parts read at most 18.91 mV fine. R1's resize took the mismatch's share of the error down; the drift along the coordinate comes from M's temperature slope, which R2 sets and which was not resized (design notes on the fine error under mismatch and on the ring resize).
 
-The model estimates the period jitter of the divided clocks from .noise of one stage of each ring held at its switching point, at 1.20 V: 2.7 ps for the reference, 1.9 ps for R1 and 2.0 ps for R2 at tt (an estimate; ngspice's devices make no noise in a transient). R1's rppd resistor contributes 0.31 mV rms at its stage's node. Over a fine window this moves a count by about 0.02, far below the quantisation.
+The model estimates the period jitter of the divided clocks from .noise of one stage of each ring held at its switching point, at 1.20 V: 2.7 ps for the reference, 1.2 ps for R1 and 2.0 ps for R2 at tt (an estimate; ngspice's devices make no noise in a transient). R1's rppd resistor contributes 0.10 mV rms at its stage's node. Over a fine window this moves a count by about 0.02, far below the quantisation.
 
 ## 4. Operation
 
