@@ -266,7 +266,6 @@ def main(argv=None):
         f"p_controller_uw = {(controller_j * RATE_HZ + CONTROLLER.leakage_w) * 1e6:.3f}",
         f"p_standby_nw = {standby_w * 1e9:.2f}",
         f"p_avg_uw = {p_avg * 1e6:.4f}",
-        *[f"t_{ring}_1v20_ns = {period:.5f}" for ring, period in zip(model.RINGS, periods)],
         f"shortest divided period at {where[0]} V, {where[1]:g} C",
         f"t_div_min_ns = {shortest:.4f}",
         *ratio_lines,

@@ -66,12 +66,15 @@ TRIM_ROUNDING = 1 << (arith.OFFSET_SHIFT - 1)
 # most above a ratio of 1), and a code held at 1 after the lowest offset
 # needs R1 and R2 far apart (the lowest reading at a ratio of 5 is 9929
 # LSB, above the offset's 8192, and it falls below 8192 only with R1 near
-# 12 times and R2 near a quarter of the reference's frequency). Those two steps alone search from RATIO_FLOOR and up to
-# RATIO_CEILING; the counts stay within the 13-bit counters.
+# 12 times and R2 near a quarter of the reference's frequency). Those two
+# end steps alone search the wider ranges of END_RANGES; the counts stay
+# within the 13-bit counters.
 RATIO_LOW     = 1.0
 RATIO_HIGH    = 5.0
 RATIO_FLOOR   = 0.25
 RATIO_CEILING = 12.0
+END_RANGES    = {"sat_calibrate_offset_high": (RATIO_FLOOR, RATIO_HIGH),
+                 "sat_code_low": (RATIO_FLOOR, RATIO_CEILING)}
 
 PRE_NONE, PRE_ABORT, PRE_COMPLETE, PRE_ABORT_STOPPED = range(4)
 
@@ -270,11 +273,12 @@ def flagged(result):
     return bool(result.status & arith.STATUS_CALIBRATION)
 
 
-def extreme_counts(tables, window, rank, cal=0, position=0, low=RATIO_LOW, high=RATIO_HIGH):
+def extreme_counts(tables, window, rank, cal=0, position=0, end=None):
     """Count pair with exact ring periods that ranks first by rank(result), over the bench's count range.
 
-    low and high move the range's ends, down to RATIO_FLOOR and up to RATIO_CEILING.
+    An end step named in END_RANGES searches its own, wider range.
     """
+    low, high = END_RANGES.get(end, (RATIO_LOW, RATIO_HIGH))
     def ranked(c1, c2):
         return rank(arith.evaluate(tables, c1, c2, window, cal, position, 0))
 
@@ -350,7 +354,7 @@ def plan_ctrl_steps(tables):
 
     steps += [
         Step("sat_calibrate_offset_high", "SAT", cal=1,
-             counts=extreme_counts(tables, FAST, raw_of, cal=1, low=RATIO_FLOOR)),
+             counts=extreme_counts(tables, FAST, raw_of, cal=1, end="sat_calibrate_offset_high")),
         Step("sat_calibrate_offset_low", "SAT", cal=1,
              counts=extreme_counts(tables, FAST, lambda result: -result.raw, cal=1)),
         Step("sat_calibrate_below_node_0", "SAT", cal=1,
@@ -360,8 +364,7 @@ def plan_ctrl_steps(tables):
              counts=extreme_counts(tables, FAST, lambda result: (-result.position, not flagged(result),
                                                                  abs(result.raw - 19661)), cal=1)),
         Step("sat_code_low", "SAT", proc=arith.POSITION_MAX, offset=-512,
-             counts=extreme_counts(tables, FAST, raw_of, position=arith.POSITION_MAX, low=RATIO_FLOOR,
-                                   high=RATIO_CEILING)),
+             counts=extreme_counts(tables, FAST, raw_of, position=arith.POSITION_MAX, end="sat_code_low")),
         Step("sat_code_high", "SAT", proc=0, offset=511,
              counts=extreme_counts(tables, FAST, lambda result: -result.raw, position=0)),
     ]

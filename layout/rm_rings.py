@@ -113,7 +113,7 @@ def gate_contact(cell, poly, y):
 
 
 def join_gates(cell, polys, y):
-    """Every finger of a device extended to a poly bar at height y."""
+    """A device's gate extended to height y, with a poly bar there for its contact."""
     for poly in polys:
         box(cell, POLY, poly.left, y, poly.right, poly.bottom if y < poly.bottom else poly.top)
     box(cell, POLY, polys[0].left, y - POLY_PAD / 2, polys[-1].right, y + POLY_PAD / 2)
@@ -123,11 +123,8 @@ def join_gates(cell, polys, y):
 # One ring row: hold, dummy, stages, dummy, between a vss and a vdd rail
 # ----------------------------------------------------------------------------
 
-def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, end_gap=None,
-             hold=None, dummy=None):
-    """Multi-finger devices alternate source and drain strips, source first."""
+def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, end_gap=None, hold=None):
     n_name, p_name = ("nmosHV", "pmosHV") if hv else ("nmos", "pmos")
-    dummy_n, dummy_p = dummy or (nmos, pmos)
     probe = place(cell, n_name, nmos, 0, 0, insert=False)
     n_height = probe[ACTIV][-1].height()
     y_n = PTAP_W + N_ABOVE
@@ -142,9 +139,8 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, e
     x = hold[ACTIV][-1].right + HOLD_GAP
     columns = []
     for index in range(stages + 2):
-        outer = index in (0, stages + 1)
-        n = place(cell, n_name, dummy_n if outer else nmos, x, y_n)
-        p = place(cell, p_name, dummy_p if outer else pmos, x, y_pmos)
+        n = place(cell, n_name, nmos, x, y_n)
+        p = place(cell, p_name, pmos, x, y_pmos)
         columns.append((n, p))
         step = gap if end_gap is None or 0 < index < stages else end_gap
         x = max(n[ACTIV][-1].right, p[ACTIV][-1].right) + step
@@ -185,35 +181,20 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, e
             box(cell, M1, source.left, min(y, source.bottom), source.right, max(y, source.top))
             hwire(cell, M1, source.left, pad, y)
 
-    # stages: sources to rails, drains bridged at y_d, gates joined; the
-    # fingers of a multi-finger device meet on a poly bar at y_g (nmos) or
-    # y_p (pmos), and the first fingers join the two bars
+    # stages: sources to rails, drains bridged at y_d, gates joined
     stage_list = columns[1:-1]
     for n, p in stage_list:
-        for m1 in n[M1][0::2]:
-            down(m1, PTAP_W / 2)
-        for m1 in p[M1][0::2]:
-            up(m1, y_v + NTAP_W / 2)
-        for m1 in n[M1][1::2]:
-            up(m1, y_d + WIRE / 2)
-        for m1 in p[M1][1::2]:
-            down(m1, y_d - WIRE / 2)
-        drains = n[M1][1::2] + p[M1][1::2]
-        bridge_right = max(m1.right for m1 in drains)
-        if len(n[POLY]) > 1:
-            # the next stage's input leaves from the gap, past no gate of this
-            # one; the last stage's bridge reaches its gap too, to load alike
-            bridge_right = max(n[ACTIV][-1].right, p[ACTIV][-1].right) + gap / 2 + WIRE / 2
-            join_gates(cell, n[POLY], y_g)
-            join_gates(cell, p[POLY], y_p)
-        hwire(cell, M1, min(m1.left for m1 in drains), bridge_right, y_d)
+        down(n[M1][0], PTAP_W / 2)
+        up(p[M1][0], y_v + NTAP_W / 2)
+        up(n[M1][1], y_d + WIRE / 2)
+        down(p[M1][1], y_d - WIRE / 2)
+        hwire(cell, M1, min(n[M1][1].left, p[M1][1].left), max(n[M1][1].right, p[M1][1].right), y_d)
         left_x = max(n[POLY][0].left, p[POLY][0].left)
         right_x = min(n[POLY][0].right, p[POLY][0].right)
         box(cell, POLY, left_x, n[POLY][0].top, right_x, p[POLY][0].bottom)
 
-    # hold: sources to vss, drain up to the tap drop, gate is stop
-    for m1 in hold[M1][0::2]:
-        down(m1, PTAP_W / 2)
+    # hold: source to vss, drain up to the tap drop, gate is stop
+    down(hold[M1][0], PTAP_W / 2)
     up(hold[M1][1], y_r)
     join_gates(cell, hold[POLY], y_g)
     stop_x = gate_contact(cell, hold[POLY][0], y_g)
@@ -234,7 +215,7 @@ def ring_row(cell, nmos, pmos, stages, hv, tie=True, gap=STAGE_GAP, start=1.0, e
     pin(cell, M1, 0.2, y_v, 1.0, y_v + NTAP_W, "vdd")
 
     return {"stages": stage_list, "y_g": y_g, "y_r": y_r, "y_d": y_d, "y_p": y_p, "y_v": y_v,
-            "y_tap": y_tap, "width": x_end, "stop_x": STOP_X, "gap": gap}
+            "y_tap": y_tap, "width": x_end, "stop_x": STOP_X}
 
 
 def inverter_chain(cell, row):
@@ -246,11 +227,6 @@ def inverter_chain(cell, row):
         if index == 0:
             via(cell, 1, pad, y_r)
             vwire(cell, M2, pad, y_r, row["y_tap"])
-        elif len(n[POLY]) > 1:
-            # down from the previous stage's drain bridge in the gap between them
-            x = n[ACTIV][-1].left - row["gap"] / 2
-            vwire(cell, M1, x, y_g - WIRE / 2, row["y_d"] + WIRE / 2)
-            hwire(cell, M1, x - WIRE / 2, pad, y_g)
         else:
             hwire(cell, M1, stages[index - 1][0][M1][1].left, pad, y_g)
 

@@ -265,19 +265,19 @@ def end_vectors(tables, table, corner):
     def highest_position(result):
         return -result.position, not bench.flagged(result), abs(result.raw - arith.CODE_REF)
 
-    # name, end step, cal, position, offset, rank, count ratio range; the
-    # lowest reading needs the last node's tables
+    # name, end step, cal, position, offset, rank; the lowest reading needs
+    # the last node's tables
     cases = (
-        ("offset_high", "sat_calibrate_offset_high", 1, 0, 0, raw, (bench.RATIO_FLOOR, bench.RATIO_HIGH)),
-        ("offset_low", "sat_calibrate_offset_low", 1, 0, 0, lowest, (bench.RATIO_LOW, bench.RATIO_HIGH)),
-        ("below_node_0", "sat_calibrate_below_node_0", 1, 0, 0, lowest_position, (bench.RATIO_LOW, bench.RATIO_HIGH)),
-        ("past_node_7", "sat_calibrate_past_node_7", 1, 0, 0, highest_position, (bench.RATIO_LOW, bench.RATIO_HIGH)),
-        ("code_low", "sat_code_low", 0, arith.POSITION_MAX, -512, raw, (bench.RATIO_FLOOR, bench.RATIO_CEILING)),
-        ("code_high", "sat_code_high", 0, 0, 511, lowest, (bench.RATIO_LOW, bench.RATIO_HIGH)),
+        ("offset_high", "sat_calibrate_offset_high", 1, 0, 0, raw),
+        ("offset_low", "sat_calibrate_offset_low", 1, 0, 0, lowest),
+        ("below_node_0", "sat_calibrate_below_node_0", 1, 0, 0, lowest_position),
+        ("past_node_7", "sat_calibrate_past_node_7", 1, 0, 0, highest_position),
+        ("code_low", "sat_code_low", 0, arith.POSITION_MAX, -512, raw),
+        ("code_high", "sat_code_high", 0, 0, 511, lowest),
     )
     vectors = []
-    for name, end, cal, position, offset, rank, (low, high) in cases:
-        counts = bench.extreme_counts(tables, window, rank, cal=cal, position=position, low=low, high=high)
+    for name, end, cal, position, offset, rank in cases:
+        counts = bench.extreme_counts(tables, window, rank, cal=cal, position=position, end=end)
         store = (0, 0) if cal else (position, offset)
         result = arith.evaluate(tables, *counts, window, cal, *store)
         problem = bench.end_problem(tables, end, counts, window, cal, result.status, result.code)
