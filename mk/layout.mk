@@ -3,7 +3,10 @@
 # ============================================================================
 
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-KLAYOUT_RUN  := KLAYOUT_PATH=$(KLAYOUT_TECH) KLAYOUT_HOME=$(CURDIR)/build/klayout klayout -zz
+# The kit's PCell library writes a fixed file name under the temporary folder
+# as it loads, and removes it; a private TMPDIR keeps builds that run side by
+# side (planted faults' copies) from removing each other's file.
+KLAYOUT_RUN  := TMPDIR=$(CURDIR)/build/klayout/tmp KLAYOUT_PATH=$(KLAYOUT_TECH) KLAYOUT_HOME=$(CURDIR)/build/klayout klayout -zz
 PYTHON_EXE   ?= python3
 GDS          := $(addprefix build/gds/,rm_ring_ref.gds rm_ring_r1.gds rm_ring_r2.gds rm_rings.gds)
 
@@ -19,7 +22,7 @@ build: layout extract
 layout: build/gds/rm_rings.gds
 
 build/gds/rm_rings.gds: layout/rm_rings.py
-	mkdir -p build/klayout
+	mkdir -p build/klayout/tmp
 	$(KLAYOUT_RUN) -r layout/rm_rings.py
 
 # ----------------------------------------------------------------------------
@@ -47,6 +50,7 @@ check-rules: layout
 # ----------------------------------------------------------------------------
 
 layout-png: layout
+	mkdir -p build/klayout/tmp
 	$(KLAYOUT_RUN) -r layout/rm_rings_png.py
 
 # ----------------------------------------------------------------------------
