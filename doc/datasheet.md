@@ -147,7 +147,7 @@ The kit's stock OpenROAD flow routes railmeter_ctrl with no violation, in 68020 
 
 ### 5.3 Supply
 
-VMON is both the monitored rail and the supply of the channels. The channels draw about 112 uW at 1.20 V, 27 C, typical (power bench), while a window is open, with edges at up to 400 MHz from three rings. The measurement is of the rail at the monitor's own pins, averaged over the window (about 11 us fine, 1.4 us fast at typical), so the monitor should sit where the droop is to be measured, with its own VMON and VSS straps to the grid. The source impedance of the rail is part of the reading: the whole-circuit benches drive VMON through 5 Ohm.
+VMON is both the monitored rail and the supply of the channels. The channels draw about 131 uW at 1.20 V, 27 C, typical (power bench, clean-clone CI run of commit 891dfd2, extracted rings), while a window is open, with edges at up to 400 MHz from three rings. That figure holds with one kit gate input (sg13g2_buf_1) on each divided clock and on ring_en; the controller's clock tree and any wiring on those nets add their switching power to it, so a supply sized for the monitor takes the channels' figure plus the load that the integration puts on the four outputs. With 60 fF more on each divided clock the power bench read 176.1 uW at the same point (one run at tt on a copy of commit 95be169 with three capacitors added to the bench, extracted rings). The measurement is of the rail at the monitor's own pins, averaged over the window (about 11 us fine, 1.4 us fast at typical), so the monitor should sit where the droop is to be measured, with its own VMON and VSS straps to the grid. The source impedance of the rail is part of the reading: the whole-circuit benches drive VMON through 5 Ohm.
 
 ### 5.4 Placement
 
