@@ -33,15 +33,20 @@ COLUMNS    = ("part", "vdd", "temp", "t_ref_ns", "t_r1_ns", "t_r2_ns")
 
 # Test parts and their groups. The draws are stored vectors, disjoint from
 # the training draws; the others are built from the kit's corner sections.
+# The corner crossings pair a MOS corner with the opposite rppd corner, the
+# farthest parts from the ss-tt-ff line that the specification's corners
+# allow; they are kept out of the tables' fit.
 PARTS = [
-    ("draw_101",   "draws",     CASES / "population_draw_101.txt"),
-    ("draw_102",   "draws",     CASES / "population_draw_102.txt"),
-    ("tt_res_wcs", "crossings", None),
-    ("tt_res_bcs", "crossings", None),
-    ("mid_ss",     "midway",    None),
-    ("mid_ff",     "midway",    None),
+    ("draw_101",   "draws",            CASES / "population_draw_101.txt"),
+    ("draw_102",   "draws",            CASES / "population_draw_102.txt"),
+    ("tt_res_wcs", "crossings",        None),
+    ("tt_res_bcs", "crossings",        None),
+    ("ss_res_bcs", "corner_crossings", None),
+    ("ff_res_wcs", "corner_crossings", None),
+    ("mid_ss",     "midway",           None),
+    ("mid_ff",     "midway",           None),
 ]
-GROUPS = ("draws", "crossings", "midway")
+GROUPS = ("draws", "crossings", "corner_crossings", "midway")
 
 
 class BenchError(RuntimeError):

@@ -135,6 +135,8 @@ def named_point(name):
         "ff": ("mos_ff", "mos_ff", "res_bcs"),
         "tt_res_wcs": ("mos_tt", "mos_tt", "res_wcs"),
         "tt_res_bcs": ("mos_tt", "mos_tt", "res_bcs"),
+        "ss_res_bcs": ("mos_ss", "mos_ss", "res_bcs"),
+        "ff_res_wcs": ("mos_ff", "mos_ff", "res_wcs"),
     }
     if name in fixed:
         return corner_point(*fixed[name])
@@ -306,7 +308,7 @@ def grid_points(vdds, temps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ring channel periods at one process point.")
-    parser.add_argument("--part", required=True, help="tt, ss, ff, tt_res_wcs, tt_res_bcs, mid_ss, "
+    parser.add_argument("--part", required=True, help="tt, ss, ff, tt_res_wcs, tt_res_bcs, ss_res_bcs, ff_res_wcs, mid_ss, "
                                                       "mid_ff or draw_SEED")
     parser.add_argument("--vector", help="stored parameter vector (replaces the named point)")
     parser.add_argument("--out", required=True, help="CSV file to write")

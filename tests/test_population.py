@@ -246,6 +246,15 @@ def test_crossing_takes_the_resistor_corner_alone():
     assert crossing["res"]["rsh_rppd"] == pytest.approx(286.0)
 
 
+def test_corner_crossings_take_the_opposite_resistor_corner():
+    crossing, ss = points.named_point("ss_res_bcs"), points.named_point("ss")
+    assert crossing["lv"] == ss["lv"] and crossing["hv"] == ss["hv"]
+    assert crossing["res"]["rsh_rppd"] == pytest.approx(234.0)
+    crossing, ff = points.named_point("ff_res_wcs"), points.named_point("ff")
+    assert crossing["lv"] == ff["lv"] and crossing["hv"] == ff["hv"]
+    assert crossing["res"]["rsh_rppd"] == pytest.approx(286.0)
+
+
 def test_model_lines_write_the_vector():
     lines = points.model_lines(points.named_point("tt_res_bcs"))
     assert ".param rsh_rppd = 234" in lines
