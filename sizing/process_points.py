@@ -127,7 +127,13 @@ def draw_point(seed):
 
 
 def named_point(name):
-    """Corners, crossings, midway points and draw_SEED."""
+    """Corners, crossings, midway points, lv_X_hv_Y_res_Z and draw_SEED.
+
+    mid_ss and mid_ff lie midway between tt and the corner, rppd included;
+    mid_ss_res_bcs and mid_ff_res_wcs midway in MOS alone, at the opposite
+    rppd corner. lv_X_hv_Y_res_Z takes the lv and hv MOS corners apart, as
+    the global draws take their parameters from streams of their own.
+    """
     tt = ("mos_tt", "mos_tt", "res_typ")
     fixed = {
         "tt": tt,
@@ -137,11 +143,18 @@ def named_point(name):
         "tt_res_bcs": ("mos_tt", "mos_tt", "res_bcs"),
         "ss_res_bcs": ("mos_ss", "mos_ss", "res_bcs"),
         "ff_res_wcs": ("mos_ff", "mos_ff", "res_wcs"),
+        "ss_res_typ": ("mos_ss", "mos_ss", "res_typ"),
+        "ff_res_typ": ("mos_ff", "mos_ff", "res_typ"),
     }
     if name in fixed:
         return corner_point(*fixed[name])
     if name in ("mid_ss", "mid_ff"):
         return midway_point(corner_point(*tt), named_point(name[4:]))
+    if name in ("mid_ss_res_bcs", "mid_ff_res_wcs"):
+        return midway_point(named_point("tt" + name[6:]), named_point(name[4:]))
+    match = re.fullmatch(r"lv_(ss|tt|ff)_hv_(ss|tt|ff)_(res_typ|res_wcs|res_bcs)", name)
+    if match:
+        return corner_point(f"mos_{match[1]}", f"mos_{match[2]}", match[3])
     match = re.fullmatch(r"draw_(\d+)", name)
     if match:
         return draw_point(int(match[1]))
@@ -308,8 +321,9 @@ def grid_points(vdds, temps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Ring channel periods at one process point.")
-    parser.add_argument("--part", required=True, help="tt, ss, ff, tt_res_wcs, tt_res_bcs, ss_res_bcs, ff_res_wcs, mid_ss, "
-                                                      "mid_ff or draw_SEED")
+    parser.add_argument("--part", required=True,
+                        help="tt, ss, ff, tt_res_wcs, tt_res_bcs, ss_res_bcs, ff_res_wcs, ss_res_typ, ff_res_typ, "
+                             "mid_ss, mid_ff, mid_ss_res_bcs, mid_ff_res_wcs, lv_X_hv_Y_res_Z or draw_SEED")
     parser.add_argument("--vector", help="stored parameter vector (replaces the named point)")
     parser.add_argument("--out", required=True, help="CSV file to write")
     parser.add_argument("--vdd", type=float, nargs="+", default=VDD_GRID)

@@ -33,11 +33,15 @@ GUARD_STEP     = 1.0          # C between the steps of the anchor and order chec
 GUARD_WINDOWS  = (128, 1024)
 
 # Weight of the second difference between neighbouring nodes against one
-# member's misfit. It carries the nodes past ss and ff, which few or no
-# members reach, along the line of their neighbours. At 0.1 and 0.3 the two nodes past
-# ss, extrapolated from a node shaped by tt_res_bcs, crossed at high
-# temperature (extracted training sweep).
-SMOOTHING      = 1.0
+# member's misfit. It keeps a node that members reach only sparsely along
+# the line of its neighbours. Members now reach past both end nodes (the
+# flavour and rppd crossings of the training sweep), so the weight is low
+# enough to let nodes 0, 1 and 7 follow them: at 1.0 the end nodes stayed
+# near the straight line and ss_res_bcs read -12.6 mV, tt_res_bcs +32.6 mV;
+# at 0.1 they read -6.6 and +28.0 mV (population arithmetic, extracted
+# training sweep). Without those members, 0.1 let the two nodes past ss
+# cross at high temperature.
+SMOOTHING      = 0.1
 
 
 class TableError(ValueError):

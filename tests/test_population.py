@@ -255,6 +255,22 @@ def test_corner_crossings_take_the_opposite_resistor_corner():
     assert crossing["res"]["rsh_rppd"] == pytest.approx(286.0)
 
 
+def test_midway_in_mos_keeps_the_resistor_corner():
+    middle, ss, tt = (points.named_point(name) for name in ("mid_ss_res_bcs", "ss_res_bcs", "tt_res_bcs"))
+    assert middle["res"]["rsh_rppd"] == pytest.approx(234.0)
+    name = "sg13g2_hv_nmos_vfbo"
+    assert middle["hv"][name] == pytest.approx((tt["hv"][name] + ss["hv"][name]) / 2.0)
+
+
+def test_flavours_take_their_corners_apart():
+    mixed, ss, tt = (points.named_point(name) for name in ("lv_ss_hv_tt_res_bcs", "ss", "tt"))
+    assert mixed["lv"] == ss["lv"] and mixed["hv"] == tt["hv"]
+    assert mixed["lv"] != tt["lv"] and mixed["hv"] != ss["hv"]
+    assert mixed["res"]["rsh_rppd"] == pytest.approx(234.0)
+    with pytest.raises(points.PopulationError):
+        points.named_point("lv_ss_hv_nokit_res_bcs")
+
+
 def test_model_lines_write_the_vector():
     lines = points.model_lines(points.named_point("tt_res_bcs"))
     assert ".param rsh_rppd = 234" in lines
