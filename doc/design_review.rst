@@ -661,8 +661,8 @@ mode and is not built yet.
        recorded attempts (design note on the ring resize). ``make
        ring-spread``: R1 0.43 / 0.44 / 0.41%, R2 0.85 / 0.96 / 0.77% at
        1.20 V, 27 C.
-     - ``model_fine_error_3sigma``: 6.11 / 8.93 / 11.03 mV (clean-clone
-       CI run of commit 891dfd2); own row ``r1_period_spread``; the R2
+     - ``model_fine_error_3sigma``: 4.58 / 10.01 / 14.15 mV (clean-clone
+       CI run of commit fcb86aa); own row ``r1_period_spread``; the R2
        target of 0.50% stays in signoff/pending.
    * - M4
      - Global-process draws off the node line read up to 41 mV fine; the
@@ -737,3 +737,10 @@ mode and is not built yet.
        1.08 V, 85 C); all 15 points of the three corners read at most
        0.63 count.
      - Own rows ``pulling_r1`` and ``pulling_r2``, at most 1 count.
+   * - L7
+     - ss with res_bcs and ff with res_wcs calibrate at the end nodes,
+       which no member reached: 42 mV fine.
+     - blocks
+     - Members past both end nodes, lighter node smoothing.
+     - ``population_corner_crossing_fine_error``, ``_fast_error``,
+       ``_fast_trim_error``.

@@ -8,10 +8,11 @@ POPULATION_DIR   := build/population/$(POPULATION_TAG)
 SNAPSHOT         := $(POPULATION_DIR)/circuits
 TRAINING         := build/population/training_$(POPULATION_TAG).csv
 HELD_APART       := build/population/held_apart_$(POPULATION_TAG)
-# The parts past the corners on either side of the coordinate (ss and ff
-# with typical rppd, midway MOS with the opposite rppd corner, one MOS flavour
-# at a corner with the other at tt) reach the end nodes, where the corner
-# crossings ss_res_bcs and ff_res_wcs, kept out of the fit, calibrate.
+# ss and ff with typical rppd, midway MOS with the opposite rppd corner, and
+# one MOS flavour at a corner with the other at tt spread the members towards
+# and past the end nodes, where the corner crossings ss_res_bcs and
+# ff_res_wcs, kept out of the fit, calibrate (hv at ss or ff with lv at tt
+# lies past node 0 or node 7).
 TRAINING_PARTS   := tt ss ff tt_res_wcs tt_res_bcs mid_ss mid_ff \
                     ss_res_typ ff_res_typ mid_ss_res_bcs mid_ff_res_wcs \
                     lv_ss_hv_tt_res_bcs lv_tt_hv_ss_res_bcs lv_ff_hv_tt_res_wcs lv_tt_hv_ff_res_wcs \

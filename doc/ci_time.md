@@ -59,3 +59,24 @@ R1's inverters went to 1.2/2.4 um and the header to 60 um (design note on the ri
 
 The whole-circuit and ring decks take 14 to 21% more CPU than before at the same runs, from the resized channels alone, since the rows added run other benches; the new rows and the fault add about 400 CPU s. The run misses the 10300 CPU seconds that the budget keeps after this change (10000 and 300) and, on 8 cores, the 11500 CPU seconds of CI; pinned to two cores with the machine loaded it took 100.4 minutes against 100. All three stand open in signoff/pending; the cut that the next change needs is in the convert, calibrate and model decks, which hold 81% of the time.
 
+## 5. With the corner crossings
+
+The population bench gained two test parts (ss with res_bcs and ff with res_wcs), and the tables gained members that reach them; no deck of the other benches changed. The clean-clone CI run of commit fcb86aa on 8 cores (empty HOME) took 2181 s of wall time and 13238 CPU seconds as .ci/run printed them and exited with 0. The benches' CPU seconds as they printed them:
+
+| Bench | Runs | CPU s | Commit 891dfd2 |
+|---|---|---|---|
+| convert (tt, ss_cold, ff_hot) | 3 | 5188 | 4693 |
+| model | 27 | 2580 | 2410 |
+| calibrate, 0 and 85 C | 6 | 2685 | 2272 |
+| flow | 1 | 922 | 840 |
+| population | 1 | 633 | 420 |
+| faults (seven planted faults, their reruns) | 21 | 316 | 294 |
+| rings (range points and 8 spread samples) | 20 | 247 | 228 |
+| power | 4 | 157 | 159 |
+| pulling | 2 | 70 | 67 |
+| divider, startup, standby, split_leg | 21 | 169 | 159 with rtl |
+| rtl | 1 | 11 | in the line above |
+| ring_process | 3 | 27 | 23 |
+
+The population bench's two added parts account for about 210 CPU s. The convert, calibrate and model decks read 7 to 18% more than in the run of commit 891dfd2 with the same decks, rings and counts (the controller's tables enter them only through the co-simulated logic), so that share comes from the load on the machine rather than from the change; the runs of commits ee0e2a0 and 891dfd2, whose rows read the same figures, took 10010 and 11778 CPU seconds. The figure misses the 11500 and 10300 CPU seconds, and no two-core pinned run of this code was made; both stand open in signoff/pending.
+

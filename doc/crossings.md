@@ -41,7 +41,7 @@ The calibration bench takes about 6 CPU-minutes a run, so it was run at the two 
 | ff_res_wcs | 0 C | 3 | 4 | 371 s |
 | ff_res_wcs | 85 C | 4 | 4 | 381 s |
 
-Every run finished with done, so the controller and the channels work at these crossings. At one temperature each the calibration returns the neighbouring code, because the rppd corner moves R1 against the MOS corner and the corner tables of that commit know only the ss-tt-ff line. A code is right at a passive crossing when the conversions after it hold their error. The population rows judge that at two passive crossings alone, tt with res_wcs and tt with res_bcs (beside two test draws and two midway points, through the tables fitted over process spread). They do not judge ss with res_bcs or ff with res_wcs, and no conversion at those two crossings has been judged on the present tables, so both are written as failing the fine row until a bench shows them meeting it. These calibrations are not repeated in CI, and no row of the MOS corner's code is kept for them.
+Every run finished with done, so the controller and the channels work at these crossings. At one temperature each the calibration returns the neighbouring code, because the rppd corner moves R1 against the MOS corner and the corner tables of that commit know only the ss-tt-ff line. A code is right at a passive crossing when the conversions after it hold their error. The population rows judge that at four passive crossings, tt with res_wcs, tt with res_bcs, ss with res_bcs and ff with res_wcs (beside two test draws and two midway points, through the tables fitted over process spread, with trims at 1.20 V at 0 and 85 C). ss with res_bcs and ff with res_wcs are kept out of the tables' fit and have rows of their own (population_corner_crossing_fine_error, _fast_error and _fast_trim_error). With the tables of commit fcb86aa they read 6.77 and 11.64 mV fine, 9.09 and 12.37 mV fast and 8.60 and 13.35 mV after a fast trim, at coordinates -1.25 and +4.50 (population bench in `make figures`); on the tables before, whose end nodes no member reached, they read 42.17 mV fine at ss with res_bcs and 34.98 mV at ff with res_wcs, held at node 7 (design note on the corner crossings). tt with res_bcs reads 27.96 mV fine, the largest of the test parts. These calibrations are not repeated in CI, and no row of the MOS corner's code is kept for them.
 
 These runs, and those of section 4, were made with the tables of process codes that preceded the process coordinate (calibration description), and were not repeated with the present tables, whose calibration returns a position in quarters of a node.
 

@@ -45,7 +45,7 @@ The controller's own ports and number formats are given in the controller descri
 
 ## 3. Electrical characteristics
 
-The figures below come from one run of .ci/run on a clean clone of commit 891dfd2 (empty HOME, on 8 cores), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so, and exited with 0. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
+The figures below come from one run of .ci/run on a clean clone of commit fcb86aa (empty HOME, on 8 cores), which ran every bench at the three corners of the sign-off configuration: typical (tt, 1.20 V, 27 C), slow and cold (ss with the worst-case passives, 1.08 V, 0 C) and fast and hot (ff with the best-case passives, 1.32 V, 85 C), with 8 fixed-seed mismatch samples where the row says so, and exited with 0. "Extracted" means the three drawn rings as capacitance-only extractions, with headers, buffers, dividers and kit cells as schematics with junction areas and wire estimates. "Model" means the behavioural model (model/rm_model.py) on ring tables that the model bench simulates from the extracted rings at its corner and sample.
 
 The rows of the specification are listed in the following table.
 
@@ -56,25 +56,25 @@ The rows of the specification are listed in the following table.
 | enable to full swing, slowest ring, 1.08 and 1.32 V | at most 20 ns | 9.54 ns | ss_cold, 1.08 V | extracted, startup |
 | active power of the channels, fine window, 1.20 V, 27 C | at most 400 uW | 131.1 uW (REF 35.3, R1 60.2, R2 35.6) | tt | extracted, power |
 | standby current of the channels, 1.32 V, 85 C | at most 500 nA | 177.0 nA | ff_hot | extracted, standby |
-| fine-window error after one fine trim, 1.08 to 1.32 V, 0 to 85 C, with mismatch | at most 30 mV | 7.87 mV | ss_cold sample 1 (ff_hot 6.66, tt 3.61) | model, model |
-| fast-window error after one fine trim, same conditions | at most 50 mV | 9.16 mV | ss_cold sample 1 (ff_hot 8.55, tt 6.60) | model, model |
+| fine-window error after one fine trim, 1.08 to 1.32 V, 0 to 85 C, with mismatch | at most 30 mV | 7.82 mV | ff_hot sample 4 (ss_cold 5.73, tt 3.65) | model, model |
+| fast-window error after one fine trim, same conditions | at most 50 mV | 9.83 mV | ff_hot sample 4 (ss_cold 7.34, tt 5.56) | model, model |
 | model against the whole circuit, fast-window codes of the same sequence | at most 10 mV | 1.16 mV | ff_hot (ss_cold 0.00, tt 0.98) | model and extracted, convert |
-| fine-window error, stretch | at most 16 mV | 7.87 mV | ss_cold sample 1 | model, model |
+| fine-window error, stretch | at most 16 mV | 7.82 mV | ff_hot sample 4 | model, model |
 | average power, one fine conversion a millisecond, 1.20 V, 27 C, stretch | at most 1 uW | 20.1 uW, missed | tt | model, model |
 | controller bench failures against the model's vectors | 0 | 0 | | Icarus, rtl |
 | unknown output bits after reset | 0 | 0 | | Icarus, rtl |
 | routing and antenna violations of the controller | 0 | 0 | | OpenROAD flow, flow |
-| setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.148 and 0.222 ns | | OpenROAD flow, flow |
-| setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.475 and 0.064 ns | | OpenROAD flow, flow |
+| setup and hold slack, slow Liberty corner, 5% derate | at least 0 | 0.165 and 0.219 ns | | OpenROAD flow, flow |
+| setup and hold slack, fast Liberty corner, 5% derate | at least 0 | 1.491 and 0.062 ns | | OpenROAD flow, flow |
 
-The fine-window rows judge mismatch samples 1 to 8, which the tables' fit leaves out (it takes samples 9 to 24 as members); the model-level Monte Carlo below reads at most 11.03 mV at three sigma, so since R1's resize the row's margin holds for a yield statement of the model as well (design note on the ring resize). Average power is dominated by the controller: 18.7 uW at tt is the model bench's estimate from the kit's typical Liberty (17.3 nJ a fine conversion from a count of flip-flop clocks and cell leakage of an earlier synthesis, not a power report of the routed controller; design review, RV7, not built yet), against 130.6 uW of the channels for about 11.4 us and 3.8 nW of their standby. The channels take 1.48 nJ a fine conversion and 0.22 nJ a fast one at tt, 1.20 V, 27 C, against 1.26 and 0.19 nJ before R1's resize (the model bench's channel power times its on-time of 11.36 and 1.69 us; 111.2 uW before, clean-clone CI run of commit 636d8ec).
+The fine-window rows judge mismatch samples 1 to 8, which the tables' fit leaves out (it takes samples 9 to 24 as members); the model-level Monte Carlo below reads at most 14.15 mV at three sigma, so since R1's resize the row's margin holds for a yield statement of the model as well (design note on the ring resize). Average power is dominated by the controller: 18.7 uW at tt is the model bench's estimate from the kit's typical Liberty (17.3 nJ a fine conversion from a count of flip-flop clocks and cell leakage of an earlier synthesis, not a power report of the routed controller; design review, RV7, not built yet), against 130.6 uW of the channels for about 11.4 us and 3.8 nW of their standby. The channels take 1.48 nJ a fine conversion and 0.22 nJ a fast one at tt, 1.20 V, 27 C, against 1.26 and 0.19 nJ before R1's resize (the model bench's channel power times its on-time of 11.36 and 1.69 us; 111.2 uW before, clean-clone CI run of commit 636d8ec).
 
 The project's own rows are listed in the following table.
 
 | Parameter | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|
 | fine error at tt without mismatch (target of the planted rppd short) | at most 30 mV | 1.86 mV | tt | model, model |
-| fine error, one-sided 3 sigma of 1000 model-level mismatch draws | at most 30 mV | 11.03 mV | ff_hot (tt 6.11, ss_cold 8.93) | model, model |
+| fine error, one-sided 3 sigma of 1000 model-level mismatch draws | at most 30 mV | 14.15 mV | ff_hot (tt 4.58, ss_cold 10.01) | model, model |
 | shortest divided ring period over the model's grid, with mismatch | at least 2.5 ns | 2.607 ns | ff_hot sample 1 | model, model |
 | shortest divided ring period, 1.08 and 1.32 V, 0 and 85 C | at least 2.5 ns | 2.635 ns | ff_hot, 1.32 V, 0 C | extracted, rings |
 | shortest divided ring period, 1.20 V, with mismatch | at least 2.5 ns | 3.70 ns | ff_hot sample 1 | extracted, model bench's ring runs |
@@ -89,15 +89,17 @@ The project's own rows are listed in the following table.
 | standby current with mismatch, operating point without uic | at most 500 nA | 179.4 nA | ff_hot sample 6 | extracted, standby |
 | divided clock level against its rail | at most 30 mV | 1.76 mV | ss_cold | extracted, divider |
 | rounded process coordinate from a fast calibration at 42 C | exact | 0, 2, 4 | every corner | extracted, calibrate |
-| fine error over the test population of process draws, trims at 0 and 85 C | at most 30 mV | 30.65 mV, missed | tt_res_bcs | model arithmetic on extracted ring runs, population |
-| fast error over the same parts, fine trim | at most 50 mV | 30.77 mV | tt_res_bcs | same |
-| fast error over the same parts, fast trim | at most 50 mV | 34.07 mV | tt_res_bcs | same |
-| cells of railmeter_ctrl without filler after the kit's OpenROAD flow | at most 4000 | 6176, missed | | OpenROAD flow, flow |
-| cell area of the same | at most 55000 um² | 68813 um², missed | | OpenROAD flow, flow |
+| fine error over the test population of process draws and passive crossings, trims at 0 and 85 C | at most 30 mV | 27.96 mV | tt_res_bcs | model arithmetic on extracted ring runs, population |
+| fast error over the same parts, fine trim | at most 50 mV | 28.02 mV | tt_res_bcs | same |
+| fast error over the same parts, fast trim | at most 50 mV | 31.32 mV | tt_res_bcs | same |
+| fine error at ss with res_bcs and ff with res_wcs, outside the tables' fit | at most 30 mV | 11.64 mV | ff_res_wcs (ss_res_bcs 6.77) | same |
+| fast error at the same parts, fine trim / fast trim | at most 50 mV | 12.37 / 13.35 mV | ff_res_wcs | same |
+| cells of railmeter_ctrl without filler after the kit's OpenROAD flow | at most 4000 | 6133, missed | | OpenROAD flow, flow |
+| cell area of the same | at most 55000 um² | 68347 um², missed | | OpenROAD flow, flow |
 | worst-case clk cycles at 50 MHz, enable to done, fast conversion | at most 391 | 323 | | Icarus, rtl |
 | the same, fine conversion | at most 1063 | 1057 | | Icarus, rtl |
 
-The three missed own rows stand open in signoff/pending. The controller's cells and area are held above their targets by its table ROM of 128 words of 91 bits, its 300 flip-flops and its clock tree (design note on the controller's area). The passive crossing tt_res_bcs is a training member of the process coordinate, not a code with its own tables, and its coordinate moves by half a node between trims at 0 and 85 C; the other five test parts read at most 18.91 mV fine. R1's resize took the mismatch's share of the error down; the drift along the coordinate comes from M's temperature slope, which R2 sets and which was not resized (design notes on the fine error under mismatch and on the ring resize).
+The two missed own rows stand open in signoff/pending. The controller's cells and area are held above their targets by its table ROM of 128 words of 91 bits, its 300 flip-flops and its clock tree (design note on the controller's area). The population rows judge four passive crossings: tt with res_wcs and with res_bcs, which are training members of the process coordinate, and ss with res_bcs and ff with res_wcs, which the fit leaves out and which calibrate near its end nodes (coordinates -1.25 and +4.50). tt_res_bcs reads the largest error, 27.96 mV, because its coordinate moves by half a node between trims at 0 and 85 C: M's temperature slope, which R2 sets and the rppd corner moves, differs from that of the parts around it (design notes on the fine error under mismatch, on the ring resize and on the corner crossings).
 
 The model estimates the period jitter of the divided clocks from .noise of one stage of each ring held at its switching point, at 1.20 V: 2.7 ps for the reference, 1.2 ps for R1 and 2.0 ps for R2 at tt (an estimate; ngspice's devices make no noise in a transient). R1's rppd resistor contributes 0.10 mV rms at its stage's node. Over a fine window this moves a count by about 0.02, far below the quantisation.
 
