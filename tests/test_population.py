@@ -236,7 +236,9 @@ def test_draws_differ_by_seed_and_group():
 def test_midway_point_is_the_mean():
     tt, ss, middle = points.named_point("tt"), points.named_point("ss"), points.named_point("mid_ss")
     assert middle["res"]["rsh_rppd"] == pytest.approx((260.0 + 286.0) / 2.0)
-    name = "sg13g2_lv_nmos_vfbo"
+    # a parameter that the two ends set apart, so the mean is neither end
+    name = "sg13g2_lv_nmos_ctl"
+    assert abs(tt["lv"][name] - ss["lv"][name]) > 0.1
     assert middle["lv"][name] == pytest.approx((tt["lv"][name] + ss["lv"][name]) / 2.0)
 
 
@@ -258,7 +260,8 @@ def test_corner_crossings_take_the_opposite_resistor_corner():
 def test_midway_in_mos_keeps_the_resistor_corner():
     middle, ss, tt = (points.named_point(name) for name in ("mid_ss_res_bcs", "ss_res_bcs", "tt_res_bcs"))
     assert middle["res"]["rsh_rppd"] == pytest.approx(234.0)
-    name = "sg13g2_hv_nmos_vfbo"
+    name = "sg13g2_hv_nmos_dphibo"
+    assert abs(tt["hv"][name] - ss["hv"][name]) > 0.1
     assert middle["hv"][name] == pytest.approx((tt["hv"][name] + ss["hv"][name]) / 2.0)
 
 

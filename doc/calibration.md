@@ -250,10 +250,10 @@ The terms of the error after one trim at 1.20 V are listed in the following tabl
 
 | Term | Cause | Figure |
 |---|---|---|
-| fit within a bin | one parabola of V against M and one R1 line per node and bin | +0.265 mV worst (node 6, bin 15; `make tables`) |
+| fit within a bin | one parabola of V against M and one R1 line per node and bin | +0.257 mV worst (node 2, bin 6; `make tables` of the committed tables) |
 | temperature interpolation | straight line between two bins at the residual's zero | not measured on the present tables; the trims of the rows are at 0, 42 and 85 C and, in the model bench, every 5 C |
 | process between nodes | a member's dM/dT differs from the blend of its two nodes; the position is rounded to a quarter of a node | 27.96 mV (tt_res_bcs, population bench, clean-clone CI run of commit fcb86aa); 11.28 mV (draw_201, held-apart sweep with the same tables); both parts drift along the coordinate with the trim temperature |
-| quantisation of the conversion | counts of the window | the quantisation-free run reads 0.72 / 1.11 / 2.15 mV against 0.95 / 1.78 / 2.39 mV bit-exact without mismatch or jitter at ss_cold / tt / ff_hot (model bench, commit fb73838) |
+| quantisation of the conversion | counts of the window | the quantisation-free run reads 0.88 / 1.11 / 2.18 mV against 0.95 / 1.78 / 2.39 mV bit-exact without mismatch or jitter at ss_cold / tt / ff_hot (model bench, clean-clone CI run of commit 58d58e0) |
 | quantisation of the trim | offset rounded to 16 LSBs; counts of the trim window | at most 8 LSBs (0.488 mV) from the offset rounding, plus a count term not separated from the other terms here |
 | mismatch and jitter | local ring spread after the one-point trim; period jitter | 4.58 / 10.01 / 14.15 mV at tt / ss_cold / ff_hot, 3 sigma of 1000 draws (clean-clone CI run of commit fcb86aa; 35.31 / 27.69 / 43.03 mV before R1's resize) |
 
@@ -269,8 +269,8 @@ The rows that judge the calibration are listed in the following table. The limit
 | population_fast_error | same | same, fine trims, fast conversions | 50 mV | 28.02 mV at tt_res_bcs (same run) |
 | population_fast_trim_error | same | same, fast trims, fast conversions | 50 mV | 31.32 mV at tt_res_bcs (same run) |
 | population_corner_crossing_fine_error, _fast_error, _fast_trim_error | same bench | ss_res_bcs and ff_res_wcs alone, which the fit leaves out | 30, 50, 50 mV | 11.64 / 12.37 / 13.35 mV at ff_res_wcs (same run; 42.17 / 44.55 / 42.60 mV at ss_res_bcs on the tables before) |
-| process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot at 0 and 85 C (clean-clone CI run of commit 891dfd2) |
-| process_code_42c | `python3 benches/ring_process.py`, the rings alone through the bit-exact arithmetic with the committed tables, one fast window at a fixed start phase | 1.20 V at 42 C | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot (`signoff sim signoff/railmeter.toml ring_process`, extracted rings, design note on the CPU time of the benches) |
+| process_code | calibrate deck, one fast calibration of the whole circuit | 1.20 V at 0 and 85 C; rounded coordinate less 0, 2 or 4 at ss_cold, tt and ff_hot | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot at 0 and 85 C (clean-clone CI run of commit fcb86aa) |
+| process_code_42c | `python3 benches/ring_process.py`, the rings alone through the bit-exact arithmetic with the committed tables, one fast window at a fixed start phase | 1.20 V at 42 C | 0 | 0, 2 and 4 at ss_cold, tt and ff_hot (clean-clone CI run of commit fcb86aa, extracted rings, design note on the CPU time of the benches) |
 | model_fine_error_typical | model bench | tt without mismatch; fine trims at 1.20 V every 5 C and at 27 C; conversions on a 10 mV by 5 C grid | 30 mV | 1.86 mV (clean-clone CI run of commit fcb86aa, as in that of commit 891dfd2) |
 | model_fine_error_3sigma | model bench, Monte Carlo of section 7 | tt, ss_cold and ff_hot | 30 mV | 4.58 / 10.01 / 14.15 mV (clean-clone CI run of commit fcb86aa) |
 | held-apart sweep (no row) | `make -j3 held-apart RING_NETLISTS=build/extracted` | draws 201 to 208; 1.08, 1.20 and 1.32 V; 0, 42.5 and 85 C; trims at all three temperatures | none | 11.28 / 10.55 / 12.75 mV fine / fast / fast trim, draw_201; every draw within 20 mV fine (`make held-apart RING_NETLISTS=build/extracted` on the rings of R1's resize, judged with the tables of commit fcb86aa; 44.01 mV at draw_205 on the tables before R1's resize) |
